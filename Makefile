@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl packages test signoff clean
 
 all: netlists rtl
 
@@ -29,7 +29,10 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 #---- Checks -------------------------------------------------------------------
-test: all
+packages:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: all packages
 	python3 -m pytest -q tests
 
 signoff: all

@@ -1,0 +1,113 @@
+==============================================
+Design review of the noise-shaping SAR ADC
+==============================================
+
+The plan was read against the specification by working concrete cases through
+it (headroom, range, stability and start-up at the worst corner, the logic's
+sequences, the CPU time of the longest run). Each fault below was shown by a
+failing case, and the plan or the design was changed. The last column says
+whether the test that covers the fault runs now in ``signoff run
+signoff/ns_sar.toml`` or arrives with a named later part, in which case the
+row stands in ``signoff/pending``.
+
+1. Faults and their coverage
+============================
+
+The table lists every fault with its failing case, severity, fix and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 20 10
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Runs
+   * - R1
+     - critical
+     - Cold start with a reset made of switches across C3: every op-amp node
+       starts at 0 V, inputs tied to outputs, and out = in = 0 V is a stable
+       state that the CMFB cannot leave.
+     - ``int_reset`` ties both op-amp inputs to vcm and shorts outp to outn,
+       so C3 is emptied and the input pair conducts from any state.
+     - ``wake`` from a vdda ramp with pd held and from op-amp nodes at vdda,
+       every corner, worst start printed; reset network in ``opamp``.
+     - now
+   * - R2
+     - major
+     - Overload rule that held ``int_reset`` after two end codes: inputs
+       within (1 + offset) LSB of an end never leave the end code, with ovr
+       high.
+     - ovr rises after sixteen end codes in a row and clears the integrator
+       for that one conversion; ``int_reset`` is then released
+       unconditionally and ovr falls with the first code in range.
+     - Rule in ``rtl/sequencer.sv``; the behavioural-loop cases (offsets 0,
+       ±3, ±6 LSB, inputs near both ends) come with the logic bench.
+     - logic bench
+   * - R3
+     - major
+     - Settling at slow_hot needs 7.4 to 7.9 time constants of a two-pole
+       loop at 60°, with gm lost and Miller capacitance gained at the corner:
+       about 340 ns against 300 ns.
+     - f_u of at least 35 MHz at the slow corners, integration-network
+       margin aimed at 65°, op-amp current raised to about 115 uA.
+     - ``settle`` at every corner; ``opamp`` prints the integration
+       network's margin on its own.
+     - now
+   * - R4
+     - major
+     - Settling at slow_cold through the switches: the integrate and
+       bottom-plate switches add 20 ns and 9 ns of time constant, about
+       420 ns in all, which a bench fed from an ideal source cannot show.
+     - Budget τ_op + τ_unit + R_int·Ctot ≤ 40 ns at the slow corners.
+     - ``settle`` on the real cdac with its per-bit switches fed from vref
+       and vssa, the step made by a code change.
+     - now
+   * - R5
+     - minor
+     - Loop polarity not fixed: wired by name one way, each decision is taken
+       on U − kI, a pole at 1 + k.
+     - topn drives the integrator's and pair 1's positive inputs, so a
+       positive residue raises outp − outn and keeps the trial bit
+       (``spice/ns_sar_analog.spice``).
+     - ``dc`` conversion and residue rows at typ.
+     - now
+   * - R6
+     - minor
+     - k centred at 1: the residue bound becomes 1/(2 − k), and a
+       weak-inversion pair 2 loses its incremental gain at the offset it must
+       cancel.
+     - k ≈ 0.9 at every corner and seed, pair 2 within 10% of its
+       small-signal gm over ±60 mV.
+     - Model bench figure ``k`` at every corner and seed.
+     - model
+   * - R7
+     - minor
+     - Residue divided by the LSB alone reads 4% low; an input at an integer
+       code hides a missing final step; networks without Cp and switches
+       overstate β.
+     - Residue = top-plate difference / (α · LSB) with α measured in the
+       same run; dc input at code 637.5; ``opamp`` and ``settle`` networks
+       built from the real cdac and preamp.
+     - ``dc``, ``opamp``, ``settle``.
+     - now
+   * - R8
+     - minor
+     - The op-amp offset is not absorbed by the loop and shifts the mean
+       residue by Vos/α.
+     - The model carries the op-amp offset; the datasheet gives the residue
+       spread over seeds.
+     - Model, datasheet table.
+     - model
+   * - R9
+     - minor
+     - CPU: a 1 ns TSTEP caps every step, two span inputs in one run double
+       the longest job, a model-moving fault reruns every model run.
+     - TSTEP or maximum step of 5 ns or more; span runs each input on its
+       own; the model-moving fault aims at a row held at one corner.
+     - CI wall time and the time points and CPU of ``dc`` at typ, in the
+       README.
+     - now
