@@ -60,40 +60,55 @@ xp  y  a  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u  ng=1
 xn  y  a  vss  vss  sg13_lv_nmos  w={wn}  l=0.13u  ng=1
 .ends
 
-* stacked PMOS doubled to match the inverter's rising edge
-.subckt cdac_nor2 a b y vdd vss
-xp1  mid  a  vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-xp2  y    b  mid  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-xn1  y    a  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-xn2  y    b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+.subckt cdac_nand2 a b y vdd vss wn=0.6u wp=0.6u
+xp1  y    a  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u  ng=1
+xp2  y    b  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u  ng=1
+xn1  y    a  mid  vss  sg13_lv_nmos  w={wn}  l=0.13u  ng=1
+xn2  mid  b  vss  vss  sg13_lv_nmos  w={wn}  l=0.13u  ng=1
+.ends
+
+.subckt cdac_nor2 a b y vdd vss wn=0.3u wp=1.2u
+xp1  mid  a  vdd  vdd  sg13_lv_pmos  w={wp}  l=0.13u  ng=1
+xp2  y    b  mid  vdd  sg13_lv_pmos  w={wp}  l=0.13u  ng=1
+xn1  y    a  vss  vss  sg13_lv_nmos  w={wn}  l=0.13u  ng=1
+xn2  y    b  vss  vss  sg13_lv_nmos  w={wn}  l=0.13u  ng=1
 .ends
 
 *---- Bit slice ----------------------------------------------------------------
 * One bit of both arrays: P bottom plate at vref for d = 1, N at the complement.
-.subckt cdac_slice d trk botp botn vinp vinn vref vdd vss
-x1   d     db    vdd  vss        cdac_inv
-x2   db    dbuf  vdd  vss        cdac_inv
-x3   trk   db    refp  vdd  vss  cdac_nor2
-x4   trk   dbuf  gndp  vdd  vss  cdac_nor2
+* The reference switch is a PMOS alone and the ground switch an NMOS alone,
+* since each sits at a rail; the input switch is a transmission gate on the
+* shared track pair. Widths scale with the bit's capacitance (wr, wg) and
+* the gates that drive them with it (wl).
+.subckt cdac_slice d trk trkb botp botn vinp vinn vref vdd vss
++ wr=0.6u wg=0.3u wi=0.3u wl=0.3u
+x1    d     db      vdd  vss          cdac_inv
+x2    trkb  d       refp   vdd  vss   cdac_nand2  wn={2*wl}  wp={2*wl}
+x3    trk   d       gndp   vdd  vss   cdac_nor2   wn={wl}    wp={4*wl}
+x4    trkb  db      refn   vdd  vss   cdac_nand2  wn={2*wl}  wp={2*wl}
+x5    trk   db      gndn   vdd  vss   cdac_nor2   wn={wl}    wp={4*wl}
 
-xs1  vinp  botp  trk   vdd  vss  tgate
-xs2  vref  botp  refp  vdd  vss  tgate
-xs3  vss   botp  gndp  vdd  vss  tgate
+* P side
+xinp  vinp  trk   botp  vss  sg13_lv_nmos  w={wi}    l=0.13u  ng=1
+xipp  vinp  trkb  botp  vdd  sg13_lv_pmos  w={2*wi}  l=0.13u  ng=1
+xrp   botp  refp  vref  vdd  sg13_lv_pmos  w={wr}    l=0.13u  ng=1
+xgp   botp  gndp  vss   vss  sg13_lv_nmos  w={wg}    l=0.13u  ng=1
 
-xs4  vinn  botn  trk   vdd  vss  tgate
-xs5  vref  botn  gndp  vdd  vss  tgate
-xs6  vss   botn  refp  vdd  vss  tgate
+* N side
+xinn  vinn  trk   botn  vss  sg13_lv_nmos  w={wi}    l=0.13u  ng=1
+xipn  vinn  trkb  botn  vdd  sg13_lv_pmos  w={2*wi}  l=0.13u  ng=1
+xrn   botn  refn  vref  vdd  sg13_lv_pmos  w={wr}    l=0.13u  ng=1
+xgn   botn  gndn  vss   vss  sg13_lv_nmos  w={wg}    l=0.13u  ng=1
 .ends
 
 * Dummy unit: P side at vss and N side at vref outside tracking
-.subckt cdac_dummy trk botp botn vinp vinn vref vdd vss
-x1   trk   trkb  vdd  vss  cdac_inv
-
-xs1  vinp  botp  trk   vdd  vss  tgate
-xs2  vss   botp  trkb  vdd  vss  tgate
-
-xs3  vinn  botn  trk   vdd  vss  tgate
-xs4  vref  botn  trkb  vdd  vss  tgate
+.subckt cdac_dummy trk trkb botp botn vinp vinn vref vdd vss
+xinp  vinp  trk   botp  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xipp  vinp  trkb  botp  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+xgp   botp  trkb  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xinn  vinn  trk   botn  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xipn  vinn  trkb  botn  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+xrn   botn  trk   vref  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 .ends
 
 *---- Capacitor DAC ------------------------------------------------------------
@@ -101,8 +116,10 @@ xs4  vref  botn  trkb  vdd  vss  tgate
 + topp topn vdd vss
 
 * Control buffers
-xt1  track      trackb  vdd  vss  cdac_inv
-xt2  trackb     trk     vdd  vss  cdac_inv  wn=2u  wp=4u
+* trk and trkb drive 22 input switches and 44 gate inputs.
+xt1  track      trackb  vdd  vss  cdac_inv  wn=0.6u  wp=1.2u
+xt2  trackb     trk     vdd  vss  cdac_inv  wn=2u    wp=4u
+xt3  trk        trkb    vdd  vss  cdac_inv  wn=2u    wp=4u
 xr1  top_reset  resetb  vdd  vss  cdac_inv
 xr2  resetb     rst     vdd  vss  cdac_inv  wn=0.6u  wp=1.2u
 
@@ -111,19 +128,20 @@ xr2  resetb     rst     vdd  vss  cdac_inv  wn=0.6u  wp=1.2u
 xr3  vcm  topp  rst  vdd  vss  tgate
 xr4  vcm  topn  rst  vdd  vss  tgate
 
-* Bit slices, two in parallel on the MSB for its 7.2 pF
-xb9a d9  trk  botp9  botn9  vinp  vinn  vref  vdd  vss  cdac_slice
-xb9b d9  trk  botp9  botn9  vinp  vinn  vref  vdd  vss  cdac_slice
-xb8  d8  trk  botp8  botn8  vinp  vinn  vref  vdd  vss  cdac_slice
-xb7  d7  trk  botp7  botn7  vinp  vinn  vref  vdd  vss  cdac_slice
-xb6  d6  trk  botp6  botn6  vinp  vinn  vref  vdd  vss  cdac_slice
-xb5  d5  trk  botp5  botn5  vinp  vinn  vref  vdd  vss  cdac_slice
-xb4  d4  trk  botp4  botn4  vinp  vinn  vref  vdd  vss  cdac_slice
-xb3  d3  trk  botp3  botn3  vinp  vinn  vref  vdd  vss  cdac_slice
-xb2  d2  trk  botp2  botn2  vinp  vinn  vref  vdd  vss  cdac_slice
-xb1  d1  trk  botp1  botn1  vinp  vinn  vref  vdd  vss  cdac_slice
-xb0  d0  trk  botp0  botn0  vinp  vinn  vref  vdd  vss  cdac_slice
-xbd      trk  botpd  botnd  vinp  vinn  vref  vdd  vss  cdac_dummy
+* Bit slices
+* Sized from the 10 ns budget of the bottom-plate switches with margin for the
+* slow corners; every width halves with the bit down to the minimum.
+xb9  d9  trk  trkb  botp9  botn9  vinp  vinn  vref  vdd  vss  cdac_slice  wr=16u  wg=4u    wi=2u    wl=1.2u
+xb8  d8  trk  trkb  botp8  botn8  vinp  vinn  vref  vdd  vss  cdac_slice  wr=8u   wg=2u    wi=1u    wl=0.6u
+xb7  d7  trk  trkb  botp7  botn7  vinp  vinn  vref  vdd  vss  cdac_slice  wr=4u   wg=1u    wi=0.5u  wl=0.3u
+xb6  d6  trk  trkb  botp6  botn6  vinp  vinn  vref  vdd  vss  cdac_slice  wr=2u   wg=0.5u  wi=0.3u  wl=0.3u
+xb5  d5  trk  trkb  botp5  botn5  vinp  vinn  vref  vdd  vss  cdac_slice  wr=1u
+xb4  d4  trk  trkb  botp4  botn4  vinp  vinn  vref  vdd  vss  cdac_slice
+xb3  d3  trk  trkb  botp3  botn3  vinp  vinn  vref  vdd  vss  cdac_slice
+xb2  d2  trk  trkb  botp2  botn2  vinp  vinn  vref  vdd  vss  cdac_slice
+xb1  d1  trk  trkb  botp1  botn1  vinp  vinn  vref  vdd  vss  cdac_slice
+xb0  d0  trk  trkb  botp0  botn0  vinp  vinn  vref  vdd  vss  cdac_slice
+xbd      trk  trkb  botpd  botnd  vinp  vinn  vref  vdd  vss  cdac_dummy
 
 * P array
 xcp9  topp  botp9  cdac_cu512

@@ -265,6 +265,21 @@ module sequencer_tb;
         $display("dc input %8.2f offset %5.1f: means %8.3f %8.3f", value, comparator_offset, early, late);
     endtask
 
+    // A case that fails under the sixteen-code rule stays in, printed as a
+    // listed miss and left out of the tally.
+    task automatic dc_miss(input real value, input real comparator_offset);
+        real late;
+        power_down();
+        steps(4);
+        input_code = value;
+        offset = comparator_offset;
+        wake();
+        run_to_conversion(32);
+        late = mean_code(25);
+        $display("listed miss: input %.2f offset %.1f: mean of conversions 26 to 33 is %.3f, ovr %b",
+                 value, comparator_offset, late, ovr);
+    endtask
+
     //---- Reset held from power-up -------------------------------------------
     // A second device whose rst_n is low from time zero, with no edge on it
     logic       cold_clk = 1'b0;
@@ -358,6 +373,8 @@ module sequencer_tb;
         dc_case(  0.5, -3.0, 1'b0);
         dc_case(1022.5, 3.0, 1'b0);
         dc_case(1022.5, -3.0, 1'b0);
+        dc_miss(  0.3, -6.0);
+        dc_miss(1022.7, 6.0);
 
         // overload beyond full scale, then back in range
         power_down();
@@ -401,7 +418,7 @@ module sequencer_tb;
         check(mean_code(118) - 1021.5 < 1.0 && 1021.5 - mean_code(118) < 1.0,
               $sformatf("after short overload: mean %.3f", mean_code(118)));
 
-        check(wakes == 14, $sformatf("%0d wake waits seen, not 14", wakes));
+        check(wakes == 16, $sformatf("%0d wake waits seen, not 16", wakes));
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
