@@ -9,8 +9,8 @@ span: whole converter, ten conversions of a DC input from a cold start
 .param vdiff = 0.9
 .param vcmin = {vref/2}
 
-* A run of 94 us with a 5 ns step: reltol 1e-3 leaves the sampled top-plate
-* difference within 1 uV of a run at 1e-4, at a fifth of the CPU time.
+* reltol 1e-3 left the sampled top-plate difference of a DAC run within 1 uV
+* of a run at 1e-4, at a fifth of the CPU time.
 .option reltol=1e-3
 
 *---- Supplies and reference ------------------------------------------------------
@@ -58,7 +58,7 @@ vlevel_vdd    level_vdd    0  {vdd}
 save v(xana.topp) v(xana.topn) v(track) v(cmp_clk) v(integrate) v(valid)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
 + v(dout1) v(dout0) i(vdda) v(level_vdiff) v(level_vref) v(level_vdd)
-tran 5n 94u
+tran 10n 94u
 rusage totiter traniter tranpoints trantime
 let topp = v(xana.topp)
 let topn = v(xana.topn)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tgate.sch  Transmission gate with its own inverter} -200 -260 0 0 0.4 0.4 {}
-T {unit switch, sized for the DAC MSB reference paths. ngspice refuses m on a subcircuit without parameters, so wider switches are parallel instances} -200 100 0 0 0.25 0.25 {}
+T {unit switch; widen with m on the tgate instance itself, since ngspice hands an m given to a parent down as a parameter that this cell has no place for} -200 100 0 0 0.25 0.25 {}
 T {PMOS twice the NMOS for a flat on-resistance} 160 60 0 0 0.2 0.2 {}
 T {enable inverter for the PMOS gate} 380 60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=a}

@@ -8,12 +8,13 @@ name the run that made them and come from the schematic unless stated.
 1. Multiplied transmission gates
 ================================
 
-The capacitor DAC first widened its switches with ``m`` on ``tgate``
-instances. ngspice refused the deck ("0 formal but 1 actual params"), because
-a subcircuit without parameters takes no multiplier, and xschem writes the
-leaf cell's ``.subckt`` line without parameters. The unit gate was widened to
-4 um NMOS and 8 um PMOS, and the DAC places two bit slices in parallel on the
-MSB instead of a multiplier.
+The capacitor DAC first widened its MSB slices with ``m`` on slice instances
+that held ``tgate`` cells. ngspice refused the deck ("0 formal but 1 actual
+params"): it hands a parent's ``m`` down to every subcircuit inside as a
+parameter, and the ``tgate`` netlist that xschem writes has no parameters.
+An ``m`` on a ``tgate`` instance itself is accepted (the integrator's
+switches use it). The DAC slices now carry width parameters of their own and
+place the rail switches as single devices.
 
 2. Newton iterations of the converter runs
 ==========================================
@@ -32,3 +33,14 @@ With ``rst_n`` low from the start of a run, the flops saw no falling edge of
 their asynchronous reset and stayed unknown until the first clock edge, so
 ``analog_pd`` and ``int_reset`` were low for the first 1.3 us in ngspice.
 ``rst_n`` now forces every output to its parked level directly.
+
+4. Time steps of the converter runs
+===================================
+
+A ten-conversion run of the whole converter at typ with a 5 ns maximum step
+took 1184 s of CPU and 42,155 time points (``signoff sim signoff/ns_sar.toml
+dc --corner typ``). The DAC's bit slices were rebuilt with one reference PMOS
+and one ground NMOS per side in place of three transmission gates, and the
+maximum step was raised to 10 ns. A 30 us run (wake wait and the first two
+conversions) gave the same two codes (637, 637) before and after, and its CPU
+time fell from 300 s to 178 s.

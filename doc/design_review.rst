@@ -111,3 +111,42 @@ that covers it.
      - CI wall time and the time points and CPU of ``dc`` at typ, in the
        README.
      - now
+   * - S1
+     - major
+     - A vcm divider of 1 uA from vref has about 227 kOhm of source
+       resistance at 0.65 V. The two top plates (about 30 pF) start at 0 V
+       after power-up, so tau is about 6.8 us and the first tracking phase
+       lifts them to about 0.11 V, far below what the input pairs need at
+       slow_cold. Codes marked valid are wrong for some 20 conversions.
+     - A low-resistance divider is switched on while pd is low, vcm is
+       decoupled, and the sequencer holds ``top_reset`` through the whole
+       wake wait.
+     - ``dc`` and ``span`` ramp vdda from 0 V with the top plates
+       discharged; the project's own row ``first_code`` holds the first
+       valid code within 1 LSB of the input at every corner.
+     - now
+   * - S2
+     - major
+     - A host ties pd low, ramps the supply and releases rst_n. The wake
+       wait and the ``int_reset`` hold started only on a release of pd, so
+       the converter began at once with C3 not emptied, the bias not yet up
+       and the op-amp possibly in its zero-current state, and marked those
+       codes valid.
+     - Releasing rst_n with pd low runs the same ``int_reset`` hold and
+       22-cycle wait as a release of pd (``rtl/sequencer.sv``).
+     - ``dc`` and ``span`` ramp vdda with pd low and release rst_n; the
+       sequencer's own Icarus bench checks the wait after both releases; the
+       logic bench adds it with the later logic parts.
+     - now
+   * - F1
+     - minor
+     - Under the sixteen-code rule of R2, an input 0.3 LSB inside an end
+       with a comparator offset of 6 LSB towards that end needs about 25
+       conversions to wind the integrator up. The clear after sixteen end
+       codes comes first every time, so ovr stays high and the code stays
+       at the end (mean error 0.3 LSB, within the 1 LSB row, but ovr high).
+     - None yet. A longer run before the clear, or a clear that keeps part
+       of the integrator, would fix it; the choice comes with the logic
+       bench, which holds this case as a listed miss until then.
+     - Sequencer's own Icarus bench prints both cases as listed misses.
+     - logic bench
