@@ -39,6 +39,11 @@ xana    vinp  vinn  vref  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  integ
 +       int_reset  cmp_clk  pd  cmp  vdda  0  ns_sar_analog
 ccmp    cmp  0  10f
 
+* The latch keeps the decision it held when pd rose. Without a start value the
+* operating point leaves its SR latch balanced at mid-rail, a state that no
+* real latch holds, and its crowbar current reads as 100 uA in power-down.
+.ic v(cmp)=0
+
 .control
 save i(vdda) i(vref)
 tran 10n 30u

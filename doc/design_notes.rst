@@ -44,3 +44,56 @@ and one ground NMOS per side in place of three transmission gates, and the
 maximum step was raised to 10 ns. A 30 us run (wake wait and the first two
 conversions) gave the same two codes (637, 637) before and after, and its CPU
 time fell from 300 s to 178 s.
+
+5. Memory in the latch
+======================
+
+The NAND SR latch loaded the two StrongARM outputs differently depending on
+the stored state, so an input of ±1 mV repeated the previous decision.
+Inverters now buffer the StrongARM outputs ahead of the SR latch. Lengthening
+the cross-coupled pair to 0.26 um brought the latch offset to σ = 1.8 mV
+(ten seeds at typ with the kit's mismatch libraries, scratch deck of the
+comparator), where a larger input pair had barely moved it.
+
+6. Linearity of the second preamp pair
+=======================================
+
+With the constant-gm bias the preamp gets 3.3 uA at slow_cold instead of
+5 uA, and pair 2 at L = 4 um kept only 89.7% of its gm at ±60 mV. Both pairs
+were lengthened to 6 um at the same current density, which keeps gm2/gm1 at
+3/14, and the rppd loads were lengthened to hold a gain of about 3. Pair 2
+then keeps 92.6% at slow_cold (scratch deck of the preamp).
+
+7. Bias core resistor
+=====================
+
+The constant-gm core first had a 7 um rppd, which gave 46 uA with the PMOS
+diode pushed into triode. The resistor is now 70 um long (20 kOhm).
+
+8. vcm in power-down
+====================
+
+A single NMOS at the bottom of the switched vcm divider leaked 0.14 uA at
+fast_hot and pulled vcm 31 mV low against the 1 uA divider; a longer gate
+leaked more, not less. Two stacked minimum-length NMOS bring the error to
+2 mV. The switched divider first drew 40 uA and recovered vcm from 0 V into
+30 pF in 0.8 to 0.94 us; at 80 uA it takes 0.4 to 0.57 us (scratch decks at
+every corner).
+
+9. Start-up bench that a stuck core passed
+==========================================
+
+The first start-up bench checked only that the core came up after the supply
+ramp, so a core that stayed off after a release of pd would have passed. The
+bench now requires both final currents and prints no time otherwise; with the
+start-up device removed it printed none.
+
+10. Power-down current of a balanced latch
+==========================================
+
+The first pd bench read 103.9 uA at fast_hot (``signoff run``), almost all
+of it in the comparator. With the preamp powered down both latch inputs sit
+at vdd, and the operating point left the NAND SR latch balanced at mid-rail
+with both sides conducting. A real latch never holds that state, so the bench
+now starts the comparator output at 0 V (the decision held when pd rose), and
+the same deck then reads 2.94 uA (scratch copy of the pd deck at fast_hot).
