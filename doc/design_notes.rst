@@ -97,3 +97,45 @@ at vdd, and the operating point left the NAND SR latch balanced at mid-rail
 with both sides conducting. A real latch never holds that state, so the bench
 now starts the comparator output at 0 V (the decision held when pd rose), and
 the same deck then reads 2.94 uA (scratch copy of the pd deck at fast_hot).
+
+11. Op-amp gain
+===============
+
+The first op-amp reached 69 dB at typ, because the NMOS current sink of the
+second stage set its gain near 22 (this NMOS reaches gm/gds of 20 to 50
+only). Cascoding the sinks gave about 80 dB. At slow_hot the gain then fell
+to 65.5 dB, because the NMOS cascode had only 0.06 V across it out of 0.24 V
+of headroom. A smaller level-shift resistor (60 to 45 kOhm) and wider cascode
+and output PMOS brought it to 74.7 dB (``signoff sim ... opamp``).
+
+12. Output common mode at slow_cold
+===================================
+
+The output common mode sat 21 mV low at slow_cold. The CMFB diodes used
+2.5 um fingers and the loads 1.25 um, and the narrow-width effect broke the
+mirror ratio by about 5%. With equal finger widths the error is 4.5 mV.
+
+13. Common-mode margin
+======================
+
+The CMFB loop had 36° of margin in the integration network and 45° in reset,
+too strong for 3.6 pF on each output. Part of each first-stage load now sits
+on the reference diode, which lowers the common-mode loop gain, and the margin
+is 63° or more at the corners run.
+
+14. Wake-up kick from the reset switch
+======================================
+
+The wake bench first read 10.7 us instead of under 1 us. Releasing
+``int_reset`` kicked the output common mode by 24 to 41 mV within 0.2 ns
+through the switch that shorts the outputs. A unit-size switch, a slow
+reset buffer and 0.6 pF shunts on the outputs brought the wake time to
+0.35 to 0.98 us at the corners run.
+
+15. Operating point of the op-amp bench
+=======================================
+
+With floating top plates and an open-loop op-amp, the DC solve of the op-amp
+bench failed or fell back to a transient solve that gave wrong states. The
+bench holds the op-amp inputs at vcm through inductors (open above 1 kHz, far
+below the loop crossovers) and the top plates through 10 MOhm.
