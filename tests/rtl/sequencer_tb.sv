@@ -246,14 +246,18 @@ module sequencer_tb;
         return sum / 8.0;
     endfunction
 
-    task automatic dc_case(input real value, input real comparator_offset, input bit check_start);
-        real early, late;
+    task automatic run_dc(input real value, input real comparator_offset);
         power_down();
         steps(4);
         input_code = value;
         offset = comparator_offset;
         wake();
         run_to_conversion(32);
+    endtask
+
+    task automatic dc_case(input real value, input real comparator_offset, input bit check_start);
+        real early, late;
+        run_dc(value, comparator_offset);
         early = mean_code(2);
         late = mean_code(25);
         if (check_start)
@@ -269,12 +273,7 @@ module sequencer_tb;
     // listed miss and left out of the tally.
     task automatic dc_miss(input real value, input real comparator_offset);
         real late;
-        power_down();
-        steps(4);
-        input_code = value;
-        offset = comparator_offset;
-        wake();
-        run_to_conversion(32);
+        run_dc(value, comparator_offset);
         late = mean_code(25);
         $display("listed miss: input %.2f offset %.1f: mean of conversions 26 to 33 is %.3f, ovr %b",
                  value, comparator_offset, late, ovr);
