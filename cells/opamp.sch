@@ -94,6 +94,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2100 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {parks the outputs at vss} 40 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=M45 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode at the pair density holds M3 at the tail voltage, so DIBL in the cold no longer inflates the level-shift current taken from the pair} 840 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=R5 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kOhm drops each sense diode drain to the level of o1p and o1n, so the 7:4 and 5:4 loads see the Vsd of their diodes} 1240 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=R6 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
@@ -102,7 +107,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=pb}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=pc}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
@@ -222,11 +227,11 @@ C {lab_pin.sym} 1620 1470 0 1 {name=l125 lab=ct2}
 C {lab_pin.sym} 1580 1500 0 0 {name=l126 lab=ibias}
 C {lab_pin.sym} 1620 1530 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1620 1500 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} 2020 1530 0 1 {name=l129 lab=cm}
+C {lab_pin.sym} 2020 1530 0 1 {name=l129 lab=dcm}
 C {lab_pin.sym} 1980 1500 0 0 {name=l130 lab=cm}
 C {lab_pin.sym} 2020 1470 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 2020 1500 0 1 {name=l132 lab=vdd}
-C {lab_pin.sym} 20 1830 0 1 {name=l133 lab=cr}
+C {lab_pin.sym} 20 1830 0 1 {name=l133 lab=dcr}
 C {lab_pin.sym} -20 1800 0 0 {name=l134 lab=cr}
 C {lab_pin.sym} 20 1770 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 20 1800 0 1 {name=l136 lab=vdd}
@@ -282,3 +287,11 @@ C {lab_pin.sym} 420 2370 0 1 {name=l185 lab=outn}
 C {lab_pin.sym} 380 2400 0 0 {name=l186 lab=pdx}
 C {lab_pin.sym} 420 2430 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 420 2400 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 820 2370 0 1 {name=l189 lab=pb}
+C {lab_pin.sym} 780 2400 0 0 {name=l190 lab=vcm}
+C {lab_pin.sym} 820 2430 0 1 {name=l191 lab=pc}
+C {lab_pin.sym} 820 2400 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 1200 2370 0 1 {name=l193 lab=dcm}
+C {lab_pin.sym} 1200 2430 0 1 {name=l194 lab=cm}
+C {lab_pin.sym} 1600 2370 0 1 {name=l195 lab=dcr}
+C {lab_pin.sym} 1600 2430 0 1 {name=l196 lab=cr}

@@ -139,3 +139,18 @@ With floating top plates and an open-loop op-amp, the DC solve of the op-amp
 bench failed or fell back to a transient solve that gave wrong states. The
 bench holds the op-amp inputs at vcm through inductors (open above 1 kHz, far
 below the loop crossovers) and the top plates through 10 MOhm.
+
+16. Output common mode at fast_cold
+===================================
+
+The wake bench read 10.74 us at fast_cold (``signoff sim ... wake``): the
+output common mode settled 8.3 mV from vcm, so the small step at the release
+of ``int_reset`` left the 10 mV band. The level-shift mirror that biases the
+input cascode had its drain at 0.70 to 0.86 V against 0.25 to 0.34 V on its
+reference diode, and in weak inversion when cold it carried 30% more than
+intended, current taken from the input pair that the weakened CMFB (7 to 5
+load split) corrected with only about 25 uS. A cascode on that mirror, with
+its gate on vcm, and 10 kOhm between each CMFB diode's drain and gate, which
+brings the diodes to the drain voltage of the loads, leave at most 3.0 mV of
+error (slow_hot) and a wake time of 0.50 us at fast_cold. A stronger split
+(8 to 4) halved the error but took the CM margin to 44.5° at fast_hot.
