@@ -71,15 +71,22 @@ iinject_n 0  outn  dc 0 ac 0 180
 * mode: with H = vout_cm / vcm the loop gain is H / (1 - H).
 vcm_inject  vcm  vcm_amp  dc 0 ac 0
 
-* A DC analysis cannot hold the charge of the op-amp inputs and the top
-* plates. Inductors set the op-amp inputs at vcm for the operating point and
-* are open above 1 kHz, far below the loop crossovers. The top plates get
-* 10 MOhm instead, because a second inductor through the closed integrate
-* switch stops the DC solver at slow_cold.
-lhold_sp  sump  vcm  1k
-lhold_sn  sumn  vcm  1k
-rhold_tp  topp  vcm  10meg
-rhold_tn  topn  vcm  10meg
+* DC level of the op-amp inputs and the top plates
+* A DC analysis cannot hold their charge. In the integration and hold networks
+* the op-amp inputs go to vcm through 1 kH and 1 kOhm, open above 1 kHz and far
+* below the loop crossovers, and the top plates through 10 MOhm. A 10 MOhm tie
+* at the inputs stops the DC solver in the integration network, which has no
+* DC feedback, and the transient fallback leaves the outputs at the rails.
+* In the reset network the reset switches hold the inputs and the input tie is
+* opened (1 TOhm): any tie beside them, with the switch across the outputs,
+* stops the DC solver at slow_cold.
+.param input_tie=1k
+lhold_sp  sump     hold_sp  1k
+lhold_sn  sumn     hold_sn  1k
+rhold_sp  hold_sp  vcm      {input_tie}
+rhold_sn  hold_sn  vcm      {input_tie}
+rhold_tp  topp     vcm      10meg
+rhold_tn  topn     vcm      10meg
 
 *---- Open-loop op-amp ---------------------------------------------------------
 * Its own bias, inputs at vcm through 100 Ohm, the comparator's pair 2 as load
@@ -104,14 +111,17 @@ foreach network 1 2 3
   if $network = 1
     alterparam integrate_level=1
     alterparam reset_level=0
+    alterparam input_tie=1k
   end
   if $network = 2
     alterparam integrate_level=0
     alterparam reset_level=0
+    alterparam input_tie=1k
   end
   if $network = 3
     alterparam integrate_level=0
     alterparam reset_level=1
+    alterparam input_tie=1e12
   end
   reset
   alter @vbreak_p[acmag]=0.5
@@ -135,12 +145,15 @@ alter @vol_n[acmag]=0.5
 ac dec 5 1 1k
 let gain_ol = db(v(out_ol_p) - v(out_ol_n))
 let dc_gain = -999
-meas ac dc_gain find gain_ol at=10
+meas ac dc_gain find gain_ol at=10 > /dev/null
 set dc_gain = "$&dc_gain"
 
 *---- Margins ------------------------------------------------------------------
 * Tian: T = (Tv * Ti - 1) / (Tv + Ti + 2), on differential quantities. Results
 * are kept as variables because each measure lands in its own plot.
+* Margins are read where the gain last falls through 0 dB. At slow_cold the
+* reset loop rises just above unity from 0.2 to 6 MHz, and its first crossing
+* is a rising one with the phase still leading.
 setplot ac3
 let tv = -(ac1.v(amp_p) - ac1.v(amp_n)) / (ac1.v(outp) - ac1.v(outn))
 let ia = ac2.i(vbreak_p) - ac2.i(vbreak_n)
@@ -157,10 +170,10 @@ let pm = -999
 let cm_pm = -999
 let peak = vecmax(loop_db)
 if peak > 0
-  meas ac ugf when loop_db=0
-  meas ac pm find loop_pm when loop_db=0
+  meas ac ugf when loop_db=0 fall=last > /dev/null
+  meas ac pm find loop_pm when loop_db=0 fall=last > /dev/null
 end
-meas ac cm_pm find loop_cm_pm when loop_cm_db=0
+meas ac cm_pm find loop_cm_pm when loop_cm_db=0 fall=last > /dev/null
 set integration_peak = "$&peak"
 set integration_ugf = "$&ugf"
 set integration_pm = "$&pm"
@@ -182,10 +195,10 @@ let pm = -999
 let cm_pm = -999
 let peak = vecmax(loop_db)
 if peak > 0
-  meas ac ugf when loop_db=0
-  meas ac pm find loop_pm when loop_db=0
+  meas ac ugf when loop_db=0 fall=last > /dev/null
+  meas ac pm find loop_pm when loop_db=0 fall=last > /dev/null
 end
-meas ac cm_pm find loop_cm_pm when loop_cm_db=0
+meas ac cm_pm find loop_cm_pm when loop_cm_db=0 fall=last > /dev/null
 set hold_peak = "$&peak"
 set hold_ugf = "$&ugf"
 set hold_pm = "$&pm"
@@ -207,10 +220,10 @@ let pm = -999
 let cm_pm = -999
 let peak = vecmax(loop_db)
 if peak > 0
-  meas ac ugf when loop_db=0
-  meas ac pm find loop_pm when loop_db=0
+  meas ac ugf when loop_db=0 fall=last > /dev/null
+  meas ac pm find loop_pm when loop_db=0 fall=last > /dev/null
 end
-meas ac cm_pm find loop_cm_pm when loop_cm_db=0
+meas ac cm_pm find loop_cm_pm when loop_cm_db=0 fall=last > /dev/null
 set reset_peak = "$&peak"
 set reset_ugf = "$&ugf"
 set reset_pm = "$&pm"

@@ -154,3 +154,19 @@ its gate on vcm, and 10 kOhm between each CMFB diode's drain and gate, which
 brings the diodes to the drain voltage of the loads, leave at most 3.0 mV of
 error (slow_hot) and a wake time of 0.50 us at fast_cold. A stronger split
 (8 to 4) halved the error but took the CM margin to 44.5° at fast_hot.
+
+17. Operating point of the reset network at slow_cold
+=====================================================
+
+The opamp bench did not finish at slow_cold: the inductor tie that holds the
+op-amp inputs at vcm, together with the switch that shorts the outputs, stopped
+the DC solver, and the transient fallback then rang a 1 kH tank against the
+input capacitance for up to 25 minutes. Without the bench's tie the reset
+network converges to the same point (outputs at 0.645 V, inputs at vcm), so
+the circuit has one operating point there. The tie is now opened in the reset
+network, where the reset switches hold the inputs, and kept behind 1 kOhm in
+the integration and hold networks, where a high-ohmic tie left the DC level
+undefined and the fallback railed the outputs. Each corner now takes 1 to
+1.7 minutes of CPU. The margins are read at the last falling 0 dB crossing,
+because at slow_cold the reset loop rises just above unity between 0.2 and
+6 MHz and the first crossing gave a false 205°.
