@@ -53,11 +53,11 @@ the schematic with estimated wire loads; nothing is drawn or extracted yet.
 | SNDR, −1 dBFS near 600 Hz, every corner with mismatch (sndr; stretch 78 dB) | ≥ 72 dB | | | model, not built |
 | Model against transistors, mean of eight codes (agreement) | ≤ 1 LSB | | | model, not built |
 
-The codes of the dc runs alternate between 637 and 638 from the third
-conversion at every corner, as the loop shapes the residue of an input at
-code 637.5. α, the top plates' charge-sharing ratio, measured 0.939 to 0.959
+The dc runs give only codes 637 and 638 from the third conversion on, at
+every corner, as the loop shapes the residue of an input at code 637.5. α, the top plates' charge-sharing ratio, measured 0.939 to 0.959
 over the corners. Power is 105 uW at slow_cold and 380 uW at fast_hot,
-where the constant-gm bias raises every current; the row holds at typ only.
+where the constant-gm bias raises every current; the power row is stated at
+typ only.
 The op-amp's integration-network crossover is 6.7 MHz at slow_cold, about
 35 MHz of unity-gain frequency with β ≈ 0.19.
 
