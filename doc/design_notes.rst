@@ -31,7 +31,7 @@ top-plate difference moved by 0.2 uV (0.0001 LSB). The converter decks set
 
 With ``rst_n`` low from the start of a run, the flops saw no falling edge of
 their asynchronous reset and stayed unknown until the first clock edge, so
-``analog_pd`` and ``int_reset`` were low for the first 1.3 us in ngspice.
+``analog_pd`` and ``int_reset`` were low for the first 1.3 us (scratch ngspice deck of the sequencer with a behavioural comparator).
 ``rst_n`` now forces every output to its parked level directly.
 
 4. Time steps of the converter runs
@@ -113,7 +113,8 @@ and output PMOS brought it to 74.7 dB (``signoff sim ... opamp``).
 
 The output common mode sat 21 mV low at slow_cold. The CMFB diodes used
 2.5 um fingers and the loads 1.25 um, and the narrow-width effect broke the
-mirror ratio by about 5%. With equal finger widths the error is 4.5 mV.
+mirror ratio by about 5%. With equal finger widths the error is 4.5 mV
+(design runs of the op-amp on the schematic, not kept).
 
 13. Common-mode margin
 ======================
@@ -121,7 +122,7 @@ mirror ratio by about 5%. With equal finger widths the error is 4.5 mV.
 The CMFB loop had 36° of margin in the integration network and 45° in reset,
 too strong for 3.6 pF on each output. Part of each first-stage load now sits
 on the reference diode, which lowers the common-mode loop gain, and the margin
-is 63° or more at the corners run.
+is 63° or more at the corners run (``signoff sim ... opamp``, schematic).
 
 14. Wake-up kick from the reset switch
 ======================================
@@ -130,7 +131,7 @@ The wake bench first read 10.7 us instead of under 1 us. Releasing
 ``int_reset`` kicked the output common mode by 24 to 41 mV within 0.2 ns
 through the switch that shorts the outputs. A unit-size switch, a slow
 reset buffer and 0.6 pF shunts on the outputs brought the wake time to
-0.35 to 0.98 us at the corners run.
+0.35 to 0.98 us at the corners run (``signoff sim ... wake``, schematic).
 
 15. Operating point of the op-amp bench
 =======================================
