@@ -18,7 +18,7 @@ vinn      vinn_src  0  {vref/2}
 rinp      vinp_src  vinp  100
 rinn      vinn_src  vinn  100
 
-xbias     vref  pd  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
+xbias     vref  pd  int_reset  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
 
 *---- Sequencer outputs --------------------------------------------------------
 * Code 637 held on the array, tracking and top-plate reset off. The integrate
@@ -90,7 +90,7 @@ rhold_tn  topn     vcm      10meg
 
 *---- Open-loop op-amp ---------------------------------------------------------
 * Its own bias, inputs at vcm through 100 Ohm, the comparator's pair 2 as load
-xbias_ol  vref  pd  ibias_ol  ibias_preamp_ol  vcm_ol  vdd  0  bias
+xbias_ol  vref  pd  0  ibias_ol  ibias_preamp_ol  vcm_ol  vdd  0  bias
 vol_p     vcm_ol  in_ol_p  dc 0 ac 0
 vol_n     vcm_ol  in_ol_n  dc 0 ac 0 180
 rol_p     in_ol_p  sum_ol_p  100

@@ -18,7 +18,7 @@ vinn      vinn_src  0  {vref/2}
 rinp      vinp_src  vinp  100
 rinn      vinn_src  vinn  100
 
-xbias     vref  pd  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
+xbias     vref  pd  top_reset  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
 
 *---- Sequencer outputs --------------------------------------------------------
 * The array holds code 512 while the top plates and the integrator are reset.

@@ -14,8 +14,8 @@ span: whole converter, ten conversions of a DC input from a cold start
 .option reltol=1e-3
 
 *---- Supplies and reference ------------------------------------------------------
-* vdda ramps from 0 V with pd low, so the top plates and the integrator start
-* discharged. Source impedances: supply 0.5 Ohm, reference 2 Ohm.
+* vdda ramps from 0 V with pd low. Source impedances: supply 0.5 Ohm,
+* reference 2 Ohm.
 vdda    vdda_src  0  pwl(0 0 2u {vdd})
 rdda    vdda_src  vdda  0.5
 vref    vref_src  0  {vref}
@@ -42,6 +42,10 @@ rpd     pd_src    pd  100
 cpd     pd        0  20f
 
 *---- Converter ----------------------------------------------------------------
+* Top plates and integrator discharged at t = 0. Without these the operating
+* point with vref present puts both top plates near 0.75 V.
+.ic v(xana.topp)=0 v(xana.topn)=0 v(xana.xint.sump)=0 v(xana.xint.sumn)=0
+.ic v(xana.outp)=0 v(xana.outn)=0
 xseq    clk  rst_n  pd  cmp  track  top_reset  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 +       integrate  int_reset  cmp_clk  analog_pd
 +       dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0  valid  ovr  ready
@@ -57,18 +61,19 @@ vlevel_vdd    level_vdd    0  {vdd}
 .control
 save v(xana.topp) v(xana.topn) v(track) v(cmp_clk) v(integrate) v(valid)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
-+ v(dout1) v(dout0) i(vdda) v(level_vdiff) v(level_vref) v(level_vdd)
++ v(dout1) v(dout0) i(vdda) i(vref) v(level_vdiff) v(level_vref) v(level_vdd)
 tran 10n 94u
 rusage totiter traniter tranpoints trantime
 let topp = v(xana.topp)
 let topn = v(xana.topn)
 let i_vdd = i(vdda)
+let i_ref = i(vref)
 let vdiff = v(level_vdiff)
 let vref = v(level_vref)
 let vdd = v(level_vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata converter.dat topp topn track cmp_clk integrate valid dout9 dout8 dout7
-+ dout6 dout5 dout4 dout3 dout2 dout1 dout0 i_vdd vdiff vref vdd
++ dout6 dout5 dout4 dout3 dout2 dout1 dout0 i_vdd i_ref vdiff vref vdd
 .endc
 .end

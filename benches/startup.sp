@@ -17,8 +17,13 @@ rreference  reference  vref  100
 vpower_down  power_down  0  pwl(0 0 40u 0 40.002u {vdd} 50u {vdd} 50.002u 0)
 rpower_down  power_down  pd  1k
 
+* Resets held high, as the sequencer holds them in power-down and in the wake
+* wait, so the switched vcm divider is on after the release
+vreset  reset_src  0  pwl(0 0 20u {vdd})
+rreset  reset_src  reset  1k
+
 *---- Bias generator and its loads --------------------------------------------
-xbias  vref  pd  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
+xbias  vref  pd  reset  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
 
 * Diodes of the op-amp and the preamp, each behind an ammeter
 vopamp   ibias_opamp   opamp_diode   0

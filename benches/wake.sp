@@ -23,7 +23,7 @@ rdda      vdd_src   vdd  0.5
 vref      vref_src  0  pwl(0 0 {t_ramp} {vref})
 rref      vref_src  vref  2
 
-xbias     vref  pd  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
+xbias     vref  pd  int_reset  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
 
 *---- Sequencer outputs --------------------------------------------------------
 * pd and int_reset follow the supply until the release, edges 2 ns

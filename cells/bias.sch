@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -600 -980 0 0 {name=p1 lab=vref}
 C {ipin.sym} -600 -960 0 0 {name=p2 lab=pd}
+C {ipin.sym} -600 -840 0 0 {name=p8 lab=reset}
 C {opin.sym} -600 -940 0 0 {name=p3 lab=ibias_opamp}
 C {opin.sym} -600 -920 0 0 {name=p4 lab=ibias_preamp}
 C {opin.sym} -600 -900 0 0 {name=p5 lab=vcm}
@@ -115,11 +116,11 @@ C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R3 w=0.5e-6 l=1248e-6 model=rppd body=vss
 C {lab_pin.sym} 0 870 0 1 {name=l69 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 0 930 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {650 kOhm} 40 880 0 0 0.2 0.2 {}
-T {Vcm divider, off in power-down} 260 690 0 0 0.3 0.3 {}
+T {Vcm divider, on during resets} 260 690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M17 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l71 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 320 830 0 1 {name=l72 sig_type=std_logic lab=vreft}
-C {lab_pin.sym} 280 800 0 0 {name=l73 sig_type=std_logic lab=pdi}
+C {lab_pin.sym} 280 800 0 0 {name=l73 sig_type=std_logic lab=swb}
 C {lab_pin.sym} 320 800 0 1 {name=l74 sig_type=std_logic lab=vdd}
 T {80 uA from vref. The 2.9 kOhm source charges 30 pF of top plates from 0 V to 0.64 V in 0.6 us} 360 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=R4 w=2e-6 l=33.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -132,17 +133,56 @@ C {lab_pin.sym} 400 1030 0 1 {name=l78 sig_type=std_logic lab=vcmb}
 T {8.1 kOhm} 440 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=M18 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l79 sig_type=std_logic lab=vcmb}
-C {lab_pin.sym} 280 1100 0 0 {name=l80 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 280 1100 0 0 {name=l80 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 320 1130 0 1 {name=l81 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 320 1100 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {stacked pair: one switch leaks 0.14 uA at fast_hot and pulls vcm 30 mV low in power-down} 360 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M19 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l83 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 280 1200 0 0 {name=l84 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 280 1200 0 0 {name=l84 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 320 1230 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1200 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {Decoupling} 760 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 1 {name=l89 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1000 930 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C3 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 1 {name=l91 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1200 930 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 870 0 1 {name=l87 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 800 930 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {3.8 pF} 840 880 0 0 0.2 0.2 {}
+T {11.3 pF in three units: the divider's switch-off kicks vcm by about 8 mV into 3.8 pF} 840 820 0 0 0.2 0.2 {}
+T {Divider switch: reset and not pd} 1460 590 0 0 0.3 0.3 {}
+T {the divider draws 80 uA, so it runs only while the top plates or the integrator are reset} 1460 620 0 0 0.2 0.2 {}
+T {fast, matched edges: the two halves of the divider must turn off together, or vcm runs towards one rail in between} 1460 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 670 0 1 {name=lm20_0 sig_type=std_logic lab=swb}
+C {lab_pin.sym} 1480 700 0 0 {name=lm20_1 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 1520 730 0 1 {name=lm20_2 sig_type=std_logic lab=nmid}
+C {lab_pin.sym} 1520 700 0 1 {name=lm20_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 1 {name=lm21_0 sig_type=std_logic lab=nmid}
+C {lab_pin.sym} 1480 800 0 0 {name=lm21_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1520 830 0 1 {name=lm21_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 800 0 1 {name=lm21_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 670 0 1 {name=lm22_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 700 0 0 {name=lm22_1 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 1820 730 0 1 {name=lm22_2 sig_type=std_logic lab=swb}
+C {lab_pin.sym} 1820 700 0 1 {name=lm22_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 1 {name=lm23_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 800 0 0 {name=lm23_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1820 830 0 1 {name=lm23_2 sig_type=std_logic lab=swb}
+C {lab_pin.sym} 1820 800 0 1 {name=lm23_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 700 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 670 0 1 {name=lm24_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 700 0 0 {name=lm24_1 sig_type=std_logic lab=swb}
+C {lab_pin.sym} 2120 730 0 1 {name=lm24_2 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2120 700 0 1 {name=lm24_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=lm25_0 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2080 800 0 0 {name=lm25_1 sig_type=std_logic lab=swb}
+C {lab_pin.sym} 2120 830 0 1 {name=lm25_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 800 0 1 {name=lm25_3 sig_type=std_logic lab=vss}

@@ -171,3 +171,31 @@ undefined and the fallback railed the outputs. Each corner now takes 1 to
 1.7 minutes of CPU. The margins are read at the last falling 0 dB crossing,
 because at slow_cold the reset loop rises just above unity between 0.2 and
 6 MHz and the first crossing gave a false 205°.
+
+18. vcm kick from the switched divider
+======================================
+
+With the low-resistance divider switched in only while a reset runs, the
+wake bench read 10.75 us at slow_cold (``signoff sim ... wake``): the divider
+turned off with ``int_reset`` and its switches (a 40 um PMOS at the top, two
+stacked 10 um NMOS at the bottom) kicked vcm down by 8.4 mV into 3.8 pF within
+1 ns, and the output common mode lagged it by up to 11.2 mV. Slowing the
+switch-off edges made it worse (58 mV), because the PMOS half then turned off
+well before the NMOS half and the lower half pulled vcm down in between. The
+edges stay fast and matched, and vcm is decoupled by 11.3 pF (three 3.8 pF
+units). The wake time at slow_cold is 0.98 us again.
+
+19. Mismatch of multiplied MOS
+==============================
+
+The op-amp's matched mirrors (CMFB loads of 7 and 5 units, tail, reference)
+use ``m`` on one instance, which draws one mismatch value for all copies. The
+kit's mismatch model of the sg13_lv MOS (read in the model library that its
+``mos_*_mismatch`` corner sections include) gives each instance a threshold shift and a mobility factor with a sigma scaled by
+1/sqrt(m w l), so an ``m`` instance draws the mismatch of one device of its
+whole area, which is what one side of a mirror is. Its width and length
+offsets are drawn once per instance and not scaled by ``m``, a small term at
+these sizes. The mirrors therefore stay as ``m`` instances. The MIM
+capacitors are different: ``cap_cmim`` scales by the area of one instance, so
+the DAC and C3 units that must differ from each other stay instanced one by
+one.

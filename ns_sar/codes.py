@@ -21,7 +21,8 @@ def figures(path):
 
 def report(result, out=sys.stdout):
     print("codes: " + " ".join(str(code) for code in result["codes"]), file=out)
-    for name in ("alpha", "residue_max_lsb", "mean_error_lsb", "first_error_lsb", "power_uw"):
+    for name in ("alpha", "residue_max_lsb", "mean_error_lsb", "first_error_lsb", "power_uw",
+                 "iref_ua"):
         print(f"{name} = {result[name]:.6g}", file=out)
 
 

@@ -81,11 +81,11 @@ def read_codes(table, threshold):
     return strobes[:len(codes)], codes
 
 
-def _supply_power_uw(current, vdd):
+def _drawn_ua(current, name):
     # ngspice counts a source's current into its positive node
     if current >= 0:
-        raise WaveformError(f"the supply sinks {current:.4g} A on average")
-    return -current * vdd * 1e6
+        raise WaveformError(f"the {name} sinks {current:.4g} A on average")
+    return -current * 1e6
 
 
 def analyse(table, vdiff, vref, vdd, first=3, last=10):
@@ -115,13 +115,15 @@ def analyse(table, vdiff, vref, vdd, first=3, last=10):
 
     alpha = alpha_from_steps(steps)
     kept = codes[first - 1:last]
-    supply = column(table, "i_vdd")
-    current = average(time, supply, strobes[first - 2], strobes[last - 1])
+    window = strobes[first - 2], strobes[last - 1]
+    supply = average(time, column(table, "i_vdd"), *window)
+    reference = average(time, column(table, "i_ref"), *window)
     return {
         "codes": codes,
         "alpha": alpha,
         "residue_max_lsb": worst_residue_lsb(residues, alpha, vref),
         "mean_error_lsb": mean_error_lsb(kept, vdiff, vref),
         "first_error_lsb": abs(codes[0] - ideal_code(vdiff, vref)),
-        "power_uw": _supply_power_uw(current, vdd),
+        "power_uw": _drawn_ua(supply, "supply") * vdd,
+        "iref_ua": _drawn_ua(reference, "reference"),
     }

@@ -6,10 +6,23 @@
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/comparator.spice
 
+*---- Divider request ----------------------------------------------------------
+* OR of the two resets, which switches the low-resistance vcm divider in
+.subckt ns_sar_or2 a b y vdd vss
+xpa  mid  a    vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xpb  nor  b    mid  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xna  nor  a    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xnb  nor  b    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xpo  y    nor  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+xno  y    nor  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+.ends
+
+*---- Converter ----------------------------------------------------------------
 .subckt ns_sar_analog vinp vinn vref d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + track top_reset integrate int_reset cmp_clk pd cmp vdd vss
 
-xbias  vref  pd  ibias_opamp  ibias_preamp  vcm  vdd  vss  bias
+xreset  top_reset  int_reset  reset  vdd  vss  ns_sar_or2
+xbias  vref  pd  reset  ibias_opamp  ibias_preamp  vcm  vdd  vss  bias
 
 xdac   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
 +      topp  topn  vdd  vss  cdac

@@ -102,13 +102,14 @@ def test_alpha_from_steps():
 
 
 #---- Whole run -------------------------------------------------------------------
-def synthetic_run(path, codes, alpha=0.96, current=-100e-6, vdiff=0.24512):
+def synthetic_run(path, codes, alpha=0.96, current=-100e-6, reference=-15e-6,
+                  vdiff=0.24512):
     """Sequencer edges and top-plate levels of a converter run, sampled each 10 ns."""
     step = 10e-9
     start = 2 * PERIOD
     total = start + (len(codes) + 1) * 16 * PERIOD
     names = ["time", "topp", "topn", "track", "cmp_clk", "integrate", "valid"]
-    names += [f"dout{bit}" for bit in range(10)] + ["i_vdd", "vdiff", "vref", "vdd"]
+    names += [f"dout{bit}" for bit in range(10)] + ["i_vdd", "i_ref", "vdiff", "vref", "vdd"]
     rows, held = [], 0
     for index in range(int(total / step) + 1):
         now = index * step
@@ -129,7 +130,7 @@ def synthetic_run(path, codes, alpha=0.96, current=-100e-6, vdiff=0.24512):
                 held = code
         bits = [VDD if held >> bit & 1 else 0.0 for bit in range(10)]
         rows.append([now, 0.65 + top / 2, 0.65 - top / 2, track, cmp_clk, integrate, valid]
-                    + bits + [current, vdiff, VREF, VDD])
+                    + bits + [current, reference, vdiff, VREF, VDD])
     return write_table(path, names, rows)
 
 
@@ -142,6 +143,7 @@ def test_whole_run_figures(tmp_path):
     assert result["mean_error_lsb"] == pytest.approx(0.0014, abs=1e-3)
     assert result["first_error_lsb"] == pytest.approx(0.5014, abs=1e-3)
     assert result["power_uw"] == pytest.approx(120.0, rel=1e-3)
+    assert result["iref_ua"] == pytest.approx(15.0, rel=1e-3)
 
 
 def test_wrong_code_shows_in_residue(tmp_path):
@@ -158,6 +160,18 @@ def test_swapped_top_plates_fail(tmp_path):
 def test_supply_that_sinks_fails(tmp_path):
     with pytest.raises(WaveformError):
         figures(synthetic_run(tmp_path / "converter.dat", [637, 638] * 5, current=50e-6))
+
+
+def test_reference_that_sinks_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        figures(synthetic_run(tmp_path / "converter.dat", [637, 638] * 5, reference=15e-6))
+
+
+def test_reference_current_is_not_the_supply_current(tmp_path):
+    result = figures(synthetic_run(tmp_path / "converter.dat", [637, 638] * 5,
+                                   current=-100e-6, reference=-30e-6))
+    assert result["iref_ua"] == pytest.approx(30.0, rel=1e-3)
+    assert result["power_uw"] == pytest.approx(120.0, rel=1e-3)
 
 
 def test_too_few_conversions_fail(tmp_path):
