@@ -58,13 +58,14 @@ ccmp      cmp   0  10f
 .save v(outp) v(outn) v(vcm)
 
 .control
-* Output common mode within 10 mV of vcm for good: last exit after the
-* release, counted to 3 us after int_reset falls
+* Output common mode within 10 mV of vcm for good: the last sample outside the
+* band after the release, counted to 3 us after int_reset falls. A run that
+* ends outside the band reads the whole window, as a lower bound.
 tran 5n 28.8u
 let error = abs((v(outp) + v(outn)) / 2 - v(vcm))
-meas tran exit_1 when error=10e-3 from=15u to=28.8u cross=last
+let outside = (error gt 10e-3) * (time ge 15u)
+let time_1 = vecmax(outside * (time - 15u))
 meas tran error_1 find error at=28.8u
-let time_1 = exit_1 - 15u
 set time_1 = "$&time_1"
 set error_1 = "$&error_1"
 
@@ -72,26 +73,25 @@ alterparam start=2
 reset
 tran 5n 13.8u uic
 let error = abs((v(outp) + v(outn)) / 2 - v(vcm))
-meas tran exit_2 when error=10e-3 from=10n to=13.8u cross=last
+let outside = (error gt 10e-3) * (time ge 10n)
+let time_2 = vecmax(outside * (time - 10n))
 meas tran error_2 find error at=13.8u
-let time_2 = exit_2 - 10n
 set time_2 = "$&time_2"
 set error_2 = "$&error_2"
 
 if $error_1 > 10e-3 or $error_2 > 10e-3
-  echo "wake: output common mode not within 10 mV at the end"
-else
-  let worst = $time_1
-  if $time_2 > worst
-    let worst = $time_2
-  end
-  let time_ramp_us = $time_1 * 1e6
-  let time_ic_us = $time_2 * 1e6
-  let time_us = worst * 1e6
-  echo "time_ramp_us = $&time_ramp_us"
-  echo "time_ic_us = $&time_ic_us"
-  echo "time_us = $&time_us"
+  echo "wake: output common mode not within 10 mV at the end of a run"
 end
+let worst = $time_1
+if $time_2 > worst
+  let worst = $time_2
+end
+let time_ramp_us = $time_1 * 1e6
+let time_ic_us = $time_2 * 1e6
+let time_us = worst * 1e6
+echo "time_ramp_us = $&time_ramp_us"
+echo "time_ic_us = $&time_ic_us"
+echo "time_us = $&time_us"
 .endc
 
 .end
