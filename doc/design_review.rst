@@ -150,3 +150,82 @@ that covers it.
        bench, which holds this case as a listed miss until then.
      - Sequencer's own Icarus bench prints both cases as listed misses.
      - logic bench
+   * - L1
+     - minor
+     - dc and span were said to start with the top plates discharged, but
+       their operating point at t = 0 put both top plates near 0.75 V, so
+       the cold start of S1 was not the one run.
+     - The converter deck holds the top plates, the op-amp inputs and the
+       integrator outputs at 0 V for its operating point (``.ic``).
+     - ``first_code`` from that start, every corner.
+     - now
+   * - L2
+     - major
+     - The low-resistance vcm divider drew about 80 uA from vref for as long
+       as the converter was awake, 40% of the vdda power with no budget.
+     - The divider is switched in only while (``top_reset`` or
+       ``int_reset``) and not pd; vcm is decoupled by 11.3 pF, because the
+       divider's switch-off kicks vcm.
+     - ``dc`` prints the average vref current while converting; the
+       project's row ``reference_current`` holds it at 20 uA at every
+       corner; ``pd`` keeps ``int_reset`` high.
+     - now
+   * - L3
+     - minor
+     - The open item on ``m`` mirror units assumed that an ``m`` device
+       draws too little mismatch.
+     - The kit scales each MOS's mismatch by 1/sqrt(m·w·l), so an ``m``
+       instance draws that of one device of its whole area; the mirrors stay
+       as they are and the DAC and C3 units stay instanced one by one.
+     - Design note 19.
+     - now
+   * - L4
+     - minor
+     - Active power spans about 105 to 380 uW over the corners, and the
+       datasheet gave it at typ only.
+     - None needed for the row, which is held at typ; the datasheet gives
+       power at every corner.
+     - ``dc`` power at every corner, in the README.
+     - now
+   * - T1
+     - major
+     - CI time: with the model's 50 runs, the fault check after all other
+       checks and a second configuration, the wall time would reach 30 to
+       44 minutes.
+     - Budget by wall time, phase by phase; the model's block runs go into
+       dc at typ only.
+     - CI wall time per phase and the longest single run, in the README.
+     - now
+   * - T2
+     - major
+     - A model-moving fault aimed at agreement or power reruns a 10-minute
+       dc run alone, and agreement cannot see a fault in a block that the
+       model reads its parameters from.
+     - The model-moving fault aims at the project's row ``k_typ`` (k at
+       most 1 at typ, without samples).
+     - ``k_typ`` and its planted fault.
+     - model fault
+   * - T3
+     - major
+     - A divider switched in while ``int_reset`` is high stays on through
+       power-down, because the sequencer holds ``int_reset`` high while
+       parked: about 88 uA at fast_hot.
+     - The switch is enabled by (``top_reset`` or ``int_reset``) and not pd.
+     - ``pd`` with ``int_reset`` held high.
+     - now
+   * - T4
+     - minor
+     - The reference budget left out the DAC's own charge and the always-on
+       divider: 15.9 to 17.5 uA against 15.
+     - Itemised budget with a 20 uA limit.
+     - ``dc`` reference current at every corner.
+     - now
+   * - T5
+     - minor
+     - Op-amp gain and offset cannot come from an operating point of the
+       hold network, and α from the cdac alone reads high.
+     - Offset with DC feedback through large inductors, gain from a second
+       operating point or ``.tf``, G from an AC ratio of the integration
+       network, α from the cdac with its real loads.
+     - ``model`` parameters and the tests of their extraction.
+     - now
