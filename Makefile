@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all netlists rtl packages test signoff clean
+.PHONY: all netlists rtl packages test signoff crossed clean
 
 all: netlists rtl
 
@@ -28,6 +28,25 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+#---- Crossed corners -----------------------------------------------------------
+# Each bench once at each crossed corner, outside CI; `make -j4 crossed`. A failed
+# row is recorded in its log and the summary, and does not stop the others.
+CROSSED_CORNERS := slow_cold_fast_passives fast_hot_low_supply slow_hot_fast_passives \
+                   fast_cold_slow_passives fast_hot_slow_passives
+CROSSED_BENCHES := startup wake opamp settle pd dc
+CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),\
+                   $(foreach corner,$(CROSSED_CORNERS),$(BUILD)/crossed/$(bench).$(corner).log))
+
+crossed: $(CROSSED_RUNS)
+	@grep -h '^row \|^[a-z_]* [a-z_]*: ' $(CROSSED_RUNS) > $(BUILD)/crossed/summary.txt || true
+	@cat $(BUILD)/crossed/summary.txt
+
+$(BUILD)/crossed/%.log: | all
+	@mkdir -p $(@D)
+	signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) \
+	    --corner $(word 2,$(subst ., ,$*)) --out $(BUILD)/crossed/$* > $@.part 2>&1; \
+	    echo "exit status $$?" >> $@.part; mv $@.part $@
+
 #---- Checks -------------------------------------------------------------------
 packages:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -40,3 +59,23 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+#---- Op-amp layout ------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+# A few seconds, so it is part of every build
+all: layout
+
+layout: $(BUILD)/layout/opamp.gds
+
+$(BUILD)/layout/opamp.gds: layout/opamp.tcl
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null \
+	    > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
+	@grep -q '^opamp: wrote' $(@D)/magic.log || { tail -20 $(@D)/magic.log; rm -f $@; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py

@@ -55,11 +55,8 @@ xro  outp  outn  rst  vdd  vss  tgate
 xkp  outp  vss  cap_cmim  w=20u  l=20u
 xkn  outn  vss  cap_cmim  w=20u  l=20u
 
-* Estimated wire loads
-csp  sump  vss  20f
-csn  sumn  vss  20f
-cop  outp  vss  15f
-con  outn  vss  15f
+* The op-amp's pins and their wiring come from its extracted layout, so the
+* network carries no wire-load estimate of its own.
 .ends integrator_network
 
 *---- Integrator ---------------------------------------------------------------
