@@ -31,6 +31,8 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 #---- Crossed corners -----------------------------------------------------------
 # Each bench once at each crossed corner, outside CI; `make -j4 crossed`. A failed
 # row is recorded in its log and the summary, and does not stop the others.
+# CROSSED_VIEW= (empty) runs the drawn op-amp extracted instead of its schematic.
+CROSSED_VIEW    ?= --schematic
 CROSSED_CORNERS := slow_cold_fast_passives fast_hot_low_supply slow_hot_fast_passives \
                    fast_cold_slow_passives fast_hot_slow_passives
 CROSSED_BENCHES := startup wake opamp settle pd dc
@@ -43,7 +45,7 @@ crossed: $(CROSSED_RUNS)
 
 $(BUILD)/crossed/%.log: | all
 	@mkdir -p $(@D)
-	signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) \
+	signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) $(CROSSED_VIEW) \
 	    --corner $(word 2,$(subst ., ,$*)) --out $(BUILD)/crossed/$* > $@.part 2>&1; \
 	    echo "exit status $$?" >> $@.part; mv $@.part $@
 

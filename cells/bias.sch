@@ -117,27 +117,27 @@ C {lab_pin.sym} 0 870 0 1 {name=l69 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 0 930 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {650 kOhm} 40 880 0 0 0.2 0.2 {}
 T {Vcm divider, on during resets} 260 690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M17 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M17 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l71 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 320 830 0 1 {name=l72 sig_type=std_logic lab=vreft}
 C {lab_pin.sym} 280 800 0 0 {name=l73 sig_type=std_logic lab=swb}
 C {lab_pin.sym} 320 800 0 1 {name=l74 sig_type=std_logic lab=vdd}
-T {80 uA from vref. The 2.9 kOhm source charges 30 pF of top plates from 0 V to 0.64 V in 0.6 us} 360 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=R4 w=2e-6 l=33.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {20 uA from vref. The 11.6 kOhm source charges 30 pF of top plates and 11.3 pF of decoupling from 0 V within the 10.7 us wake wait} 360 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=R4 w=1e-6 l=66.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 870 0 1 {name=l75 sig_type=std_logic lab=vreft}
 C {lab_pin.sym} 400 930 0 1 {name=l76 sig_type=std_logic lab=vcm}
-T {4.3 kOhm, with M17 sets vcm = 0.65 vref} 440 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=R5 w=2e-6 l=62.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {17 kOhm, with M17 sets vcm = 0.65 vref} 440 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=R5 w=1e-6 l=124.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 970 0 1 {name=l77 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 400 1030 0 1 {name=l78 sig_type=std_logic lab=vcmb}
-T {8.1 kOhm} 440 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=M18 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32 kOhm} 440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=M18 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l79 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 280 1100 0 0 {name=l80 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 320 1130 0 1 {name=l81 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 320 1100 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {stacked pair: one switch leaks 0.14 uA at fast_hot and pulls vcm 30 mV low in power-down} 360 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M19 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M19 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l83 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 280 1200 0 0 {name=l84 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 320 1230 0 1 {name=l85 sig_type=std_logic lab=vss}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 800 870 0 1 {name=l87 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 800 930 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {11.3 pF in three units: the divider's switch-off kicks vcm by about 8 mV into 3.8 pF} 840 820 0 0 0.2 0.2 {}
 T {Divider switch: reset and not pd} 1460 590 0 0 0.3 0.3 {}
-T {the divider draws 80 uA, so it runs only while the top plates or the integrator are reset} 1460 620 0 0 0.2 0.2 {}
+T {the divider runs only while the top plates or the integrator are reset, to save reference current} 1460 620 0 0 0.2 0.2 {}
 T {fast, matched edges: the two halves of the divider must turn off together, or vcm runs towards one rail in between} 1460 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 670 0 1 {name=lm20_0 sig_type=std_logic lab=swb}

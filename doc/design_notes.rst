@@ -183,7 +183,15 @@ stacked 10 um NMOS at the bottom) kicked vcm down by 8.4 mV into 3.8 pF within
 switch-off edges made it worse (58 mV), because the PMOS half then turned off
 well before the NMOS half and the lower half pulled vcm down in between. The
 edges stay fast and matched, and vcm is decoupled by 11.3 pF (three 3.8 pF
-units). The wake time at slow_cold is 0.98 us again.
+units), which gave 0.98 us at slow_cold. The crossed corner of slow MOS, hot,
+1.08 V and fast passives still read 10.75 us: a static CMFB error of 3.4 mV,
+the output kick of the reset release and a 4 mV vcm kick added up to
+10.15 mV. The divider was then cut from 80 uA to 20 uA, with its resistors
+four times longer and its switches four times narrower, so that its kick is
+a quarter as large. Wake-up reads 0.66 us at that crossed corner and 0.47 to
+1.22 us at the five corners, and the average reference current while
+converting fell from 15.8 uA to 6.5 uA at typ (``signoff sim ... wake`` and
+``dc``, schematic op-amp).
 
 19. Mismatch of multiplied MOS
 ==============================
