@@ -5,8 +5,10 @@ pd: analog current in power-down
 
 .include $ROOT/spice/ns_sar_analog.spice
 
-* Source impedances: supply 0.5 Ohm, reference 2 Ohm, inputs 100 Ohm, logic 2 kOhm
-vdda    vdda_src  0  {vdd}
+* Source impedances: supply 0.5 Ohm, reference 2 Ohm, inputs 100 Ohm, logic 2 kOhm.
+* vdda ramps from 0 V with pd held, as at power-up. At ff, -40 C and slow
+* passives the operating point of the whole part in power-down did not converge.
+vdda    vdda_src  0  pwl(0 0 2u {vdd})
 rdda    vdda_src  vdda  0.5
 vref    vref_src  0  {vref}
 rref    vref_src  vref  2
@@ -17,7 +19,7 @@ rinn    vinn_src  vinn  100
 
 *---- Sequencer outputs in power-down ---------------------------------------------
 * pd and int_reset high, every other control low
-vhigh   high  0  {vdd}
+vhigh   high  0  pwl(0 0 2u {vdd})
 rpd     high  pd         2k
 rirst   high  int_reset  2k
 rtrack  0  track      2k

@@ -207,3 +207,14 @@ these sizes. The mirrors therefore stay as ``m`` instances. The MIM
 capacitors are different: ``cap_cmim`` scales by the area of one instance, so
 the DAC and C3 units that must differ from each other stay instanced one by
 one.
+
+20. Operating point of the power-down bench
+===========================================
+
+At the crossed corner of ff, −40 C, 1.32 V and slow passives the pd bench
+stopped at its operating point (gmin and source stepping and the transient
+fallback all failed, every node NaN): with every block off, most nodes of the
+part hang on leakage currents of picoamperes. The bench now ramps vdda from
+0 V over 2 us with pd and ``int_reset`` held, as at power-up, and reads the
+current from 20 to 30 us. It gives 0.95 uA there and 2.92 uA at fast_hot
+(``signoff sim ... pd``).
