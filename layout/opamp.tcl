@@ -174,10 +174,11 @@ for {set i 0} {$i < 7} {incr i} {
 lappend items [dummy m4 vss]
 lappend rows [list mirror_sink nmos $items]
 
-# Power-down switches and the sink cascode bias diode
-set items [list [fet n15 XM43 vb vb lb] [fet sw3 XM28 pdb pd vss] [fet sw3 XM30 pdx pdb vss] \
-    [fet sw5 XM31 ibias pdx vss] [fet sw5 XM32 vc pdx vss] [fet sw5 XM44 vb pdx vss] \
-    [fet sw5 XM38 outp pdx vss] [fet sw5 XM39 outn pdx vss]]
+# Power-down switches and the sink cascode bias diode, the output pull-downs at
+# the two ends under the output trunks
+set items [list [fet sw5 XM38 outp pdx vss] [fet n15 XM43 vb vb lb] [fet sw3 XM28 pdb pd vss] \
+    [fet sw3 XM30 pdx pdb vss] [fet sw5 XM31 ibias pdx vss] [fet sw5 XM32 vc pdx vss] \
+    [fet sw5 XM44 vb pdx vss] [fet sw5 XM39 outn pdx vss]]
 lappend rows [list nmos_misc nmos $items]
 
 # CMFB sense pairs, common centroid, between the level-shift devices
@@ -186,9 +187,10 @@ set items [list [fet n4 XM6 vc vc ls] [dummy n4 vss] [fet n4 XM19 cm outp ct1] \
     [dummy n4 vss] [fet n4 XM45 pb vcm pc]]
 lappend rows [list sense nmos $items]
 
-# Sink cascodes
+# Sink cascodes. Here and in the pair cascodes and output devices the n side
+# mirrors the p side, so the tracks of both sides run equally long.
 set items [list [dummy n5 vss]]
-foreach side {a b b a a b b a} {
+foreach side {a b b a b a a b} {
     if {$side eq "a"} {
         lappend items [fet n5 XM40 outp vb sp]
     } else {
@@ -212,7 +214,7 @@ lappend rows [list pair_high nmos $items]
 
 # Pair cascodes
 set items [list [dummy n5 vss]]
-foreach side {a b b a a b b a a b b a a b b a} {
+foreach side {a b b a a b b a b a a b b a a b} {
     if {$side eq "a"} {
         lappend items [fet n5 XM9 o1p vc ap]
     } else {
@@ -241,10 +243,11 @@ set items [concat [chain r86 xr1 4 ls tail] [chain r115 xr4 5 lb vss] \
     [list [list r19 XR5 {R1 cm R2 dcm}] [list r19 XR6 {R1 cr R2 dcr}]]]
 lappend rows [list resistors res $items]
 
-# PMOS bias and power-down switches
-set items [list [fet p25 XM4 pb pb vdd] [fet p25 XM5 vc pb vdd] [fet p25 XM42 vb pb vdd] \
-    [fet psw6 XM27 pdb pd vdd] [fet psw6 XM29 pdx pdb vdd] [fet psw5 XM33 pb pdb vdd] \
-    [fet psw5 XM34 cm pdb vdd] [fet psw5 XM35 cr pdb vdd] [fet psw5 XM36 o1p pdb vdd] \
+# PMOS bias and power-down switches, the first-stage pull-ups at the two ends
+# under the trunks of o1p and o1n
+set items [list [fet psw5 XM36 o1p pdb vdd] [fet p25 XM4 pb pb vdd] [fet p25 XM5 vc pb vdd] \
+    [fet p25 XM42 vb pb vdd] [fet psw6 XM27 pdb pd vdd] [fet psw6 XM29 pdx pdb vdd] \
+    [fet psw5 XM33 pb pdb vdd] [fet psw5 XM34 cm pdb vdd] [fet psw5 XM35 cr pdb vdd] \
     [fet psw5 XM37 o1n pdb vdd]]
 lappend rows [list pmos_misc pmos $items]
 
@@ -274,7 +277,7 @@ lappend rows [list loads pmos $items]
 
 # Output devices
 set items [list [dummy p5 vdd]]
-foreach side {a b b a a b b a a b b a a b b a} {
+foreach side {a b b a a b b a b a a b b a a b} {
     if {$side eq "a"} {
         lappend items [fet p5 XM15 outp o1p vdd]
     } else {
@@ -284,9 +287,11 @@ foreach side {a b b a a b b a a b b a a b b a} {
 lappend items [dummy p5 vdd]
 lappend rows [list output pmos $items]
 
-# Miller caps outside, nulling resistors inside, mirrored about the axis
+# Miller caps outside, nulling resistors inside, mirrored about the axis. The
+# resistors' o1 ends face the output row and both plates connect above the row,
+# so that o1p and o1n never pass the caps.
 set items [list [list cap XC1 {top outp bottom zp side -1}] \
-    [list r19w XR2 {R1 o1p R2 zp}] [list r19w XR3 {R1 o1n R2 zn}] \
+    [list r19w XR2 {R1 zp R2 o1p}] [list r19w XR3 {R1 zn R2 o1n}] \
     [list cap XC2 {top outn bottom zn side 1}]]
 lappend rows [list compensation cap $items]
 
@@ -316,12 +321,12 @@ proc place_row {items gap} {
         set high [expr {max($high, $y2)}]
         if {$key eq "cap"} {
             # Top plate out on the outer side, 1.8 um clear of the 27.2 um
-            # bottom plate; bottom plate down from its edge on the inner side
+            # bottom plate; bottom plate up from its edge on the inner side
             set side [dict get $nets side]
             set cx [expr {$origin + $side * 15400}]
-            lappend pins [list [dict get $nets top] $cx -11800 down captop $side]
+            lappend pins [list [dict get $nets top] $cx 11800 up captop $side]
             lappend pins [list [dict get $nets bottom] [expr {$origin - $side * 6000}] \
-                [expr {$y1 + 300}] down plate]
+                [expr {$y2 - 300}] up plate]
         } elseif {[string match r* $key]} {
             foreach terminal {R1 R2} {
                 lassign $unit_pin($key,$terminal) px py
@@ -345,29 +350,111 @@ proc place_row {items gap} {
     return [list $placed $pins $width $low $high]
 }
 
-# Track order in a channel: the n side of the differential path, the supply,
-# then the rest, so that a supply track runs between the two sides
-proc channel_nets {pins direction} {
-    set nets {}
+#---- Channels -------------------------------------------------------------------
+# Mirrored pairs of nets, most sensitive first
+set pairs {{o1p o1n} {outp outn} {ap an} {sp sn} {inp inn} {zp zn} {ct1 ct2} {dcm dcr}}
+
+# Trunks of the pairs sit over the rows, mirrored about the axis, with tail (a
+# virtual ground for differential signals) on the axis. The o1 trunks stand
+# over the pull-ups at the ends of the PMOS bias row, and the output trunks
+# just outside the Miller caps' top-plate taps.
+set fixed_trunks {
+    tail 0
+    ap -1000  an 1000
+    inp -3000 inn 3000
+    sp -5000  sn 5000
+    o1p -10000 o1n 10000
+    outp -31600 outn 31600
+}
+
+# Pairs whose n side goes nearest the devices in a row, so that the stub
+# lengths of the two sides even out over the rows
+set n_first {
+    loads     {{o1p o1n}}
+    output    {{outp outn}}
+    pair_high {{ap an}}
+}
+
+# Slots of a channel, nearest to the row first, each a list of nets on one
+# height. The most sensitive pair comes first, its two sides apart on either
+# side of a supply track and one empty slot clear of the rest. A pair whose two
+# sides do not overlap in x shares one height.
+proc channel_slots {pins direction shift swapped} {
+    global pairs fixed_trunks
+    array set span {}
     foreach pin $pins {
-        if {[lindex $pin 3] eq $direction} {
-            lappend nets [lindex $pin 0]
-        }
-    }
-    set n_side {an o1n outn inn sn zn ct2 dcr cr}
-    set first {}
-    set middle {}
-    set last {}
-    foreach net [lsort -unique $nets] {
-        if {[lsearch $n_side $net] >= 0} {
-            lappend first $net
-        } elseif {$net eq "vdd" || $net eq "vss"} {
-            lappend middle $net
+        lassign $pin net px py pin_direction
+        if {$pin_direction ne $direction} continue
+        set x [expr {$px + $shift}]
+        if {[info exists span($net)]} {
+            lassign $span($net) low high
+            set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
         } else {
-            lappend last $net
+            set span($net) [list $x $x]
         }
     }
-    return [concat $first $middle $last]
+    set nets [lsort [array names span]]
+
+    set order {}
+    set paired {}
+    foreach pair $pairs {
+        if {[lsearch -exact $swapped $pair] >= 0} {
+            set pair [lreverse $pair]
+        }
+        foreach net $pair {
+            if {[lsearch $nets $net] >= 0} {
+                lappend order $net
+            }
+        }
+        lappend paired {*}$pair
+    }
+    set supply {}
+    set rest {}
+    foreach net $nets {
+        if {[lsearch $paired $net] >= 0} continue
+        if {$supply eq "" && ($net eq "vdd" || $net eq "vss")} {
+            set supply $net
+        } else {
+            lappend rest $net
+        }
+    }
+    # Supply between the two sides of the first pair, then an empty slot
+    set first [lrange $order 0 1]
+    if {[llength $first] == 2 && ([lsearch -exact $pairs $first] >= 0 \
+            || [lsearch -exact $pairs [lreverse $first]] >= 0)} {
+        set more [concat [lrange $order 2 end] $rest]
+        set order [list [lindex $first 0] {*}$supply [lindex $first 1]]
+        if {[llength $more]} {
+            lappend order {} {*}$more
+        }
+    } else {
+        set order [concat $order $supply $rest]
+    }
+
+    # Merge the two sides of a pair with fixed trunks where their tracks, run
+    # out to the trunks, keep a micron apart
+    foreach net [dict keys $fixed_trunks] {
+        if {[info exists span($net)]} {
+            lassign $span($net) low high
+            set x [dict get $fixed_trunks $net]
+            set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        }
+    }
+    set slots [lmap net $order {expr {$net eq "" ? {} : [list $net]}}]
+    foreach pair $pairs {
+        lassign $pair first second
+        if {![info exists span($first)] || ![info exists span($second)]} continue
+        if {![dict exists $fixed_trunks $first] || ![dict exists $fixed_trunks $second]} continue
+        lassign $span($first) low1 high1
+        lassign $span($second) low2 high2
+        if {$high1 + 1000 > $low2 && $high2 + 1000 > $low1} continue
+        set keep [lsearch -index 0 $slots $first]
+        set drop [lsearch -index 0 $slots $second]
+        if {$keep < 0 || $drop < 0} continue
+        lset slots $keep [concat [lindex $slots $keep] [lindex $slots $drop]]
+        set slots [lreplace $slots $drop $drop]
+    }
+    return $slots
 }
 
 set row_data {}
@@ -394,21 +481,26 @@ foreach row $rows {
         set bottom_edge $low
         set top_edge $high
     }
-    set down_nets [channel_nets $pins down]
-    set up_nets [channel_nets $pins up]
+    set swapped [expr {[dict exists $n_first $row_name] ? [dict get $n_first $row_name] : {}}]
+    set down_slots [channel_slots $pins down $shift $swapped]
+    set up_slots [channel_slots $pins up $shift $swapped]
 
     # Track heights relative to the row origin
     set tracks {}
     set k 0
-    foreach net $down_nets {
-        dict set tracks down,$net [expr {$bottom_edge - $channel_edge - $k * $track_pitch}]
+    foreach slot $down_slots {
+        foreach net $slot {
+            dict set tracks down,$net [expr {$bottom_edge - $channel_edge - $k * $track_pitch}]
+        }
         incr k
     }
     set row_bottom [expr {$bottom_edge - $channel_edge - max(0, $k - 1) * $track_pitch \
         - $track_width}]
     set k 0
-    foreach net $up_nets {
-        dict set tracks up,$net [expr {$top_edge + $channel_edge + $k * $track_pitch}]
+    foreach slot $up_slots {
+        foreach net $slot {
+            dict set tracks up,$net [expr {$top_edge + $channel_edge + $k * $track_pitch}]
+        }
         incr k
     }
     set row_top [expr {$top_edge + $channel_edge + max(0, $k - 1) * $track_pitch \
@@ -558,8 +650,9 @@ foreach row $row_data {
 
 #---- Trunks ---------------------------------------------------------------------
 # Nets that meet in more than one channel, and every port, get a vertical
-# Metal4 trunk just right of the rows that it passes; each of their tracks runs
-# out to it. The sensitive nets are placed first, nearest to their rows.
+# Metal4 trunk, and each of their tracks runs to it. The pairs and tail take
+# their fixed places over the rows; every other trunk goes just right of the
+# rows that it passes.
 set ports {inp inn outp outn vcm ibias pd vdd vss}
 set sensitive {ap an o1p o1n outp outn inp inn tail cm cr}
 set trunk_nets {}
@@ -568,29 +661,47 @@ foreach net [lsort [array names net_tracks]] {
         lappend trunk_nets $net
     }
 }
-set ordered {}
-foreach net $sensitive {
-    if {[lsearch $trunk_nets $net] >= 0} {
-        lappend ordered $net
-    }
-}
-foreach net $trunk_nets {
-    if {[lsearch $sensitive $net] < 0} {
-        lappend ordered $net
-    }
+
+proc trunk_range {net} {
+    global net_tracks
+    set ys [lsort -integer [lmap track $net_tracks($net) {lindex $track 2}]]
+    set y1 [expr {[lindex $ys 0] - 1000}]
+    set y2 [expr {max([lindex $ys end], [lindex $ys 0] + 1000) + 1000}]
+    return [list $y1 $y2]
 }
 
 set trunk_of {}
 set placed_trunks {}
+foreach net $trunk_nets {
+    if {[dict exists $fixed_trunks $net]} {
+        set x [dict get $fixed_trunks $net]
+        dict set trunk_of $net $x
+        lappend placed_trunks [list $x {*}[trunk_range $net] 1]
+    }
+}
+
+set ordered {}
+foreach net [concat $sensitive $trunk_nets] {
+    if {[lsearch $trunk_nets $net] >= 0 && ![dict exists $trunk_of $net] \
+            && [lsearch $ordered $net] < 0} {
+        lappend ordered $net
+    }
+}
 foreach net $ordered {
-    set ys [lsort -integer [lmap track $net_tracks($net) {lindex $track 2}]]
-    set y1 [expr {[lindex $ys 0] - 1000}]
-    set y2 [expr {max([lindex $ys end], [lindex $ys 0] + 1000) + 1000}]
+    lassign [trunk_range $net] y1 y2
     set x 0
     foreach extent $row_extent {
         lassign $extent bottom top right
         if {$bottom < $y2 && $top > $y1} {
             set x [expr {max($x, $right + 1500)}]
+        }
+    }
+    # Outside the fixed trunks too, so that the two sides of a pair cross the
+    # same trunks
+    foreach other $placed_trunks {
+        lassign $other other_x other_y1 other_y2
+        if {$other_y1 < $y2 && $other_y2 > $y1} {
+            set x [expr {max($x, $other_x + 3 * $trunk_pitch)}]
         }
     }
     set x [expr {$trunk_pitch * int(ceil($x / double($trunk_pitch)))}]
@@ -621,14 +732,13 @@ foreach net [array names net_tracks] {
         lassign $track x1 x2 ty
         if {[dict exists $trunk_of $net]} {
             set tx [dict get $trunk_of $net]
-            queue metal3 [expr {$x1 - $half_track}] [expr {$ty - $half_track}] \
-                [expr {$tx + $half_track}] [expr {$ty + $half_track}]
+            set x1 [expr {min($x1, $tx)}]
+            set x2 [expr {max($x2, $tx)}]
             square via3 $tx $ty 200
             lappend ys $ty
-        } else {
-            queue metal3 [expr {$x1 - $half_track}] [expr {$ty - $half_track}] \
-                [expr {$x2 + $half_track}] [expr {$ty + $half_track}]
         }
+        queue metal3 [expr {$x1 - $half_track}] [expr {$ty - $half_track}] \
+            [expr {$x2 + $half_track}] [expr {$ty + $half_track}]
     }
     if {[dict exists $trunk_of $net]} {
         set ys [lsort -integer $ys]
