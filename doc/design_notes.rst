@@ -218,3 +218,36 @@ part hang on leakage currents of picoamperes. The bench now ramps vdda from
 0 V over 2 us with pd and ``int_reset`` held, as at power-up, and reads the
 current from 20 to 30 us. It gives 0.95 uA there and 2.92 uA at fast_hot
 (``signoff sim ... pd``).
+
+21. Resistors of the drawn op-amp
+=================================
+
+LVS first found no resistors in the drawn op-amp, because the GDS that Magic
+writes leaves out the EXTBlock layer (111/0) around rppd. The layout script
+writes the EXTBlock boxes into a small GDS of its own and reads it back
+read-only, so the layer passes through unchanged. One box a resistor broke
+the 0.31 um EXTBlock spacing, so one box now covers each row of resistors.
+The kit's snake rppd left its end heads short of the pSD and SalBlock
+enclosures (pSD.n, Sal.e, Rppd.a to Rppd.e) and extracted as no device, so R1
+and R4 are drawn as straight segments in series (4 × 21.5 um and 5 × 23 um),
+which LVS merges. Each joint adds about 70 Ohm in the extracted netlist,
+about 1% on R4.
+
+22. Phase margin of the extracted op-amp
+========================================
+
+With the op-amp extracted, the converter's opamp bench read a differential
+margin of 62.1° at fast_hot against 70.0° on the schematic, and 70.0°
+against 78.5° at typ. Zeroing groups of extracted capacitors in a scratch
+copy of the netlist put almost all of the loss on the first-stage outputs
+o1p and o1n (78 fF of wiring a side, most of it tracks running out to trunks
+at the right edge), which lowers the non-dominant pole. The wiring on outp and
+outn cost nothing, since the load dominates there. The differential nets are
+now routed as mirror images about the pair's axis, with o1p and o1n nearest
+their rows and a supply track between them, and the Miller taps leave from
+the top. o1p and o1n carry 45.5 and 46.8 fF, and the margin is 64.4° at
+fast_hot, 66.3° at fast_cold and 72.8° at typ (``signoff sim ... opamp``,
+extracted op-amp, other blocks schematic). About 30 fF of what is left sits
+in device stubs, so a further gain needs the load and cascode rows redrawn.
+The same bench's common-mode margin of the reset network had printed 422°
+(a phase read past a wrap); with the new routing it prints about 63°.
