@@ -154,6 +154,8 @@ set dc_gain = "$&dc_gain"
 * Margins are read where the gain last falls through 0 dB. At slow_cold the
 * reset loop rises just above unity from 0.2 to 6 MHz, and its first crossing
 * is a rising one with the phase still leading.
+* The unwrapped phase can start a turn away from 0 at low frequency, so each
+* margin is brought into -180 to 180 degrees (a CM margin once read 422).
 setplot ac3
 let tv = -(ac1.v(amp_p) - ac1.v(amp_n)) / (ac1.v(outp) - ac1.v(outn))
 let ia = ac2.i(vbreak_p) - ac2.i(vbreak_n)
@@ -161,10 +163,12 @@ let ti = ia / (1 - ia)
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_pm = 180 + cph(loop) * 180 / pi
+let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)
 let hcm = -(v(amp_p) + v(amp_n)) / 2
 let loop_cm = hcm / (1 - hcm)
 let loop_cm_db = db(loop_cm)
 let loop_cm_pm = 180 + cph(loop_cm) * 180 / pi
+let loop_cm_pm = loop_cm_pm - 360 * floor((loop_cm_pm + 180) / 360)
 let ugf = -999
 let pm = -999
 let cm_pm = -999
@@ -186,10 +190,12 @@ let ti = ia / (1 - ia)
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_pm = 180 + cph(loop) * 180 / pi
+let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)
 let hcm = -(v(amp_p) + v(amp_n)) / 2
 let loop_cm = hcm / (1 - hcm)
 let loop_cm_db = db(loop_cm)
 let loop_cm_pm = 180 + cph(loop_cm) * 180 / pi
+let loop_cm_pm = loop_cm_pm - 360 * floor((loop_cm_pm + 180) / 360)
 let ugf = -999
 let pm = -999
 let cm_pm = -999
@@ -211,10 +217,12 @@ let ti = ia / (1 - ia)
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_pm = 180 + cph(loop) * 180 / pi
+let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)
 let hcm = -(v(amp_p) + v(amp_n)) / 2
 let loop_cm = hcm / (1 - hcm)
 let loop_cm_db = db(loop_cm)
 let loop_cm_pm = 180 + cph(loop_cm) * 180 / pi
+let loop_cm_pm = loop_cm_pm - 360 * floor((loop_cm_pm + 180) / 360)
 let ugf = -999
 let pm = -999
 let cm_pm = -999
