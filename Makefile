@@ -35,7 +35,7 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 CROSSED_VIEW    ?= --schematic
 CROSSED_CORNERS := slow_cold_fast_passives fast_hot_low_supply slow_hot_fast_passives \
                    fast_cold_slow_passives fast_hot_slow_passives
-CROSSED_BENCHES := startup wake opamp settle pd dc
+CROSSED_BENCHES := startup wake opamp settle pd dc model
 CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),\
                    $(foreach corner,$(CROSSED_CORNERS),$(BUILD)/crossed/$(bench).$(corner).log))
 

@@ -251,3 +251,44 @@ extracted op-amp, other blocks schematic). About 30 fF of what is left sits
 in device stubs, so a further gain needs the load and cascode rows redrawn.
 The same bench's common-mode margin of the reset network had printed 422°
 (a phase read past a wrap); with the new routing it prints about 63°.
+
+23. Op-amp gain in the model bench
+==================================
+
+The model bench first read a negative op-amp gain in 10 of 50 mismatch
+samples (``signoff sim ... model --samples 10``), and its gain figure spread
+from 62 to 130 dB where the op-amp alone, swept open loop with the same
+mismatch, is monotonic with 79 to 81 dB at its balanced output (scratch decks
+of the schematic and of the extracted op-amp, 20 seeds each). The bench held
+the op-amp in unity DC feedback through 1 TH inductors and opened the loop
+for ``.tf`` with a source in one branch only, which also moved the input
+common mode by half the test voltage. The mismatch's common-to-differential
+gain then swamped the tiny differential error and reversed its sign. The test
+voltage is now split evenly between the two branches, and the gain reads
+80.5 to 81.4 dB over the ten samples at typ. A first version of the split,
+placed between the feedback sources and vcm, left one slow_cold sample
+without an operating point (every stepping method failed); placing the two
+halves in series with the inductors, where the single source had been,
+converges.
+
+24. Operating points of the model bench
+=======================================
+
+The model bench's array deck (the capacitor DAC, the integrator and the
+comparator, each figure from the same mismatch draw) met several solver
+traps. Each output fed to the opposite input settled at out = in = 0 V, the
+cold-start state, so only the differential output is fed back, about vcm.
+With 1 TH in that feedback the transient step collapsed at the top-plate
+reset edge, so the transient lowers the inductors to 1 H. ``.nodeset`` on
+the deck crashed ngspice 45, and ``.option noopiter`` or ``gminsteps=0``
+left slow_cold samples on the slow transient operating point, so neither is
+used. Even so, one slow_cold sample in ten found no operating point in the
+state of the G run and another none in the noise run (tracking off, top
+plates hanging on the op-amp inputs alone), and the transient fallback ran
+for minutes. The deck now shunts every node to ground by 1 TOhm, which loads
+C3 and the array by under 0.05% at 100 Hz, and takes the noise in the state
+of the G run, tracking on; the ten slow_cold samples then converge. A
+comparator ramp that lands exactly on the trip point can stop the
+time step, and such a ramp is run once more, shifted by half a decision. The
+bit weights are read from the sample's unit capacitances (``show c``),
+because a transient that stepped every bit cost 25 to 54 s of CPU alone.

@@ -1,0 +1,275 @@
+# -----------------------------------------------------------------------------
+# parameters.py            Model parameters from the block runs
+# -----------------------------------------------------------------------------
+
+import math
+import re
+
+from ns_sar.waveform import WaveformError, value_at
+
+BITS = 10
+UNITS = 1 << BITS
+
+FIGURE = re.compile(r"^\s*([A-Za-z_@][\w.()\[\]@,#-]*)\s*=\s*(\S+)\s*$")
+UNIT_CAP = re.compile(r"^c\.{instance}\.xc([pn])(\d|d)\.")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+#---- Simulator output ----------------------------------------------------------
+def read_figures(path):
+    """Every 'name = number' line of an ngspice log; a name seen twice keeps the last."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error.strerror}") from None
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        figures[match.group(1).lower()] = value
+    return figures
+
+
+def figure(figures, name):
+    try:
+        value = figures[name.lower()]
+    except KeyError:
+        raise ParameterError(f"the run printed no {name}") from None
+    if not math.isfinite(value):
+        raise ParameterError(f"{name} = {value}")
+    return value
+
+
+def read_capacitances(path):
+    """Capacitor values from the tables that ngspice's 'show c : capacitance' writes."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error.strerror}") from None
+    values = []
+    names = None
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "device":
+            names = fields[1:]
+        elif fields[0] == "capacitance":
+            if names is None or len(fields) - 1 != len(names):
+                raise ParameterError(f"{path}:{number}: capacitances without matching devices")
+            try:
+                values += [(name, float(field)) for name, field in zip(names, fields[1:])]
+            except ValueError:
+                raise ParameterError(f"{path}:{number}: not a number") from None
+            names = None
+    if not values:
+        raise ParameterError(f"{path}: no capacitor table")
+    return values
+
+
+#---- Capacitor array -----------------------------------------------------------
+def array_units(capacitances, instance="xdac"):
+    """Unit capacitors of each array grouped by bit ('d' is the dummy).
+
+    ngspice cuts long device names, so only the leading part (array and bit)
+    is read, and each bit must hold exactly its number of units.
+    """
+    pattern = re.compile(UNIT_CAP.pattern.format(instance=re.escape(instance)))
+    units = {side: {} for side in "pn"}
+    for name, value in capacitances:
+        match = pattern.match(name)
+        if match:
+            side, bit = match.groups()
+            units[side].setdefault(bit, []).append(value)
+    for side in "pn":
+        for bit in [str(index) for index in range(BITS)] + ["d"]:
+            count = len(units[side].get(bit, []))
+            expected = 1 if bit == "d" else 1 << int(bit)
+            if count != expected:
+                raise ParameterError(f"array {side}, bit {bit}: {count} unit capacitors, "
+                                     f"expected {expected}")
+            if any(value <= 0 for value in units[side][bit]):
+                raise ParameterError(f"array {side}, bit {bit}: a capacitance is not positive")
+    return units
+
+
+def bit_weights(units):
+    """Bit capacitances of one array in LSB, the LSB being its total over 1024."""
+    total = sum(sum(values) for values in units.values())
+    lsb = total / UNITS
+    return [sum(units[str(bit)]) / lsb for bit in range(BITS)], total
+
+
+def transfer(weights):
+    """Array level of every code, in the unit of the weights."""
+    return [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+            for code in range(UNITS)]
+
+
+def signed_worst(values):
+    """(index, value) of the largest magnitude; the first one wins a tie."""
+    if not values:
+        raise ParameterError("no values to pick from")
+    index = max(range(len(values)), key=lambda position: abs(values[position]))
+    return index, values[index]
+
+
+def linearity(weights):
+    """Endpoint-fitted INL and DNL of a weight table, each as (code, LSB)."""
+    if len(weights) != BITS:
+        raise ParameterError(f"{len(weights)} weights, expected {BITS}")
+    levels = transfer(weights)
+    step = (levels[-1] - levels[0]) / (UNITS - 1)
+    if step <= 0:
+        raise ParameterError("the array's transfer does not rise")
+    inl = [(level - levels[0] - code * step) / step for code, level in enumerate(levels)]
+    dnl = [(levels[code] - levels[code - 1]) / step - 1 for code in range(1, UNITS)]
+    inl_code, inl_worst = signed_worst(inl)
+    dnl_index, dnl_worst = signed_worst(dnl)
+    return {"inl": (inl_code, inl_worst), "dnl": (dnl_index + 1, dnl_worst)}
+
+
+def worse(first, second):
+    """The value of larger magnitude, sign kept; the first wins a tie."""
+    return second if abs(second) > abs(first) else first
+
+
+#---- Attenuation ---------------------------------------------------------------
+def step_size(time, values, start, middle, end):
+    """Mean of a bit's rising and falling top-plate steps, both taken as rising."""
+    before = value_at(time, values, start)
+    on = value_at(time, values, middle)
+    after = value_at(time, values, end)
+    return ((on - before) + (on - after)) / 2
+
+
+def attenuation(step_p, step_n, share_p, share_n, vref):
+    """Top-plate attenuation of one bit step, per array and as pair 1 sees it.
+
+    step_p and step_n are the top-plate steps when the bit's P bottom plate
+    goes from vssa to vref (and its N plate from vref to vssa); share_p and
+    share_n are the bit's capacitance over its array's total. The signed
+    figure is d(topn - topp)/d(residue): a set bit raises the DAC level by
+    (share_p + share_n) * vref and lowers the residue by as much.
+    """
+    if share_p <= 0 or share_n <= 0 or vref <= 0:
+        raise ParameterError("bit share and vref must be positive")
+    alpha_p = step_p / (share_p * vref)
+    alpha_n = -step_n / (share_n * vref)
+    alpha = (step_p - step_n) / ((share_p + share_n) * vref)
+    # Charge sharing can only lose part of a step; a step near zero means the
+    # top plates were not floating (tracking or reset still on)
+    for name, value in (("alpha", alpha), ("alpha_p", alpha_p), ("alpha_n", alpha_n)):
+        if not 0.5 <= abs(value) <= 1.0:
+            raise ParameterError(f"{name} = {value:.4g} is no charge-sharing ratio")
+    return alpha, alpha_p, alpha_n
+
+
+#---- Integrator and op-amp -----------------------------------------------------
+def integrator_gain(out_real, out_imag, input_diff):
+    """G as d(outp - outn)/d(residue) from an AC run that drives the input.
+
+    With the tracking switches on, the input moves every bottom plate as a
+    DAC step of the same size would, which lowers the residue by it.
+    """
+    if input_diff == 0:
+        raise ParameterError("no differential input")
+    gain = -out_real / input_diff
+    if abs(out_imag) > 0.01 * abs(out_real):
+        raise ParameterError(f"the integrator output is {out_imag / out_real:.3g} out of phase")
+    return gain
+
+
+def opamp_gain(loop_transfer):
+    """DC gain from vid/vloop = -1/(1 + A) of the op-amp in unity DC feedback."""
+    if loop_transfer >= 0 or loop_transfer < -1:
+        raise ParameterError(f"loop transfer {loop_transfer:.4g}: the op-amp's DC gain at its "
+                             "balanced output is not positive, so its DC transfer folds there")
+    return -1 / loop_transfer - 1
+
+
+def opamp_offset(input_diff, gain):
+    """Input offset from the input difference that unity feedback leaves."""
+    if gain <= 0:
+        raise ParameterError("op-amp gain must be positive")
+    return input_diff * (1 + gain) / gain
+
+
+def decibel(gain):
+    if gain <= 0:
+        raise ParameterError("gain must be positive")
+    return 20 * math.log10(gain)
+
+
+#---- Comparator ----------------------------------------------------------------
+def decisions(time, inputs, outputs, edges, settle, threshold):
+    """Input at each clock edge and the decision read settle seconds later."""
+    if not edges:
+        raise ParameterError("no clock edges")
+    return [(value_at(time, inputs, edge), value_at(time, outputs, edge + settle) > threshold)
+            for edge in edges]
+
+
+def trip_point(samples):
+    """Input at which the decisions of a ramp change, and the side that keeps.
+
+    Returns (trip, keep_above). A ramp whose decisions change more than once
+    is judged by their count, as a noisy comparator's would be.
+    """
+    if len(samples) < 2:
+        raise ParameterError("fewer than two decisions")
+    inputs = [value for value, _ in samples]
+    rising = inputs[-1] > inputs[0]
+    if any((later > earlier) != rising for earlier, later in zip(inputs, inputs[1:])):
+        raise ParameterError("the ramp is not monotonic")
+    first, last = samples[0][1], samples[-1][1]
+    if first == last:
+        raise ParameterError("every decision of the ramp is the same: the trip point lies "
+                             "outside it")
+    keep_above = last if rising else first
+    before = sum(1 for _, decision in samples if decision == first)
+    step = (inputs[-1] - inputs[0]) / (len(inputs) - 1)
+    return inputs[0] + (before - 0.5) * step, keep_above
+
+
+def crossing(xs, ys, level):
+    """x at which a sampled curve crosses level; exactly one crossing is allowed."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise ParameterError("a sweep needs two equal columns of two or more points")
+    found = []
+    for index in range(1, len(xs)):
+        low, high = ys[index - 1] - level, ys[index] - level
+        if low == 0:
+            found.append(xs[index - 1])
+        elif low * high < 0:
+            share = low / (low - high)
+            found.append(xs[index - 1] + share * (xs[index] - xs[index - 1]))
+    if ys[-1] == level:
+        found.append(xs[-1])
+    if len(found) != 1:
+        raise ParameterError(f"{len(found)} crossings of {level:.4g} in the sweep, expected one")
+    return found[0]
+
+
+def loop_gain(gm_ratio, gain, alpha):
+    """k = (gm2 / gm1) * G / alpha, each signed as the converter wires it."""
+    if alpha == 0:
+        raise ParameterError("alpha is zero")
+    return gm_ratio * gain / alpha
+
+
+def referred_noise(output_rms, gain):
+    """Output rms noise referred to an input through a gain of either sign."""
+    if gain == 0:
+        raise ParameterError("no gain to refer the noise through")
+    if output_rms < 0:
+        raise ParameterError("negative rms noise")
+    return output_rms / abs(gain)
