@@ -62,7 +62,7 @@ vlevel_vdd    level_vdd    0  {vdd}
 save v(xana.topp) v(xana.topn) v(track) v(cmp_clk) v(integrate) v(valid)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
 + v(dout1) v(dout0) i(vdda) i(vref) v(level_vdiff) v(level_vref) v(level_vdd)
-tran 10n 94u
+tran 20n 94u
 rusage totiter traniter tranpoints trantime
 let topp = v(xana.topp)
 let topn = v(xana.topn)

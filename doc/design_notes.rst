@@ -292,3 +292,97 @@ comparator ramp that lands exactly on the trip point can stop the
 time step, and such a ramp is run once more, shifted by half a decision. The
 bit weights are read from the sample's unit capacitances (``show c``),
 because a transient that stepped every bit cost 25 to 54 s of CPU alone.
+
+25. Crossed corners
+===================
+
+Each block's shortest bench was run once at five crossed corners
+(``make -j3 crossed``, ``corners/crossed.toml``, op-amp as schematic), outside
+CI. Two failures were met on the way and mended (notes 18 and 20): wake-up
+read 10.75 us at slow MOS, 105 C, 1.08 V and fast passives while the switched
+divider drew 80 uA, and the pd bench found no operating point at ff, −40 C,
+1.32 V and slow passives. The table gives the figures of the final run, in
+which every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - startup (us)
+     - wake (us)
+     - gain (dB)
+     - DM / CM margin (°)
+     - settle (ns)
+     - pd (uA)
+     - residue (LSB)
+     - power (uW)
+     - vref (uA)
+   * - ss, −40 C, 1.08 V, res and cap bcs
+     - 0.10
+     - 0.83
+     - 81.1
+     - 75.0 / 67.7
+     - 67.0
+     - 1.15
+     - 0.519
+     - 137
+     - 6.75
+   * - ff, 105 C, 1.08 V, bcs
+     - 0.12
+     - 0.57
+     - 71.7
+     - 73.3 / 67.4
+     - 49.2
+     - 2.81
+     - 0.568
+     - 283
+     - 6.70
+   * - ss, 105 C, 1.08 V, bcs
+     - 0.13
+     - 0.66
+     - 73.6
+     - 77.1 / 69.6
+     - 64.2
+     - 1.27
+     - 0.518
+     - 248
+     - 6.62
+   * - ff, −40 C, 1.32 V, res and cap wcs
+     - 0.08
+     - 0.88
+     - 85.5
+     - 78.2 / 83.3
+     - 99.4
+     - 0.95
+     - 0.503
+     - 165
+     - 6.38
+   * - ff, 105 C, 1.32 V, wcs
+     - 0.10
+     - 0.66
+     - 79.2
+     - 75.6 / 84.6
+     - 68.6
+     - 2.71
+     - 0.540
+     - 293
+     - 6.30
+
+The mean code error of dc was 0.0014 LSB and its first valid code 0.501 LSB
+off at every crossed corner. Each dc run exits non-zero in ``signoff sim``
+because the agreement row finds no ``model_gap_lsb`` yet; its other figures
+are complete. Power reaches 293 uW at fast MOS, 105 C and 1.32 V, within the
+300 uW that the specification states at typ only.
+
+26. CI wall time with the drawn op-amp
+======================================
+
+The first clean ``.ci/run`` with the op-amp extracted in every bench took
+2196 s, over the 30 minutes aimed at: the spec phase of ``ns_sar.toml`` took
+2067 s. The extracted op-amp holds 187 unit devices where the schematic has
+53 instances, and a dc run took 1050 s of CPU on the loaded machine against
+640 s with the schematic op-amp on an idle one. The span runs, each as long
+as a dc run, started last and set the end of the phase. The converter deck's
+maximum step was raised from 10 to 20 ns, which cut the time points of dc at
+typ from 33,063 to 28,798 and moved its residue from 0.5023 to 0.5032 LSB,
+with the same codes and power (``signoff sim ... dc``, op-amp extracted).

@@ -82,8 +82,9 @@ that covers it.
        cancel.
      - k ≈ 0.9 at every corner and seed, pair 2 within 10% of its
        small-signal gm over ±60 mV.
-     - Model bench figure ``k`` at every corner and seed.
-     - model
+     - Model bench figure ``k`` at every corner and seed (project rows
+       ``k`` and ``k_typ``).
+     - now
    * - R7
      - minor
      - Residue divided by the LSB alone reads 4% low; an input at an integer

@@ -32,34 +32,71 @@ function 1 − z⁻¹ (leaky by 1 − k, with k ≈ 0.9).
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone
-(`signoff run signoff/ns_sar.toml`, build/signoff/ns_sar/spec/table.md),
-at the five locked corners without mismatch. Every transistor figure is from
-the schematic with estimated wire loads; nothing is drawn or extracted yet.
+(`signoff run signoff/ns_sar.toml`, build/signoff/ns_sar/spec/table.md), at
+the five locked corners. The op-amp is simulated from its extracted layout
+(capacitance only) in every bench. The other blocks are schematics with
+estimated wire loads, so signoff marks each row "met on the schematic".
 
 | Row | Limit | typ | Worst (corner) | Source |
 |---|---|---|---|---|
-| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.516 | 0.532 (fast_hot) | schematic, dc |
-| Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.124 | 0.124 (typ, fast_cold) | schematic, dc |
-| Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.075, 0.075 | typ only | schematic, span |
-| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.501 | 0.501 (every corner) | schematic, dc |
-| Active power from vdda, sequencer excluded (power) | ≤ 300 uW | 203 | typ only | schematic, dc |
-| Power-down current, vdda and vref (pd_current) | ≤ 5 uA | | 2.92 (fast_hot only) | schematic, pd |
-| Op-amp DC gain (opamp_gain) | ≥ 66 dB | 81.1 | 75.1 (slow_hot) | schematic, opamp |
-| Integrator settling to 0.25 LSB of a 0.21 V step (settling) | ≤ 300 ns | 84.3 | 91.6 (slow_hot) | schematic, settle |
-| DM phase margin, integration and hold networks (dm_stability) | ≥ 60° | 78.5 | 70.0 (fast_hot) | schematic, opamp |
-| CM phase margin (cm_stability) | ≥ 45° | 67.1 | 60.2 (fast_cold) | schematic, opamp |
-| Wake-up to 10 mV of the output common mode (wakeup; stretch 3 us) | ≤ 10 us | 0.57 | 0.98 (slow_cold) | schematic, wake |
+| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.502 | 0.554 (fast_hot) | schematic, op-amp extracted, dc |
+| Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.0014 | 0.0014 (every corner) | schematic, op-amp extracted, dc |
+| Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | schematic, op-amp extracted, span |
+| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.501 | 0.501 (every corner) | schematic, op-amp extracted, dc |
+| Active power from vdda, sequencer excluded (power) | ≤ 300 uW | 203 | typ only | schematic, op-amp extracted, dc |
+| Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | schematic, op-amp extracted, dc |
+| Power-down current, vdda and vref (pd_current) | ≤ 5 uA | | 2.92 (fast_hot only) | schematic, op-amp extracted, pd |
+| Op-amp DC gain (opamp_gain) | ≥ 66 dB | 81.1 | 75.1 (slow_hot) | schematic, op-amp extracted, opamp |
+| Integrator settling to 0.25 LSB of a 0.2 V step (settling) | ≤ 300 ns | 90.0 | 126.9 (slow_cold) | schematic, op-amp extracted, settle |
+| DM phase margin, integration and hold networks (dm_stability) | ≥ 60° | 72.8 | 64.4 (fast_hot) | schematic, op-amp extracted, opamp |
+| CM phase margin (cm_stability) | ≥ 45° | 65.1 | 60.1 (fast_cold) | schematic, op-amp extracted, opamp |
+| Wake-up to 10 mV of the output common mode (wakeup; stretch 3 us) | ≤ 10 us | 0.74 | 1.23 (slow_cold) | schematic, op-amp extracted, wake |
 | Bias start-up to 95% of its current (startup) | ≤ 5 us | 0.10 | 0.14 (slow_hot) | schematic, startup |
-| SNDR, −1 dBFS near 600 Hz, every corner with mismatch (sndr; stretch 78 dB) | ≥ 72 dB | | | model, not built |
-| Model against transistors, mean of eight codes (agreement) | ≤ 1 LSB | | | model, not built |
+| Loop gain k at typ without mismatch, own row (k_typ) | ≤ 1 | 0.899 | typ only | block runs, op-amp extracted, model |
+| Loop gain k, every corner and ten seeds, own row (k) | 0.6 to 1 | 0.889 to 0.919 | 0.875 to 0.930 | block runs, op-amp extracted, model |
+| SNDR, −1 dBFS near 600 Hz, every corner with mismatch (sndr; stretch 78 dB) | ≥ 72 dB | | | model loop not built |
+| Model against transistors, mean of eight codes (agreement) | ≤ 1 LSB | | | model loop not built |
+
+The drawn op-amp alone (`signoff run signoff/opamp.toml`, same CI run) has no
+DRC error, its LVS matches 53 devices and 9 ports, and its DC gain is 81.1 dB
+at typ and 74.6 dB at worst (slow_hot), extracted.
+
+Active power depends strongly on the corner, because the constant-gm bias moves
+every current. The dc runs of the same CI run give the figures below.
+
+| Corner | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Active power from vdda (uW) | 203 | 105 | 196 | 214 | 380 |
+| Average vref current (uA) | 6.49 | 6.37 | 6.27 | 6.77 | 6.67 |
+| α, the top plates' charge-sharing ratio | 0.951 | 0.959 | 0.951 | 0.947 | 0.940 |
 
 The dc runs give only codes 637 and 638 from the third conversion on, at
-every corner, as the loop shapes the residue of an input at code 637.5. α, the top plates' charge-sharing ratio, measured 0.939 to 0.959
-over the corners. Power is 105 uW at slow_cold and 380 uW at fast_hot,
-where the constant-gm bias raises every current; the power row is stated at
+every corner, as the loop shapes the residue of an input at code 637.5.
+Power at fast_hot is above 300 uW; the specification states the power row at
 typ only.
-The op-amp's integration-network crossover is 6.7 MHz at slow_cold, about
-35 MHz of unity-gain frequency with β ≈ 0.19.
+
+### 2.1 Block parameters with mismatch
+
+The model bench simulates the blocks at each corner with ten fixed mismatch
+seeds, every figure of a run from the same draw. The ranges below come from
+the 51 runs of the same CI run. The noise figures are estimates from `.noise`
+at the operating point, because ngspice has no periodic noise analysis.
+
+| Parameter | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| k | 0.889 to 0.919 | 0.875 to 0.922 | 0.883 to 0.903 | 0.894 to 0.930 | 0.897 to 0.915 |
+| Bit-weight INL, worse array (LSB) | −0.13 to 0.15 | −0.14 to 0.15 | −0.14 to 0.15 | −0.15 to 0.12 | −0.15 to 0.12 |
+| Bit-weight DNL, worse array (LSB) | −0.29 to 0.23 | −0.29 to 0.23 | −0.29 to 0.23 | −0.29 to 0.23 | −0.29 to 0.23 |
+| G | 3.985 to 3.987 | 3.975 to 3.977 | 3.973 to 3.974 | 3.999 to 4.000 | 3.997 to 3.999 |
+| Op-amp DC gain (dB) | 80.5 to 81.4 | 80.6 to 84.0 | 74.5 to 75.4 | 83.9 to 85.8 | 78.2 to 78.6 |
+| Op-amp offset (mV) | −3.1 to 1.5 | −3.1 to 1.4 | −3.1 to 1.5 | −3.1 to 1.4 | −3.1 to 1.6 |
+| Comparator offset (mV) | −4.7 to 2.9 | −5.1 to 2.7 | −5.9 to 4.6 | −5.0 to 4.3 | −10.1 to 9.3 |
+| Pair-2 input that cancels it (mV) | −21.7 to 13.4 | −23.3 to 12.2 | −27.0 to 21.4 | −22.7 to 19.5 | −46.5 to 42.9 |
+| Op-amp noise, input-referred estimate (uV rms) | 67 | 53 | 81 | 65 | 110 |
+| Comparator noise, input-referred estimate (uV rms) | 495 to 519 | 449 to 485 | 607 to 630 | 402 to 425 | 563 to 580 |
+
+The op-amp offset shifts the mean residue by Vos/α and appears as an input
+offset of up to about 1.7 LSB, which the loop does not remove.
 
 ## 3. Interface
 
@@ -79,12 +116,13 @@ of the 1.2 V supply.
 | ovr | out | sixteen end codes in a row; falls with the first code in range |
 | ready | out | high once the wake-up wait is over |
 
-The reference draws about 80 uA while the converter is awake (the bias
-block's switched vcm divider) and about 1.2 uA in power-down (pd bench,
-fast_hot). The ideal transfer is mean code = 512 + Vdiff / LSB. After a release of pd,
-or a release of rst_n with pd low, the sequencer holds the integrator reset
-and the DAC top plates at vcm for 22 clock cycles (10.7 us) before the first
-conversion, and no earlier code is marked valid.
+The reference draws 6.3 to 6.8 uA on average while the converter runs (dc,
+every corner), most of it from the low-resistance vcm divider, which is
+switched in only while the top plates or the integrator are reset, and about
+1.2 uA in power-down (pd bench, fast_hot). The ideal transfer is mean code =
+512 + Vdiff / LSB. After a release of pd, or a release of rst_n with pd low,
+the sequencer holds the integrator reset and the DAC top plates at vcm for 22
+clock cycles (10.7 us) before the first conversion, and no earlier code is marked valid.
 
 ## 4. Benches
 
@@ -93,7 +131,7 @@ and loads each block with its next stage. The impedances are given below.
 
 | Source | Impedance | Benches |
 |---|---|---|
-| vdda | 0.5 Ω, ramped from 0 V over 2 us | dc, span |
+| vdda | 0.5 Ω, ramped from 0 V over 2 us | dc, span, pd |
 | vref | 2 Ω | dc, span, pd |
 | vinp, vinn | 100 Ω (sensor driver) | dc, span, pd |
 | clk, rst_n, pd | 100 Ω, 1 ns edges, 20 fF | dc, span |
@@ -105,22 +143,50 @@ The benches behind the rows are listed below. Each is one file under
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| dc | command `benches/dc.py`: the span deck at Vdiff = 0.24512 V (code 637.5), ten conversions from a supply ramp, analysed by `ns_sar/conversion.py` | residue_max_lsb, mean_error_lsb, first_error_lsb, power_uw, alpha, timepoints, cpu_s |
+| dc | command `benches/dc.py`: the span deck at Vdiff = 0.24512 V (code 637.5), ten conversions from a supply ramp with the top plates and the integrator at 0 V, analysed by `ns_sar/conversion.py` | residue_max_lsb, mean_error_lsb, first_error_lsb, power_uw, iref_ua, alpha, timepoints, cpu_s |
 | span | `ns_sar_analog` and the sequencer in ngspice (d_cosim with Icarus), one run each at Vdiff = −0.9 and +0.9 V | mean_error_lsb |
 | opamp | op-amp in the integration network (cdac holding code 637, its switches, C3, preamp pair 2), the hold network and the reset network, Tian injection | dc_gain_db, dm_phase_margin_deg, cm_phase_margin_deg, each network's margin |
 | settle | cdac with its per-bit switches, integrate switches, integrator and preamp; the 0.2 V output step is made by a code change | time_ns |
 | wake | bias, integrator and preamp, from a vdda ramp with pd held and from op-amp nodes at vdda | time_us |
 | startup | bias generator with diode loads, slow supply ramp and pd release | time_us |
-| pd | `ns_sar_analog` in power-down, currents of vdda and vref from a transient | current_ua |
+| pd | `ns_sar_analog` powered up with pd and `int_reset` held, currents of vdda and vref from a transient | current_ua |
+| model | command `benches/model.py`: capacitor DAC, integrator and comparator wired as in `ns_sar_analog`, in three decks with the same device order, so that one mismatch draw holds for all; parameters extracted by `ns_sar/parameters.py` and written to params.json | inl, dnl, alpha, gain_g, opamp_gain_db, opamp_offset_mv, comparator_offset_mv, k, noise estimates, cpu_s |
+| gain (`opamp.toml`) | the extracted op-amp alone, biased by the bias cell, each output fed to the opposite input through 1 GH, gain read at 1 Hz | dc_gain_db |
 
 The residue is the top-plate difference just before integration divided by
 α · LSB, where α (the top plates' charge-sharing ratio) is measured in the
 same run from each conversion's swing between the trial code 512 and its
 final code. The opamp bench holds the op-amp inputs at vcm through 1 kH
 inductors and the top plates through 10 MΩ for the operating point; both act
-far below the loop crossovers.
+far below the loop crossovers. The model bench holds the op-amp in DC feedback
+through ideal controlled sources and 1 TH inductors, and shunts every node of
+its array deck by 1 TΩ for the operating point; these are measurement
+fixtures outside the converter.
 
-## 5. Sign-off
+`make -j3 crossed` runs every bench except span once at five crossed corners
+(`corners/crossed.toml`: slow MOS against fast passives, cold and hot, fast MOS
+hot at 1.08 V, and fast MOS against slow passives, cold and hot). It is not
+part of CI; its last results, every row met, are in design note 25.
+
+## 5. Layout
+
+The op-amp with its CMFB is drawn by one Magic Tcl script
+(`layout/opamp.tcl`, built by `make layout`) from the PDK's device
+generators. The input pair is a common-centroid cross-quad of unit fingers
+with dummies at both ends, the first-stage loads and the CMFB sense pairs are
+interdigitated, the mirrors are unit devices at one orientation, and the
+Miller capacitors and nulling resistors are mirrored about the pair's axis.
+The differential nets are routed as mirror images about the same axis. The
+cell measures about 35,300 um² and every port is labelled on Metal4.
+
+![Op-amp layout](doc/opamp_layout.png)
+
+The picture is generated by `doc/plot_layout.py` (`make layout-png`). The
+extracted wiring costs about 8° of differential margin against the schematic
+at fast_hot (64.4° against 70.0°), most of it from the wiring capacitance of
+the first-stage outputs (design note 22).
+
+## 6. Sign-off
 
 `signoff` is the project's sign-off command, and the project needs it: it is
 installed on the machine image and is not part of this repository. Its last
@@ -149,7 +215,7 @@ The figures of the run time come from the same CI run, on 8 cores.
 | dc at the other corners, CPU | 599 to 646 s |
 | opamp, each corner, CPU | 1.1 to 1.7 min (scratch runs of the same deck) |
 
-The converter decks run with a 10 ns maximum step and `reltol=1e-3`; the
+The converter decks run with a 20 ns maximum step and `reltol=1e-3`; the
 block benches keep the configuration's `reltol=1e-4`.
 
 ## 7. Open items
