@@ -374,6 +374,18 @@ because the agreement row finds no ``model_gap_lsb`` yet; its other figures
 are complete. Power reaches 293 uW at fast MOS, 105 C and 1.32 V, within the
 300 uW that the specification states at typ only.
 
+The model bench was added to the same target afterwards and run with the
+op-amp schematic (``signoff sim corners/crossed.toml model``, without samples
+at the last two corners). It gives k = 0.906, 0.906, 0.892 and 0.893 at the
+first, third, fourth and fifth corners of the table (0.891 to 0.934 over ten
+seeds at the first), and fails at ff, 105 C, 1.08 V with fast passives: its G
+run finds the integrator output 0.14 to 0.18 out of phase at 100 Hz against
+the 1% that the extraction accepts, so the bench prints no parameters there.
+At that corner the off switches around C3 leak enough to form a pole near
+100 Hz with it; over one conversion (7.8 us) the loss is well under 1%, and
+the dc run at the same corner converts correctly. The G run needs a higher
+frequency, which has not been tried; the case is listed in the README.
+
 26. CI wall time with the drawn op-amp
 ======================================
 

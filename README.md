@@ -39,7 +39,7 @@ estimated wire loads, so signoff marks each row "met on the schematic".
 
 | Row | Limit | typ | Worst (corner) | Source |
 |---|---|---|---|---|
-| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.502 | 0.554 (fast_hot) | schematic, op-amp extracted, dc |
+| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.503 | 0.556 (fast_hot) | schematic, op-amp extracted, dc |
 | Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.0014 | 0.0014 (every corner) | schematic, op-amp extracted, dc |
 | Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | schematic, op-amp extracted, span |
 | First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.501 | 0.501 (every corner) | schematic, op-amp extracted, dc |
@@ -166,7 +166,8 @@ fixtures outside the converter.
 `make -j3 crossed` runs every bench except span once at five crossed corners
 (`corners/crossed.toml`: slow MOS against fast passives, cold and hot, fast MOS
 hot at 1.08 V, and fast MOS against slow passives, cold and hot). It is not
-part of CI; its last results, every row met, are in design note 25.
+part of CI. Every row was met at every crossed corner; the model bench
+stops at one of them (section 8), and design note 25 gives the figures.
 
 ## 5. Layout
 
@@ -197,37 +198,61 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds everything from source, runs the tests and then `signoff run` on each configuration in `signoff/` |
+| `bash .ci/run` | installs the packages, builds everything from source, runs the tests and then `signoff run` on each configuration in `signoff/` (`ns_sar.toml`, kind models, and `opamp.toml`, kind analog, for the drawn op-amp) |
 | `make test` | installs the Python packages, builds the netlists and the sequencer image, and runs the tests (pytest) |
 
-The build needs ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 PDK in
-`$PDK_ROOT` (default `/opt/pdk`), which the machine image provides.
+The build needs ngspice 45, xschem, Icarus Verilog, Magic and the IHP SG13G2
+PDK in `$PDK_ROOT` (default `/opt/pdk`), and sign-off also uses Netgen and
+KLayout; the machine image provides all of them.
 
-## 6. Run time
+## 7. Run time
 
-The figures of the run time come from the same CI run, on 8 cores.
+CI is budgeted by wall time on 8 cores. The last clean-clone run of
+`.ci/run` gives the phases below. During its spec phase the machine also ran
+33 model runs of the crossed corners at the lowest priority, so its wall time
+reads somewhat long; the run before it, on an idle machine and with the
+converter deck's maximum step still at 10 ns, took 2196 s.
 
-| Item | Figure |
+| Phase | Wall time |
 |---|---|
-| `.ci/run` wall time, clean clone | 1013 s (91.6 CPU-min) |
-| dc at typ, ngspice time points | 32,712 |
-| dc at typ, ngspice CPU | 629 s |
-| dc at the other corners, CPU | 599 to 646 s |
-| opamp, each corner, CPU | 1.1 to 1.7 min (scratch runs of the same deck) |
+| Set-up: packages, netlists, layout, sequencer image, pytest (69 tests) | 21 s |
+| `ns_sar.toml` spec: dc at 5 corners, span twice, model 51 runs, block benches | 2034 s |
+| `ns_sar.toml` faults: the integrator reset across C3, wake at 5 corners | 79 s |
+| `opamp.toml`: DRC, LVS, extraction, gain at 5 corners, cross-quad fault | 22 s |
+| Whole `.ci/run` | 2157 s (36 min) |
+
+The whole run misses the 30 minutes aimed at. The longest single runs are
+dc and span, 900 to 1010 s of ngspice CPU each on the loaded machine
+(27,395 to 29,599 time points), and the two span runs start last. The drawn
+op-amp made every converter run slower, because its 187 unit devices replace
+53 schematic instances (design note 26). Each model run took 38 to 102 s of
+CPU in the same run, against under one CPU-minute aimed at (35 to 60 s on a
+less loaded machine, `signoff sim ... model`).
 
 The converter decks run with a 20 ns maximum step and `reltol=1e-3`; the
 block benches keep the configuration's `reltol=1e-4`.
 
-## 7. Open items
+## 8. Open items
 
-`signoff/pending` lists every item not built or not met, with its reason. At
-this stage these are the behavioural model and its rows (sndr, agreement),
-the sequencer's logic bench, reset test and OpenROAD flow, the drawn op-amp,
-and the four planted faults. The design review and the design notes are in
-`doc/design_review.rst` and `doc/design_notes.rst`.
+`signoff/pending` lists every item not built or not met, with its reason.
+These are the behavioural loop and its rows (sndr, agreement), the
+sequencer's logic bench, reset test and OpenROAD flow, and the two planted
+faults that come with them (one that moves a figure of the model, one in the
+logic). Known limits outside the rows are listed below.
 
-## 8. Packages
+| Item | State |
+|---|---|
+| CI wall time | 36 min against 30 aimed at (section 7) |
+| Model run CPU | up to 102 s on the loaded CI machine against one minute aimed at |
+| Model bench at ff, 105 C, 1.08 V, fast passives (crossed corner, not in CI) | the G run reads the integrator output 0.14 to 0.18 out of phase at 100 Hz and stops, so no parameters there (design note 25) |
+| Output common mode with mismatch | the op-amp's CMFB leaves 0.57 to 0.67 V at balanced output over 20 seeds (scratch decks), and the wake bench, which compares it with vcm, reads over 10 us in ten typ samples; the wake row is held at the corners without mismatch |
+| Op-amp layout | 8° of differential margin lost to wiring at fast_hot (64.4° extracted) |
+
+The design review and the design notes are in `doc/design_review.rst` and
+`doc/design_notes.rst`.
+
+## 9. Packages
 
 `.ci/run` installs `make` and `rsync` from Debian and `pytest` from PyPI
-(`requirements.txt`). ngspice 45, xschem, Icarus Verilog, `signoff` and the
-IHP SG13G2 PDK come with the machine image.
+(`requirements.txt`). ngspice 45, xschem, Icarus Verilog, Magic, Netgen,
+KLayout, `signoff` and the IHP SG13G2 PDK come with the machine image.
