@@ -165,8 +165,8 @@ that covers it.
      - The low-resistance vcm divider drew about 80 uA from vref for as long
        as the converter was awake, 40% of the vdda power with no budget.
      - The divider is switched in only while (``top_reset`` or
-       ``int_reset``) and not pd; vcm is decoupled by 11.3 pF, because the
-       divider's switch-off kicks vcm.
+       ``int_reset``) and not pd, and cut to 20 uA; vcm is decoupled by
+       11.3 pF, because the divider's switch-off kicks vcm.
      - ``dc`` prints the average vref current while converting; the
        project's row ``reference_current`` holds it at 20 uA at every
        corner; ``pd`` keeps ``int_reset`` high.
