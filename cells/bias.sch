@@ -136,7 +136,7 @@ C {lab_pin.sym} 320 1070 0 1 {name=l79 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 280 1100 0 0 {name=l80 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 320 1130 0 1 {name=l81 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 320 1100 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {stacked pair: one switch leaks 0.14 uA at fast_hot and pulls vcm 30 mV low in power-down} 360 1080 0 0 0.2 0.2 {}
+T {stacked pair: a single switch of the first 80 uA divider leaked 0.14 uA at fast_hot and pulled vcm 30 mV low in power-down} 360 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M19 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l83 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 280 1200 0 0 {name=l84 sig_type=std_logic lab=sw}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1200 870 0 1 {name=l91 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1200 930 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 870 0 1 {name=l87 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 800 930 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {11.3 pF in three units: the divider's switch-off kicks vcm by about 8 mV into 3.8 pF} 840 820 0 0 0.2 0.2 {}
+T {11.3 pF in three units: the switch-off of the first 80 uA divider kicked vcm by 8 mV into 3.8 pF, and the CM error passed 10 mV at one crossed corner} 840 820 0 0 0.2 0.2 {}
 T {Divider switch: reset and not pd} 1460 590 0 0 0.3 0.3 {}
 T {the divider runs only while the top plates or the integrator are reset, to save reference current} 1460 620 0 0 0.2 0.2 {}
 T {fast, matched edges: the two halves of the divider must turn off together, or vcm runs towards one rail in between} 1460 650 0 0 0.2 0.2 {}
