@@ -13,7 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from ns_sar import model  # noqa: E402
+from ns_sar.blocks import BlockError, block_parameters, inline, spiceinit  # noqa: E402
 from ns_sar.codes import TABLE, figures, report  # noqa: E402
+from ns_sar.conversion import ideal_code  # noqa: E402
 from ns_sar.waveform import WaveformError  # noqa: E402
 
 DECK = ROOT / "benches" / "span.sp"
@@ -21,23 +24,10 @@ DECK = ROOT / "benches" / "span.sp"
 # Code 637.5: both outcomes of the final step occur
 VDIFF = 0.24512
 
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-
-
-def inline(path, seen=()):
-    """The deck with every .include under the project written out in place."""
-    if path in seen:
-        raise RuntimeError(f"{path} includes itself")
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.replace("$ROOT", str(ROOT))
-        match = INCLUDE.match(line)
-        if match and match.group(1).startswith(str(ROOT)):
-            lines += inline(Path(match.group(1)), seen + (path,))
-        else:
-            lines.append(line)
-    return lines
+# The agreement row is held at this corner alone, so the model's block runs
+# are made here only.
+MODEL_CORNER = "typ"
+FIRST, LAST = 3, 10
 
 
 def deck(header, netlist):
@@ -47,14 +37,14 @@ def deck(header, netlist):
                      + [f".param vdiff = {VDIFF}", ""])
 
 
-def spiceinit():
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    for name in OSDI:
-        if not (models / name).is_file():
-            raise RuntimeError(f"no model library {models / name}")
-        lines.append(f"osdi {models / name}")
-    return "\n".join(lines) + "\n"
+def agreement(header, netlist, folder, result, seed):
+    """Mean of the model's codes over the same conversions, and its gap to the circuit's."""
+    params = block_parameters(header, netlist, folder / "model")
+    loop = model.loop_from_parameters(params, params["temperature"])
+    value = ideal_code(VDIFF, params["vref"])
+    modelled = model.dc_mean(loop, value, seed, FIRST, LAST)
+    measured = sum(result["codes"][FIRST - 1:LAST]) / (LAST - FIRST + 1)
+    return modelled, measured, params["cpu_s"]
 
 
 def main():
@@ -62,12 +52,17 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"dc: {missing} is not set", file=sys.stderr)
         return 2
 
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "dc.sp").write_text(deck(header, netlist))
+    try:
+        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / "dc.sp").write_text(deck(header, netlist))
+    except BlockError as error:
+        print(f"dc: {error}", file=sys.stderr)
+        return 1
     started = time.process_time()
     with open(folder / "dc.log", "w") as log:
         run = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log,
@@ -84,12 +79,25 @@ def main():
         print(f"dc: the run did not finish cleanly; see {folder / 'dc.log'}", file=sys.stderr)
         return 1
     try:
-        report(figures(folder / TABLE))
+        result = figures(folder / TABLE)
     except WaveformError as error:
         print(f"dc: {error}", file=sys.stderr)
         return 1
+    report(result)
     print(f"timepoints = {points.group(1)}")
     print(f"cpu_s = {cpu:.1f}")
+
+    if corner != MODEL_CORNER:
+        return 0
+    try:
+        modelled, measured, model_cpu = agreement(header, netlist, folder, result, seed=0)
+    except (BlockError, model.ModelError) as error:
+        print(f"dc: model: {error}", file=sys.stderr)
+        return 1
+    print(f"model_mean_code = {modelled:.4f}")
+    print(f"circuit_mean_code = {measured:.4f}")
+    print(f"model_gap_lsb = {abs(modelled - measured):.4f}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
     return 0
 
 

@@ -17,6 +17,7 @@ DECKS = ROOT / "benches" / "model"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+TEMP = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 TROUBLE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|"
                      r"no such vector|unknown parameter", re.IGNORECASE | re.MULTILINE)
 RPPD_NOISE = re.compile(r"^onoise_total_n\.(\S+)_body thermal noise = (\S+)", re.MULTILINE)
@@ -83,6 +84,16 @@ def header_param(header, name):
             except ValueError:
                 break
     raise BlockError(f"{header} sets no numeric .param {name}")
+
+
+def header_temperature(header):
+    found = TEMP.findall(Path(header).read_text())
+    if len(found) != 1:
+        raise BlockError(f"{header} sets .temp {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BlockError(f"{header}: .temp {found[0]} is not a number") from None
 
 
 def shared_devices(netlist):
@@ -390,6 +401,7 @@ def block_parameters(header, netlist, folder):
     session = Session(header, netlist, folder)
     vdd = header_param(session.header, "vdd")
     vref = header_param(session.header, "vref")
+    temperature = header_temperature(session.header)
     try:
         found = comparator(session, vdd)
         found.update(array(session, vref, vdd))
@@ -400,6 +412,7 @@ def block_parameters(header, netlist, folder):
     result = {
         "vdd": vdd,
         "vref": vref,
+        "temperature": temperature,
         "inl_p_lsb": linearity["p"]["inl"][1],
         "inl_p_code": linearity["p"]["inl"][0],
         "inl_n_lsb": linearity["n"]["inl"][1],

@@ -6,7 +6,11 @@
 
 module sequencer #(
     parameter int WAKE_CYCLES = 22,
-    parameter int OVERLOAD_RUN = 16
+    // An input 0.3 LSB inside an end, with a 6 LSB comparator offset towards
+    // that end, needs 27 end codes at k = 0.85 to wind the integrator up, so
+    // the clear waits for 32 in a row, the longest run that the 5-bit
+    // end_count can count.
+    parameter int OVERLOAD_RUN = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
