@@ -298,7 +298,7 @@ def resistor_noise(path, prefix):
 
 
 #---- Array, integrator and op-amp -------------------------------------------------
-# G comes from the tracking input at 100 Hz, referred to the residue at the
+# G comes from the tracking input at 2 kHz, referred to the residue at the
 # converter's differential input, so that the loop reads Vint = G * residue.
 # The integration network's output noise is referred through G, an estimate
 # for the same reason as the comparator's.
@@ -320,7 +320,7 @@ alter @vtrack[dc] = {vdd}
 alter @vtop[dc] = 0
 alter @vrequest[dc] = 0
 alter @vinteg[dc] = {vdd}
-ac lin 1 100 100
+ac lin 1 2k 2k
 let out = v(outp) - v(outn)
 let in = v(vinp) - v(vinn)
 let g_out_real = real(out)

@@ -162,7 +162,7 @@ def ideal_loop(k=1.0, **changes):
     values = dict(weights=tuple(float(1 << bit) for bit in range(BITS)), k=k, pole=1.0,
                   opamp_offset=0.0, comparator_offset=0.0, keep_above=True,
                   sampling_noise=0.0, integration_noise=0.0, comparator_noise=0.0,
-                  swing=1e9, overload_run=16)
+                  swing=1e9, overload_run=overload_run())
     values.update(changes)
     return Loop(**values)
 
