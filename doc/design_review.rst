@@ -41,12 +41,15 @@ that covers it.
      - Overload rule that held ``int_reset`` after two end codes: inputs
        within (1 + offset) LSB of an end never leave the end code, with ovr
        high.
-     - ovr rises after sixteen end codes in a row and clears the integrator
-       for that one conversion; ``int_reset`` is then released
-       unconditionally and ovr falls with the first code in range.
-     - Rule in ``rtl/sequencer.sv``; the behavioural-loop cases (offsets 0,
-       ±3, ±6 LSB, inputs near both ends) come with the logic bench.
-     - logic bench
+     - ovr rises after a run of end codes and clears the integrator for
+       that one conversion; ``int_reset`` is then released unconditionally
+       and ovr falls with the first code in range. The run is 32 codes long
+       (F1).
+     - ``logic`` bench: offsets 0, ±3 and ±6 LSB, inputs 0.3, 0.5, 1.5 and
+       3 LSB inside each end, entered from a wake and from three conversions
+       at 1.05 times full scale, at k = 0.85 and 1.0, mean of eight codes
+       within 1 LSB and ovr low.
+     - now
    * - R3
      - major
      - Settling at slow_hot needs 7.4 to 7.9 time constants of a two-pole
@@ -99,10 +102,11 @@ that covers it.
      - minor
      - The op-amp offset is not absorbed by the loop and shifts the mean
        residue by Vos/α.
-     - The model carries the op-amp offset; the datasheet gives the residue
-       spread over seeds.
-     - Model, datasheet table.
-     - model
+     - The model carries the op-amp offset; the datasheet gives the
+       resulting input offset over seeds.
+     - ``model`` prints ``offset_lsb`` (mean of 64 codes at code 637.5 from
+       the loop) at every corner and seed; datasheet section 7.
+     - now
    * - R9
      - minor
      - CPU: a 1 ns TSTEP caps every step, two span inputs in one run double
@@ -136,21 +140,20 @@ that covers it.
      - Releasing rst_n with pd low runs the same ``int_reset`` hold and
        22-cycle wait as a release of pd (``rtl/sequencer.sv``).
      - ``dc`` and ``span`` ramp vdda with pd low and release rst_n; the
-       sequencer's own Icarus bench checks the wait after both releases; the
-       logic bench adds it with the later logic parts.
+       ``logic`` bench checks the wait after both releases.
      - now
    * - F1
      - minor
-     - Under the sixteen-code rule of R2, an input 0.3 LSB inside an end
-       with a comparator offset of 6 LSB towards that end needs about 25
-       conversions to wind the integrator up. The clear after sixteen end
-       codes comes first every time, so ovr stays high and the code stays
-       at the end (mean error 0.3 LSB, within the 1 LSB row, but ovr high).
-     - None yet. A longer run before the clear, or a clear that keeps part
-       of the integrator, would fix it; the choice comes with the logic
-       bench, which holds this case as a listed miss until then.
-     - Sequencer's own Icarus bench prints both cases as listed misses.
-     - logic bench
+     - Under a sixteen-code rule, an input 0.3 LSB inside an end with a
+       comparator offset of 6 LSB towards that end needs 25 to 27 end codes
+       (k = 1.0 to 0.85) to wind the integrator up. The clear came first
+       every time, so ovr stayed high and the code stayed at the end.
+     - The run before the clear is 32 end codes, the longest that the 5-bit
+       counter holds. The worst case then holds down to k = 0.73, and the
+       project's ``k`` row is held at 0.75 or more. ovr rises 250 us after an
+       overload starts.
+     - ``logic`` bench, all R2 cases at k = 0.85 and 1.0; ``k`` row.
+     - now
    * - L1
      - minor
      - dc and span were said to start with the top plates discharged, but
@@ -204,8 +207,8 @@ that covers it.
        model reads its parameters from.
      - The model-moving fault aims at the project's row ``k_typ`` (k at
        most 1 at typ, without samples).
-     - ``k_typ`` and its planted fault.
-     - model fault
+     - ``k_typ`` and its planted fault (C3 from two of its four units).
+     - now
    * - T3
      - major
      - A divider switched in while ``int_reset`` is high stays on through
