@@ -49,6 +49,13 @@ $(BUILD)/crossed/%.log: | all
 	    --corner $(word 2,$(subst ., ,$*)) --out $(BUILD)/crossed/$* > $@.part 2>&1; \
 	    echo "exit status $$?" >> $@.part; mv $@.part $@
 
+#---- Sequencer flow -----------------------------------------------------------
+# The sequencer through the ORFS flow alone, a few minutes on two cores
+.PHONY: flow
+flow:
+	@mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) python3 benches/flow.py
+
 #---- Checks -------------------------------------------------------------------
 packages:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt

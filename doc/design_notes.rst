@@ -398,3 +398,44 @@ as a dc run, started last and set the end of the phase. The converter deck's
 maximum step was raised from 10 to 20 ns, which cut the time points of dc at
 typ from 33,063 to 28,798 and moved its residue from 0.5023 to 0.5032 LSB,
 with the same codes and power (``signoff sim ... dc``, op-amp extracted).
+
+27. Overload run too short for inputs at the ends
+=================================================
+
+With the integrator cleared after sixteen end codes, an input 0.3 LSB inside
+the bottom end with a comparator offset of −6 LSB never left code 0: ovr
+stayed high and the clear came every sixteen conversions (sequencer
+testbench around the behavioural loop, k = 0.85 and 1.0; with k = 0.85 the
+input 0.5 LSB inside failed too). From a cleared integrator each end code adds
+d LSB to the held residue, and the first code off the bottom end needs a held
+residue above (1 + v − d)/k, where v is the offset. That is 27 end codes at
+k = 0.85, 25 at 0.9 and 23 at 1.0, and the top end needs fewer. The run
+before the clear is now 32 codes, the longest that the 5-bit counter holds,
+which covers the worst case down to k = 0.73. The project's ``k`` row is held
+at 0.75 or more for that reason. An overload now raises ovr after 250 us
+instead of 125 us, and the worst case after an overload needs 55 conversions
+to settle, so the logic bench reads conversions 64 to 71.
+
+28. G read out of phase at fast, hot, low-supply corners
+========================================================
+
+The model bench stopped at the crossed corner ff, 105 °C, 1.08 V with fast
+passives (note 25): the AC run that gives G read the integrator output 0.14 to
+0.18 out of phase at 100 Hz. The off switches around C3 leak enough there to
+form a pole near 16 Hz with it. G is now read at 2 kHz, the band edge, where
+that pole adds under 1% of quadrature and the op-amp's own gain is still at
+its DC value. G at typ is unchanged (3.9858), and the crossed corner now gives
+k = 0.910 and an SNDR of 89.6 dB (``signoff sim corners/crossed.toml model
+--corner fast_hot_low_supply``, op-amp extracted, no mismatch).
+
+29. A fault in C3 that the SNDR row cannot see
+==============================================
+
+With C3 built from two of its four units, G doubles to 7.96 and k reaches
+1.795 at typ (``signoff sim`` of the model bench on a patched copy). The
+loop stays stable for k below 2, and its in-band quantization noise falls as
+1/k², so the model's SNDR rises from 92.4 to 94.7 dB and the sndr row passes.
+The residue bound of such a loop is 1/(2 − k), about 5 LSB, which the
+circuit would show in the residue row. The planted fault is therefore aimed at
+the project's ``k_typ`` row (k at most 1 at typ), which catches it in one
+model run.
