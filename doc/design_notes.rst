@@ -439,3 +439,26 @@ The residue bound of such a loop is 1/(2 − k), about 5 LSB, which the
 circuit would show in the residue row. The planted fault is therefore aimed at
 the project's ``k_typ`` row (k at most 1 at typ), which catches it in one
 model run.
+
+30. The gated comparator clock was not timed
+============================================
+
+``cmp_clk`` is ``clk`` gated by a falling-edge register (``rst_n && clk &&
+compare_fall``). Its gate drives only a port, so OpenSTA inferred no
+clock-gating check there, and with no output delay ``cmp_clk`` was an
+unconstrained endpoint of the flow's timing. The constraints now give it an
+output delay against the next rising edge (setup) and past the falling edge
+(hold), so that the enable is checked at the port. The 0.2 ns or so from
+``clk`` to the gate is not part of that check. A second ``set_output_delay``
+on the same port without ``-add_delay`` first replaced the maximum delay,
+and ``report_checks`` found no path to it. The flow bench now fails on
+"No paths" and on any ``check_setup`` warning.
+
+31. Reset removal at the rising-edge registers
+==============================================
+
+With ``rst_n`` allowed to change right at the clock edge, removal at the
+rising-edge registers was negative behind the propagated clock tree before
+repair. The flow inserts hold buffers on ``rst_n`` (five at clock-tree
+synthesis), and the routed removal slack is 0.17 ns at the fast corner
+(``flow`` bench, ORFS on ihp-sg13g2, 5% derate).
