@@ -56,6 +56,13 @@ flow:
 	@mkdir -p $(BUILD)/flow
 	SIGNOFF_DIR=$(abspath $(BUILD)/flow) python3 benches/flow.py
 
+#---- Datasheet plots ----------------------------------------------------------
+# Reads the model runs of the last `make signoff` and runs the wake and opamp
+# benches itself
+.PHONY: plots
+plots: all
+	python3 doc/plot_datasheet.py
+
 #---- Checks -------------------------------------------------------------------
 packages:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -161,6 +161,7 @@ let tv = -(ac1.v(amp_p) - ac1.v(amp_n)) / (ac1.v(outp) - ac1.v(outn))
 let ia = ac2.i(vbreak_p) - ac2.i(vbreak_n)
 let ti = ia / (1 - ia)
 let loop = (tv * ti - 1) / (tv + ti + 2)
+wrdata loop_integration.dat loop
 let loop_db = db(loop)
 let loop_pm = 180 + cph(loop) * 180 / pi
 let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)
@@ -188,6 +189,7 @@ let tv = -(ac4.v(amp_p) - ac4.v(amp_n)) / (ac4.v(outp) - ac4.v(outn))
 let ia = ac5.i(vbreak_p) - ac5.i(vbreak_n)
 let ti = ia / (1 - ia)
 let loop = (tv * ti - 1) / (tv + ti + 2)
+wrdata loop_hold.dat loop
 let loop_db = db(loop)
 let loop_pm = 180 + cph(loop) * 180 / pi
 let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)

@@ -62,6 +62,7 @@ ccmp      cmp   0  10f
 * band after the release, counted to 3 us after int_reset falls. A run that
 * ends outside the band reads the whole window, as a lower bound.
 tran 5n 28.8u
+wrdata wake_ramp.dat v(outp) v(outn) v(vcm)
 let error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 let outside = (error gt 10e-3) * (time ge 15u)
 let time_1 = vecmax(outside * (time - 15u))
@@ -72,6 +73,7 @@ set error_1 = "$&error_1"
 alterparam start=2
 reset
 tran 5n 13.8u uic
+wrdata wake_ic.dat v(outp) v(outn) v(vcm)
 let error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 let outside = (error gt 10e-3) * (time ge 10n)
 let time_2 = vecmax(outside * (time - 10n))
