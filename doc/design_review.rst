@@ -5,10 +5,11 @@ Design review of the noise-shaping SAR ADC
 The plan was read against the specification by working concrete cases through
 it (headroom, range, stability and start-up at the worst corner, the logic's
 sequences, the CPU time of the longest run). Each fault below was shown by a
-failing case, and the plan or the design was changed. The last column says
-whether the test that covers the fault runs now in ``signoff run
-signoff/ns_sar.toml`` or arrives with a named later part, in which case the
-row stands in ``signoff/pending``.
+failing case, and the plan or the design was changed. The last column names
+the row, fault or figure of ``signoff run signoff/ns_sar.toml`` that covers
+the fault in every CI run. Every row and fault named there ran and passed in
+the CI run at commit 995a263. The CI wall time is recorded there too, and it
+misses the 30 minutes aimed at (35.5 min).
 
 1. Faults and their coverage
 ============================
@@ -18,14 +19,14 @@ that covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 8 30 27 20 10
+   :widths: 5 8 27 24 18 18
 
    * - No.
      - Severity
      - Failing case
      - Fix
      - Test or run
-     - Runs
+     - Covered in CI now
    * - R1
      - critical
      - Cold start with a reset made of switches across C3: every op-amp node
@@ -35,7 +36,7 @@ that covers it.
        so C3 is emptied and the input pair conducts from any state.
      - ``wake`` from a vdda ramp with pd held and from op-amp nodes at vdda,
        every corner, worst start printed; reset network in ``opamp``.
-     - now
+     - ``wakeup`` row, 5 corners; fault integrator_reset_across_c3; ``dm_stability``, ``cm_stability``
    * - R2
      - major
      - Overload rule that held ``int_reset`` after two end codes: inputs
@@ -49,7 +50,7 @@ that covers it.
        3 LSB inside each end, entered from a wake and from three conversions
        at 1.05 times full scale, at k = 0.85 and 1.0, mean of eight codes
        within 1 LSB and ovr low.
-     - now
+     - ``logic_bench`` row
    * - R3
      - major
      - Settling at slow_hot needs 7.4 to 7.9 time constants of a two-pole
@@ -59,7 +60,7 @@ that covers it.
        margin aimed at 65°, op-amp current raised to about 115 uA.
      - ``settle`` at every corner; ``opamp`` prints the integration
        network's margin on its own.
-     - now
+     - ``settling`` row, 5 corners
    * - R4
      - major
      - Settling at slow_cold through the switches: the integrate and
@@ -68,7 +69,7 @@ that covers it.
      - Budget τ_op + τ_unit + R_int·Ctot ≤ 40 ns at the slow corners.
      - ``settle`` on the real cdac with its per-bit switches fed from vref
        and vssa, the step made by a code change.
-     - now
+     - ``settling`` row, 5 corners
    * - R5
      - minor
      - Loop polarity not fixed: wired by name one way, each decision is taken
@@ -77,7 +78,7 @@ that covers it.
        positive residue raises outp − outn and keeps the trial bit
        (``spice/ns_sar_analog.spice``).
      - ``dc`` conversion and residue rows at typ.
-     - now
+     - ``conversion``, ``residue``, ``k`` rows
    * - R6
      - minor
      - k centred at 1: the residue bound becomes 1/(2 − k), and a
@@ -87,7 +88,7 @@ that covers it.
        small-signal gm over ±60 mV.
      - Model bench figure ``k`` at every corner and seed (project rows
        ``k`` and ``k_typ``).
-     - now
+     - ``k`` row, 5 corners × 10 seeds; ``residue`` row
    * - R7
      - minor
      - Residue divided by the LSB alone reads 4% low; an input at an integer
@@ -97,7 +98,7 @@ that covers it.
        same run; dc input at code 637.5; ``opamp`` and ``settle`` networks
        built from the real cdac and preamp.
      - ``dc``, ``opamp``, ``settle``.
-     - now
+     - ``residue``, ``settling``, ``dm_stability`` rows
    * - R8
      - minor
      - The op-amp offset is not absorbed by the loop and shifts the mean
@@ -106,7 +107,7 @@ that covers it.
        resulting input offset over seeds.
      - ``model`` prints ``offset_lsb`` (mean of 64 codes at code 637.5 from
        the loop) at every corner and seed; datasheet section 7.
-     - now
+     - ``model`` figure ``offset_lsb``, 5 corners × 10 seeds
    * - R9
      - minor
      - CPU: a 1 ns TSTEP caps every step, two span inputs in one run double
@@ -115,7 +116,7 @@ that covers it.
        own; the model-moving fault aims at a row held at one corner.
      - CI wall time and the time points and CPU of ``dc`` at typ, in the
        README.
-     - now
+     - CI wall time, README section 7
    * - S1
      - major
      - A vcm divider of 1 uA from vref has about 227 kOhm of source
@@ -129,7 +130,7 @@ that covers it.
      - ``dc`` and ``span`` ramp vdda from 0 V with the top plates
        discharged; the project's own row ``first_code`` holds the first
        valid code within 1 LSB of the input at every corner.
-     - now
+     - ``first_code`` row, 5 corners
    * - S2
      - major
      - A host ties pd low, ramps the supply and releases rst_n. The wake
@@ -141,7 +142,7 @@ that covers it.
        22-cycle wait as a release of pd (``rtl/sequencer.sv``).
      - ``dc`` and ``span`` ramp vdda with pd low and release rst_n; the
        ``logic`` bench checks the wait after both releases.
-     - now
+     - ``logic_bench`` row; ``first_code`` row
    * - F1
      - minor
      - Under a sixteen-code rule, an input 0.3 LSB inside an end with a
@@ -153,7 +154,7 @@ that covers it.
        project's ``k`` row is held at 0.75 or more. ovr rises 250 us after an
        overload starts.
      - ``logic`` bench, all R2 cases at k = 0.85 and 1.0; ``k`` row.
-     - now
+     - ``logic_bench`` and ``k`` rows
    * - L1
      - minor
      - dc and span were said to start with the top plates discharged, but
@@ -162,7 +163,7 @@ that covers it.
      - The converter deck holds the top plates, the op-amp inputs and the
        integrator outputs at 0 V for its operating point (``.ic``).
      - ``first_code`` from that start, every corner.
-     - now
+     - ``first_code`` row, 5 corners
    * - L2
      - major
      - The low-resistance vcm divider drew about 80 uA from vref for as long
@@ -173,7 +174,7 @@ that covers it.
      - ``dc`` prints the average vref current while converting; the
        project's row ``reference_current`` holds it at 20 uA at every
        corner; ``pd`` keeps ``int_reset`` high.
-     - now
+     - ``reference_current`` and ``pd_current`` rows
    * - L3
      - minor
      - The open item on ``m`` mirror units assumed that an ``m`` device
@@ -182,7 +183,7 @@ that covers it.
        instance draws that of one device of its whole area; the mirrors stay
        as they are and the DAC and C3 units stay instanced one by one.
      - Design note 19.
-     - now
+     - design note 19 (no run needed)
    * - L4
      - minor
      - Active power spans about 105 to 380 uW over the corners, and the
@@ -190,7 +191,7 @@ that covers it.
      - None needed for the row, which is held at typ; the datasheet gives
        power at every corner.
      - ``dc`` power at every corner, in the README.
-     - now
+     - ``dc`` power at 5 corners, datasheet section 6
    * - T1
      - major
      - CI time: with the model's 50 runs, the fault check after all other
@@ -199,7 +200,7 @@ that covers it.
      - Budget by wall time, phase by phase; the model's block runs go into
        dc at typ only.
      - CI wall time per phase and the longest single run, in the README.
-     - now
+     - CI wall time, README section 7
    * - T2
      - major
      - A model-moving fault aimed at agreement or power reruns a 10-minute
@@ -208,7 +209,7 @@ that covers it.
      - The model-moving fault aims at the project's row ``k_typ`` (k at
        most 1 at typ, without samples).
      - ``k_typ`` and its planted fault (C3 from two of its four units).
-     - now
+     - ``k_typ`` row; fault integrator_c3_two_units
    * - T3
      - major
      - A divider switched in while ``int_reset`` is high stays on through
@@ -216,14 +217,14 @@ that covers it.
        parked: about 88 uA at fast_hot.
      - The switch is enabled by (``top_reset`` or ``int_reset``) and not pd.
      - ``pd`` with ``int_reset`` held high.
-     - now
+     - ``pd_current`` row
    * - T4
      - minor
      - The reference budget left out the DAC's own charge and the always-on
        divider: 15.9 to 17.5 uA against 15.
      - Itemised budget with a 20 uA limit.
      - ``dc`` reference current at every corner.
-     - now
+     - ``reference_current`` row, 5 corners
    * - T5
      - minor
      - Op-amp gain and offset cannot come from an operating point of the
@@ -232,4 +233,4 @@ that covers it.
        operating point or ``.tf``, G from an AC ratio of the integration
        network, α from the cdac with its real loads.
      - ``model`` parameters and the tests of their extraction.
-     - now
+     - ``model`` parameters; tests/test_parameters.py
