@@ -462,3 +462,16 @@ rising-edge registers was negative behind the propagated clock tree before
 repair. The flow inserts hold buffers on ``rst_n`` (five at clock-tree
 synthesis), and the routed removal slack is 0.17 ns at the fast corner
 (``flow`` bench, ORFS on ihp-sg13g2, 5% derate).
+
+32. Solver and tolerances of the converter runs
+===============================================
+
+The CI run at commit 995a263 took 35.5 min, and the span runs that end its
+spec phase are as long as a dc run, so three settings of the converter deck
+were tried on its first 25 us at typ (wake wait and the first conversions,
+op-amp extracted, scratch runs outside signoff). With the default solver the
+run took 178 s of CPU for 5,802 time points. ``trtol=14`` gave the same 5,802
+points in 182 s and ``vntol=1e-5`` 5,809 points in 182 s, so the run is bound
+by the breakpoints of the clock and logic edges, not by its truncation error.
+KLU had not finished its operating point after 20 minutes and was stopped.
+The deck keeps its settings, and the CI wall time stays above its aim.
