@@ -602,8 +602,10 @@ SNDR against input amplitude for the same run is shown below. It is 71.9 dB
 at −10 dBFS and falls with the amplitude below that, on an in-band floor
 of about −90 dBFS. The floor is set mostly by the integrator's own noise,
 which enters the loop unshaped (the op-amp noise estimate of 110 uV rms at
-fast_hot and kT/C). Near full scale the DAC's mismatch dominates: the same
-run with exact bit weights gives 88.4 dB at −1 dBFS (model, same noise seed).
+fast_hot and kT/C), as scratch runs of the model with each noise source
+removed show. Near full scale the DAC's mismatch dominates: a scratch run of
+the model with the same parameters but exact bit weights gives 88.4 dB at
+−1 dBFS.
 
 .. image:: sndr_amplitude.png
 
