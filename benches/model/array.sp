@@ -10,8 +10,8 @@ model array: capacitor DAC, integrator and comparator as converter blocks
 * 1 TOhm from every node to ground. With the top plates switched between the
 * reset and the op-amp inputs, the operating points of some slow_cold samples
 * failed every stepping method, and the transient fallback then ran for minutes
-* against the 1 TH feedback. At 100 Hz the shunts load C3 and the array by
-* under 0.05%.
+* against the 1 TH feedback. At 2 kHz, where G is read, the shunts load C3
+* and the array by under 0.01%.
 .option rshunt=1e12
 
 *---- Supplies and inputs ------------------------------------------------------
