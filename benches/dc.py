@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# dc.py                    Converter at code 637.5, then its figures
+# dc.py                    Converter runs at a DC input, then their figures
 # -----------------------------------------------------------------------------
 
 import os
@@ -16,13 +16,18 @@ sys.path.insert(0, str(ROOT))
 from ns_sar import model  # noqa: E402
 from ns_sar.blocks import BlockError, block_parameters, inline, spiceinit  # noqa: E402
 from ns_sar.codes import TABLE, figures, report  # noqa: E402
-from ns_sar.conversion import ideal_code  # noqa: E402
-from ns_sar.waveform import WaveformError  # noqa: E402
+from ns_sar.conversion import ideal_code, release_to_first_code  # noqa: E402
+from ns_sar.waveform import WaveformError, column, read_table  # noqa: E402
 
 DECK = ROOT / "benches" / "span.sp"
 
 # Code 637.5: both outcomes of the final step occur
 VDIFF = 0.24512
+
+# Second-order run: code 600.30, off the half code so that the mean of eight
+# codes can tell a wrong loop from the model's, woken from a settled power-down
+VDIFF_ORDER2 = 0.17246
+ORDER2 = {"vdiff": VDIFF_ORDER2, "order2": 1, "pd_level": "{vdd}"}
 
 # The agreement row is held at this corner alone, so the model's block runs
 # are made here only.
@@ -30,21 +35,44 @@ MODEL_CORNER = "typ"
 FIRST, LAST = 3, 10
 
 
-def deck(header, netlist):
+def deck(header, netlist, settings):
     body = inline(DECK)
     title, rest = body[0], body[1:]
     return "\n".join([title, f".include {header}", f".include {netlist}"] + rest
-                     + [f".param vdiff = {VDIFF}", ""])
+                     + [f".param {name} = {value}" for name, value in settings.items()] + [""])
 
 
-def agreement(header, netlist, folder, result, seed):
-    """Mean of the model's codes over the same conversions, and its gap to the circuit's."""
-    params = block_parameters(header, netlist, folder / "model")
-    loop = model.loop_from_parameters(params, params["temperature"])
-    value = ideal_code(VDIFF, params["vref"])
-    modelled = model.dc_mean(loop, value, seed, FIRST, LAST)
-    measured = sum(result["codes"][FIRST - 1:LAST]) / (LAST - FIRST + 1)
-    return modelled, measured, params["cpu_s"]
+def start(header, netlist, folder, settings):
+    """One converter run in its own folder; the caller waits for it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "dc.sp").write_text(deck(header, netlist, settings))
+    log = open(folder / "dc.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+def finish(folder, run):
+    """Figures of a finished run, or the reason it has none."""
+    process, log = run
+    process.wait()
+    log.close()
+    if process.returncode != 0:
+        raise BlockError(f"ngspice exited {process.returncode}; see {folder / 'dc.log'}")
+    text = (folder / "dc.log").read_text()
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    if "error" in text.lower() or points is None:
+        raise BlockError(f"the run did not finish cleanly; see {folder / 'dc.log'}")
+    try:
+        result = figures(folder / TABLE)
+    except WaveformError as error:
+        raise BlockError(str(error)) from None
+    result["timepoints"] = int(points.group(1))
+    return result
+
+
+def measured_mean(result):
+    return sum(result["codes"][FIRST - 1:LAST]) / (LAST - FIRST + 1)
 
 
 def main():
@@ -57,47 +85,62 @@ def main():
         print(f"dc: {missing} is not set", file=sys.stderr)
         return 2
 
+    # At the model's corner the second-order run goes beside the first
+    started = time.process_time()
+    runs = {}
     try:
-        (folder / ".spiceinit").write_text(spiceinit())
-        (folder / "dc.sp").write_text(deck(header, netlist))
+        runs["first"] = start(header, netlist, folder, {"vdiff": VDIFF})
+        if corner == MODEL_CORNER:
+            runs["order2"] = start(header, netlist, folder / "order2", ORDER2)
+        first = finish(folder, runs.pop("first"))
+        if corner == MODEL_CORNER:
+            second = finish(folder / "order2", runs.pop("order2"))
     except BlockError as error:
+        for process, log in runs.values():
+            process.kill()
+            log.close()
         print(f"dc: {error}", file=sys.stderr)
         return 1
-    started = time.process_time()
-    with open(folder / "dc.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log,
-                             stderr=subprocess.STDOUT)
     children = os.times()
     cpu = children.children_user + children.children_system - started
-    if run.returncode != 0:
-        print(f"dc: ngspice exited {run.returncode}; see {folder / 'dc.log'}", file=sys.stderr)
-        return 1
 
-    text = (folder / "dc.log").read_text()
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
-    if "error" in text.lower() or points is None:
-        print(f"dc: the run did not finish cleanly; see {folder / 'dc.log'}", file=sys.stderr)
-        return 1
-    try:
-        result = figures(folder / TABLE)
-    except WaveformError as error:
-        print(f"dc: {error}", file=sys.stderr)
-        return 1
-    report(result)
-    print(f"timepoints = {points.group(1)}")
+    report(first)
+    print(f"first_search_error_lsb = {first['first_search_error_lsb']:.6g}")
+    print(f"timepoints = {first['timepoints']}")
     print(f"cpu_s = {cpu:.1f}")
-
     if corner != MODEL_CORNER:
         return 0
+
     try:
-        modelled, measured, model_cpu = agreement(header, netlist, folder, result, seed=0)
+        table = read_table(folder / "order2" / TABLE)
+        lag = release_to_first_code(table, column(table, "vdd")[0] / 2)
+    except WaveformError as error:
+        print(f"dc: order2: {error}", file=sys.stderr)
+        return 1
+    print("order2 codes: " + " ".join(str(code) for code in second["codes"]))
+    print(f"order2_first_time_us = {lag * 1e6:.4f}")
+    print(f"order2_first_error_lsb = {second['first_search_error_lsb']:.6g}")
+    print(f"order2_residue_max_lsb = {second['residue_max_lsb']:.6g}")
+    print(f"order2_mean_error_lsb = {second['mean_error_lsb']:.6g}")
+    print(f"order2_power_uw = {second['power_uw']:.6g}")
+    print(f"order2_timepoints = {second['timepoints']}")
+
+    try:
+        params = block_parameters(header, netlist, folder / "model")
+        loop = model.loop_from_parameters(params, params["temperature"])
+        modelled = model.dc_mean(loop, ideal_code(VDIFF, params["vref"]), 0, FIRST, LAST)
+        modelled2 = model.dc_mean(loop, ideal_code(VDIFF_ORDER2, params["vref"]), 0, FIRST,
+                                  LAST, order=2)
     except (BlockError, model.ModelError) as error:
         print(f"dc: model: {error}", file=sys.stderr)
         return 1
     print(f"model_mean_code = {modelled:.4f}")
-    print(f"circuit_mean_code = {measured:.4f}")
-    print(f"model_gap_lsb = {abs(modelled - measured):.4f}")
-    print(f"model_cpu_s = {model_cpu:.1f}")
+    print(f"circuit_mean_code = {measured_mean(first):.4f}")
+    print(f"model_gap_lsb = {abs(modelled - measured_mean(first)):.4f}")
+    print(f"order2_model_mean_code = {modelled2:.4f}")
+    print(f"order2_circuit_mean_code = {measured_mean(second):.4f}")
+    print(f"order2_model_gap_lsb = {abs(modelled2 - measured_mean(second)):.4f}")
+    print(f"model_cpu_s = {params['cpu_s']:.1f}")
     return 0
 
 

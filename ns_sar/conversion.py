@@ -2,6 +2,8 @@
 # conversion.py            Codes, residue and power of a converter run
 # -----------------------------------------------------------------------------
 
+import math
+
 from ns_sar.waveform import (WaveformError, average, column, falling_edges,
                              rising_edges, value_at)
 
@@ -22,6 +24,11 @@ def lsb(vref):
 
 def ideal_code(vdiff, vref):
     return CODES / 2 + vdiff / lsb(vref)
+
+
+def searched_code(vdiff, vref):
+    """Code that the search gives from an empty integrator: it truncates."""
+    return math.floor(ideal_code(vdiff, vref))
 
 
 def dac_voltage(code, vref):
@@ -81,6 +88,16 @@ def read_codes(table, threshold):
     return strobes[:len(codes)], codes
 
 
+def release_to_first_code(table, threshold):
+    """Time from the last fall of pd to the first valid strobe after it."""
+    time = column(table, "time")
+    releases = falling_edges(time, column(table, "pd"), threshold)
+    if not releases:
+        raise WaveformError("pd never falls in the run")
+    strobes = rising_edges(time, column(table, "valid"), threshold)
+    return _next_after(strobes, releases[-1]) - releases[-1]
+
+
 def _drawn_ua(current, name):
     # ngspice counts a source's current into its positive node
     if current >= 0:
@@ -124,6 +141,7 @@ def analyse(table, vdiff, vref, vdd, first=3, last=10):
         "residue_max_lsb": worst_residue_lsb(residues, alpha, vref),
         "mean_error_lsb": mean_error_lsb(kept, vdiff, vref),
         "first_error_lsb": abs(codes[0] - ideal_code(vdiff, vref)),
+        "first_search_error_lsb": abs(codes[0] - searched_code(vdiff, vref)),
         "power_uw": _drawn_ua(supply, "supply") * vdd,
         "iref_ua": _drawn_ua(reference, "reference"),
     }

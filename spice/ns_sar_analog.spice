@@ -6,22 +6,13 @@
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/comparator.spice
 
-*---- Divider request ----------------------------------------------------------
-* OR of the two resets, which switches the low-resistance vcm divider in
-.subckt ns_sar_or2 a b y vdd vss
-xpa  mid  a    vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xpb  nor  b    mid  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xna  nor  a    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-xnb  nor  b    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-xpo  y    nor  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
-xno  y    nor  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-.ends
-
 *---- Converter ----------------------------------------------------------------
 .subckt ns_sar_analog vinp vinn vref d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ track top_reset integrate int_reset cmp_clk pd cmp vdd vss
++ track top_reset integrate int_reset copy_a copy_b transfer_a transfer_b cmp_clk
++ pd cmp vdd vss
 
-xreset  top_reset  int_reset  reset  vdd  vss  ns_sar_or2
+* The low-resistance vcm divider is switched in while either reset runs
+xreset  top_reset  int_reset  reset  vdd  vss  integrator_or2
 xbias  vref  pd  reset  ibias_opamp  ibias_preamp  vcm  vdd  vss  bias
 
 xdac   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
@@ -29,8 +20,8 @@ xdac   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
 
 * Loop polarity: topn is the positive input of both the integrator and pair 1,
 * so a positive residue raises outp - outn and favours keeping the trial bit.
-xint   topn  topp  outp  outn  integrate  int_reset  vcm  ibias_opamp  pd  vdd  vss
-+      integrator
+xint   topn  topp  outp  outn  integrate  int_reset  copy_a  copy_b  transfer_a
++      transfer_b  vcm  ibias_opamp  pd  vdd  vss  integrator
 xcmp   topn  topp  outp  outn  cmp_clk  cmp  ibias_preamp  pd  vdd  vss  comparator
 
 *---- Estimated wire loads ------------------------------------------------------

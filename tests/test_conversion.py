@@ -103,13 +103,14 @@ def test_alpha_from_steps():
 
 #---- Whole run -------------------------------------------------------------------
 def synthetic_run(path, codes, alpha=0.96, current=-100e-6, reference=-15e-6,
-                  vdiff=0.24512):
+                  vdiff=0.24512, pd_fall=None):
     """Sequencer edges and top-plate levels of a converter run, sampled each 10 ns."""
     step = 10e-9
     start = 2 * PERIOD
     total = start + (len(codes) + 1) * 16 * PERIOD
     names = ["time", "topp", "topn", "track", "cmp_clk", "integrate", "valid"]
     names += [f"dout{bit}" for bit in range(10)] + ["i_vdd", "i_ref", "vdiff", "vref", "vdd"]
+    names += ["pd"]
     rows, held = [], 0
     for index in range(int(total / step) + 1):
         now = index * step
@@ -129,8 +130,9 @@ def synthetic_run(path, codes, alpha=0.96, current=-100e-6, reference=-15e-6,
             if phase >= 13.5:
                 held = code
         bits = [VDD if held >> bit & 1 else 0.0 for bit in range(10)]
+        pd = VDD if pd_fall is not None and now < pd_fall else 0.0
         rows.append([now, 0.65 + top / 2, 0.65 - top / 2, track, cmp_clk, integrate, valid]
-                    + bits + [current, reference, vdiff, VREF, VDD])
+                    + bits + [current, reference, vdiff, VREF, VDD, pd])
     return write_table(path, names, rows)
 
 
@@ -142,8 +144,39 @@ def test_whole_run_figures(tmp_path):
     assert result["residue_max_lsb"] == pytest.approx(0.5014, abs=2e-3)
     assert result["mean_error_lsb"] == pytest.approx(0.0014, abs=1e-3)
     assert result["first_error_lsb"] == pytest.approx(0.5014, abs=1e-3)
+    assert result["first_search_error_lsb"] == 0
     assert result["power_uw"] == pytest.approx(120.0, rel=1e-3)
     assert result["iref_ua"] == pytest.approx(15.0, rel=1e-3)
+
+
+def test_first_code_against_the_search_as_built(tmp_path):
+    # 600.3: the search truncates to 600, so 601 is one code off and 599 too
+    vdiff = 88.3 * LSB
+    assert conversion.searched_code(vdiff, VREF) == 600
+    assert conversion.searched_code(88.95 * LSB, VREF) == 600
+    assert conversion.searched_code(-411.3 * LSB, VREF) == 100
+    for first, error in ((600, 0), (601, 1), (599, 1), (602, 2)):
+        codes = [first] + [600, 600, 601] * 3
+        result = figures(synthetic_run(tmp_path / "converter.dat", codes, vdiff=vdiff))
+        assert result["first_search_error_lsb"] == error
+        assert result["first_error_lsb"] == pytest.approx(abs(first - 600.3), abs=1e-6)
+
+
+def test_release_to_first_code(tmp_path):
+    path = synthetic_run(tmp_path / "converter.dat", [637, 638] * 5, pd_fall=0.5 * PERIOD)
+    table = read_table(path)
+    # first valid strobe at 2 + 13.5 clock periods, pd falls at 0.5
+    expected = 15.0 * PERIOD
+    assert conversion.release_to_first_code(table, VDD / 2) == pytest.approx(expected, abs=20e-9)
+
+
+def test_release_without_a_pd_fall_fails(tmp_path):
+    table = read_table(synthetic_run(tmp_path / "converter.dat", [637, 638] * 5))
+    with pytest.raises(WaveformError):
+        conversion.release_to_first_code(table, VDD / 2)
+    table.pop("pd")
+    with pytest.raises(WaveformError):
+        conversion.release_to_first_code(table, VDD / 2)
 
 
 def test_wrong_code_shows_in_residue(tmp_path):

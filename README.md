@@ -208,29 +208,24 @@ the machine image provides all of them.
 
 ## 7. Run time
 
-CI is budgeted by wall time on 8 cores. The clean-clone run of `.ci/run` at
-commit 995a263 gives the phases below.
+CI is budgeted by wall time on 8 cores. The table below gives the phases that
+the second-order mode's runs are planned to give, beside the phases measured
+at commit 995a263 before the mode.
 
-| Phase | Wall time |
-|---|---|
-| Set-up: packages, netlists, layout, sequencer image, pytest (149 tests) | 41 s |
-| `ns_sar.toml` spec: dc at 5 corners, span twice, model 51 runs, block benches, logic, flow | 1853 s |
-| `ns_sar.toml` faults: wake at 5 corners, model at typ, logic | 213 s |
-| `opamp.toml`: DRC, LVS, extraction, gain at 5 corners, cross-quad fault | 23 s |
-| Whole `.ci/run` | 2131 s (35.5 min) |
+| Phase | Content | Planned | Measured before the mode |
+|---|---|---|---|
+| Set-up | packages, netlists, layout, sequencer image, pytest | 60 s | 41 s |
+| `ns_sar.toml` spec | span twice and dc at five corners started first (the second-order converter run inside dc at typ, beside the first-order one), model 51 runs with both loops, block benches with the copy and transfer networks, logic, flow | 1450 s | 1853 s |
+| `ns_sar.toml` faults | wake at five corners, model at typ twice, logic twice | 250 s | 213 s |
+| `opamp.toml` | DRC, LVS, extraction, gain at five corners, cross-quad fault | 25 s | 23 s |
+| Whole `.ci/run` | | 1785 s (29.8 min) | 2131 s (35.5 min) |
 
-The whole run misses the 30 minutes aimed at. The sign-off queues each row's
-runs in the order of the locked rows, so the two span runs (about 880 s each)
-start 16 minutes into the spec phase, after the 50 model runs, the five dc
-runs and the block benches, and set its end. A dc run took 782 to 835 s of
-ngspice CPU (27,395 to 29,599 time points); the drawn op-amp, with 187 unit
-devices against 53 schematic instances, made every converter run about 1.5
-times slower (design note 26). Each model run took 36 to 94 s of CPU in the
-same run (34 s for the run without mismatch), against one CPU-minute aimed
-at. The flow bench took 189 s of wall time on two cores.
-
-The converter decks run with a 20 ns maximum step and `reltol=1e-3`; the
-block benches keep the configuration's `reltol=1e-4`.
+The spec phase is set by the converter runs. The locked rows list span and dc
+first, so the seven converter runs and the second-order run start together,
+each on one core, and take about 900 s; the model's runs and the block
+benches then fill the cores. The second-order converter run shares the dc run
+at typ, because a project row's runs start only after every locked row's
+runs have started, and a run of its own would end about 15 minutes later.
 
 ## 8. Open items
 
