@@ -5,7 +5,12 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int WAKE_CYCLES = 22,
+    // A wake after a release of pd waits WAKE_CYCLES_PD, and the first
+    // conversion after a reset starts no sooner than WAKE_CYCLES_RESET cycles
+    // after the release of rst_n, because vcm may start from 0 V after a
+    // supply ramp.
+    parameter int WAKE_CYCLES_PD    = 5,
+    parameter int WAKE_CYCLES_RESET = 22,
     // An input 0.3 LSB inside an end, with a 6 LSB comparator offset towards
     // that end, needs 27 end codes at k = 0.85 to wind the integrator up, so
     // the clear waits for 32 in a row, the longest run that the 5-bit
@@ -15,6 +20,7 @@ module sequencer #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd,
+    input  logic       order2,
     input  logic       cmp,
     output logic       track,
     output logic       top_reset,
@@ -23,6 +29,8 @@ module sequencer #(
     output logic       int_reset,
     output logic       cmp_clk,
     output logic       analog_pd,
+    output logic [1:0] copy,
+    output logic [1:0] transfer,
     output logic [9:0] dout,
     output logic       valid,
     output logic       ovr,
@@ -34,8 +42,12 @@ module sequencer #(
     //---- Rising-edge state ---------------------------------------------------
     logic       parked;
     logic       running;
+    logic       released;
+    logic [4:0] reset_count;
     logic [4:0] wake_count;
     logic [3:0] cycle;
+    logic       second_order;
+    logic       turn;
 
     logic       track_rise;
     logic       top_rise;
@@ -47,6 +59,7 @@ module sequencer #(
     logic       top_fall;
     logic       compare_fall;
     logic       integrate_fall;
+    logic       transfer_fall;
     logic       int_reset_fall;
     logic       clear_fall;
     logic [9:0] code;
@@ -56,10 +69,13 @@ module sequencer #(
     logic       ovr_fall;
 
     logic       start;
+    logic       cold;
     logic [3:0] next_cycle;
     logic       next_running;
 
-    assign start        = !pd && !parked && !running && wake_count == 5'(WAKE_CYCLES - 1);
+    assign cold         = reset_count != 5'(WAKE_CYCLES_RESET - 1);
+    assign start        = !pd && !parked && !running && !cold
+                          && wake_count >= 5'(WAKE_CYCLES_PD - 1);
     assign next_running = !pd && (running || start);
     assign next_cycle   = start ? 4'd0 : cycle + 4'd1;
 
@@ -67,8 +83,12 @@ module sequencer #(
         if (!rst_n) begin
             parked         <= 1'b1;
             running        <= 1'b0;
+            released       <= 1'b0;
+            reset_count    <= '0;
             wake_count     <= '0;
             cycle          <= '0;
+            second_order   <= 1'b0;
+            turn           <= 1'b0;
             track_rise     <= 1'b0;
             top_rise       <= 1'b0;
             trial_rise     <= 1'b0;
@@ -83,6 +103,22 @@ module sequencer #(
                 wake_count <= '0;
             else if (!running && !start)
                 wake_count <= wake_count + 5'd1;
+
+            // cycles since the release of rst_n, counted as the wake wait is
+            released <= 1'b1;
+            if (released && cold)
+                reset_count <= reset_count + 5'd1;
+
+            // The mode is taken from order2 when a wake ends and held until
+            // the next wake ends. turn is 0 in the first conversion after a
+            // wake and changes at 0.0 of every later conversion, while copy
+            // and transfer are low.
+            if (start)
+                second_order <= order2;
+            if (start)
+                turn <= 1'b0;
+            else if (next_running && next_cycle == 4'd0)
+                turn <= !turn;
 
             cycle          <= next_running ? next_cycle : 4'd0;
             track_rise     <= next_running && next_cycle < 4'd3;
@@ -107,6 +143,7 @@ module sequencer #(
             top_fall       <= 1'b0;
             compare_fall   <= 1'b0;
             integrate_fall <= 1'b0;
+            transfer_fall  <= 1'b0;
             int_reset_fall <= 1'b1;
             clear_fall     <= 1'b0;
             code           <= '0;
@@ -118,6 +155,7 @@ module sequencer #(
             top_fall       <= 1'b0;
             compare_fall   <= 1'b0;
             integrate_fall <= 1'b0;
+            transfer_fall  <= 1'b0;
             int_reset_fall <= 1'b1;
             clear_fall     <= 1'b0;
             code           <= '0;
@@ -128,6 +166,7 @@ module sequencer #(
             top_fall       <= cycle < 4'd2;
             compare_fall   <= cycle >= 4'd3 && cycle <= 4'd12;
             integrate_fall <= cycle == 4'd13 || cycle == 4'd14;
+            transfer_fall  <= cycle < 4'd3;
             valid_fall     <= cycle == 4'd13;
 
             // successive approximation
@@ -167,6 +206,14 @@ module sequencer #(
     // after integrate has parked and is released at 0.5 of the first conversion.
     // analog_pd follows pd at once, because the clock may stop in power-down.
     //
+    // In the second-order mode the held capacitor chosen by turn first moves
+    // its charge into the integrator, from 0.5 to 3.5 of each conversion, and
+    // then copies the integrator while integrate is high. Mode and turn change
+    // only at 0.0, while both are low; the analog side clears both held
+    // capacitors whenever int_reset is high. In the first conversion after a
+    // wake, transfer rises at the falling edge that releases int_reset, when
+    // the integrator and both held capacitors have just been cleared.
+    //
     // rst_n also forces every output to its parked level directly. A reset held
     // from power-up has no falling edge, so the flops take their reset values
     // only at the first clock edge.
@@ -181,6 +228,8 @@ module sequencer #(
     assign int_reset = !rst_n || int_reset_fall;
     assign cmp_clk   = rst_n && clk && compare_fall;
     assign analog_pd = !rst_n || pd || parked;
+    assign copy      = {2{integrate && second_order}} & {turn, !turn};
+    assign transfer  = {2{rst_n && transfer_fall && second_order}} & {turn, !turn};
     assign dout      = {10{rst_n}} & dout_fall;
     assign valid     = rst_n && valid_fall;
     assign ovr       = rst_n && ovr_fall;

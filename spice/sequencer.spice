@@ -2,22 +2,24 @@
 * sequencer.spice          Sequencer logic co-simulated in Icarus
 *------------------------------------------------------------------------------
 
-.subckt sequencer_cosim clk rst_n pd cmp
+.subckt sequencer_cosim clk rst_n pd order2 cmp
 + track top_reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 integrate int_reset cmp_clk analog_pd
++ copy1 copy0 transfer1 transfer0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ovr ready
 + vdd vss
 
 *---- Input thresholds ---------------------------------------------------------
-ain [%vd(clk vss) %vd(rst_n vss) %vd(pd vss) %vd(cmp vss)]
-+   [clk_d rst_n_d pd_d cmp_d] sequencer_in
+ain [%vd(clk vss) %vd(rst_n vss) %vd(pd vss) %vd(order2 vss) %vd(cmp vss)]
++   [clk_d rst_n_d pd_d order2_d cmp_d] sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 +   rise_delay=10e-12 fall_delay=10e-12
 
 *---- Logic --------------------------------------------------------------------
 * The delay stands for the clock-to-output time of the flops.
-alogic [clk_d rst_n_d pd_d cmp_d]
+alogic [clk_d rst_n_d pd_d order2_d cmp_d]
 +   [track_d top_reset_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +    integrate_d int_reset_d cmp_clk_d analog_pd_d
++    copy1_d copy0_d transfer1_d transfer0_d
 +    dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 +    valid_d ovr_d ready_d] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng"
@@ -26,12 +28,14 @@ alogic [clk_d rst_n_d pd_d cmp_d]
 *---- Output drivers -----------------------------------------------------------
 aout [track_d top_reset_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +     integrate_d int_reset_d cmp_clk_d analog_pd_d
++     copy1_d copy0_d transfer1_d transfer0_d
 +     dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 +     valid_d ovr_d ready_d]
 +    [%vd(track_o vss) %vd(top_reset_o vss) %vd(d9_o vss) %vd(d8_o vss)
 +     %vd(d7_o vss) %vd(d6_o vss) %vd(d5_o vss) %vd(d4_o vss)
 +     %vd(d3_o vss) %vd(d2_o vss) %vd(d1_o vss) %vd(d0_o vss)
 +     %vd(integrate_o vss) %vd(int_reset_o vss) %vd(cmp_clk_o vss) %vd(analog_pd_o vss)
++     %vd(copy1_o vss) %vd(copy0_o vss) %vd(transfer1_o vss) %vd(transfer0_o vss)
 +     %vd(dout9_o vss) %vd(dout8_o vss) %vd(dout7_o vss) %vd(dout6_o vss)
 +     %vd(dout5_o vss) %vd(dout4_o vss) %vd(dout3_o vss) %vd(dout2_o vss)
 +     %vd(dout1_o vss) %vd(dout0_o vss) %vd(valid_o vss) %vd(ovr_o vss)
@@ -56,6 +60,10 @@ rintegrate integrate_o integrate 2k
 rint_reset int_reset_o int_reset 2k
 rcmp_clk   cmp_clk_o   cmp_clk   2k
 ranalog_pd analog_pd_o analog_pd 2k
+rcopy1     copy1_o     copy1     2k
+rcopy0     copy0_o     copy0     2k
+rtransfer1 transfer1_o transfer1 2k
+rtransfer0 transfer0_o transfer0 2k
 rdout9     dout9_o     dout9     2k
 rdout8     dout8_o     dout8     2k
 rdout7     dout7_o     dout7     2k

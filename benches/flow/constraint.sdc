@@ -24,9 +24,9 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 #---- Inputs -------------------------------------------------------------------
-# The host changes rst_n and pd from its own rising-edge register, no sooner
-# than the edge at the clk port and within a tenth of the period.
-set host_inputs [get_ports {rst_n pd}]
+# The host changes rst_n, pd and order2 from its own rising-edge register, no
+# sooner than the edge at the clk port and within a tenth of the period.
+set host_inputs [get_ports {rst_n pd order2}]
 set_input_delay -clock clk -max [expr {0.1 * $clk_period}] $host_inputs
 set_input_delay -clock clk -min 0.0                        $host_inputs
 
@@ -39,7 +39,7 @@ set_input_delay -clock clk -min 0.5                   [get_ports cmp]
 # Every output must settle within 100 ns of the edge that moves it, which
 # leaves the rest of the half period to the switches, the DAC and the host.
 set outputs [get_ports {track top_reset dac[*] integrate int_reset analog_pd
-                        dout[*] valid ovr ready}]
+                        copy[*] transfer[*] dout[*] valid ovr ready}]
 set_output_delay -clock clk -max [expr {$half - 100.0}]                        $outputs
 set_output_delay -clock clk -max [expr {$half - 100.0}] -clock_fall -add_delay $outputs
 set_output_delay -clock clk -min 0.0                                           $outputs
