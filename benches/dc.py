@@ -106,6 +106,7 @@ def main():
 
     report(first)
     print(f"first_search_error_lsb = {first['first_search_error_lsb']:.6g}")
+    print(f"residue_error_lsb = {first['residue_error_lsb']:.6g}")
     print(f"timepoints = {first['timepoints']}")
     print(f"cpu_s = {cpu:.1f}")
     if corner != MODEL_CORNER:
@@ -121,6 +122,7 @@ def main():
     print(f"order2_first_time_us = {lag * 1e6:.4f}")
     print(f"order2_first_error_lsb = {second['first_search_error_lsb']:.6g}")
     print(f"order2_residue_max_lsb = {second['residue_max_lsb']:.6g}")
+    print(f"order2_residue_error_lsb = {second['residue_error_lsb']:.6g}")
     print(f"order2_mean_error_lsb = {second['mean_error_lsb']:.6g}")
     print(f"order2_power_uw = {second['power_uw']:.6g}")
     print(f"order2_timepoints = {second['timepoints']}")

@@ -13,7 +13,7 @@ span: whole converter, ten conversions of a DC input from a cold start
 * starts the converter; at vdd, pd holds it parked until t_pd.
 .param order2 = 0
 .param pd_level = 0
-.param t_pd = 10u
+.param t_pd = 12u
 
 * reltol 1e-3 left the sampled top-plate difference of a DAC run within 1 uV
 * of a run at 1e-4, at a fifth of the CPU time.

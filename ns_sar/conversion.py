@@ -51,6 +51,21 @@ def worst_residue_lsb(residues, alpha, vref):
     return max(abs(residue) for residue in residues) / (alpha * lsb(vref))
 
 
+def worst_residue_error_lsb(residues, codes, alpha, vdiff, vref):
+    """Largest departure of the top-plate residue from the code's own, code - input.
+
+    In the second-order mode the loop lets code - input reach about 2 LSB, so
+    the DAC's final step is judged by this departure rather than by the size.
+    """
+    if not residues or len(residues) != len(codes):
+        raise WaveformError("residues and codes do not pair up")
+    if not 0.5 < alpha <= 1.0:
+        raise WaveformError(f"alpha {alpha:.4f} is not a plausible charge-sharing ratio")
+    ideal = ideal_code(vdiff, vref)
+    return max(abs(residue / (alpha * lsb(vref)) - (code - ideal))
+               for residue, code in zip(residues, codes))
+
+
 def alpha_from_steps(steps):
     """Mean ratio of top-plate swing to ideal DAC swing over (swing, ideal) pairs."""
     ratios = [swing / ideal for swing, ideal in steps if ideal != 0]
@@ -139,6 +154,7 @@ def analyse(table, vdiff, vref, vdd, first=3, last=10):
         "codes": codes,
         "alpha": alpha,
         "residue_max_lsb": worst_residue_lsb(residues, alpha, vref),
+        "residue_error_lsb": worst_residue_error_lsb(residues, kept, alpha, vdiff, vref),
         "mean_error_lsb": mean_error_lsb(kept, vdiff, vref),
         "first_error_lsb": abs(codes[0] - ideal_code(vdiff, vref)),
         "first_search_error_lsb": abs(codes[0] - searched_code(vdiff, vref)),

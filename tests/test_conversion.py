@@ -89,6 +89,26 @@ def test_worst_residue_in_both_orders():
     assert expected == pytest.approx(0.64, abs=0.001)
 
 
+def test_residue_error_against_the_code():
+    vdiff = 88.3 * LSB
+    codes = [600, 599, 601]
+    exact = [0.96 * (code - 600.3) * LSB for code in codes]
+    assert conversion.worst_residue_error_lsb(exact, codes, 0.96, vdiff, VREF) == \
+        pytest.approx(0.0, abs=1e-9)
+    # a final step that leaves half the residue, in both orders of the worst
+    halved = [value / 2 for value in exact]
+    assert conversion.worst_residue_error_lsb(halved, codes, 0.96, vdiff, VREF) == \
+        pytest.approx(0.65, abs=1e-6)
+    assert conversion.worst_residue_error_lsb(halved[::-1], codes[::-1], 0.96, vdiff, VREF) == \
+        pytest.approx(0.65, abs=1e-6)
+    # a residue of the wrong sign
+    flipped = [-value for value in exact]
+    assert conversion.worst_residue_error_lsb(flipped, codes, 0.96, vdiff, VREF) == \
+        pytest.approx(2.6, abs=1e-6)
+    with pytest.raises(WaveformError):
+        conversion.worst_residue_error_lsb(exact, codes[:2], 0.96, vdiff, VREF)
+
+
 @pytest.mark.parametrize("alpha", [0.0, -0.96, 1.5])
 def test_implausible_alpha_fails(alpha):
     with pytest.raises(WaveformError):
@@ -142,6 +162,7 @@ def test_whole_run_figures(tmp_path):
     assert result["codes"] == codes
     assert result["alpha"] == pytest.approx(0.96, rel=1e-3)
     assert result["residue_max_lsb"] == pytest.approx(0.5014, abs=2e-3)
+    assert result["residue_error_lsb"] == pytest.approx(0.0, abs=2e-3)
     assert result["mean_error_lsb"] == pytest.approx(0.0014, abs=1e-3)
     assert result["first_error_lsb"] == pytest.approx(0.5014, abs=1e-3)
     assert result["first_search_error_lsb"] == 0

@@ -1,6 +1,6 @@
 # khuri-shaper
 
-khuri-shaper is a first-order noise-shaping SAR ADC, delivered as a hard IP
+khuri-shaper is a noise-shaping SAR ADC, delivered as a hard IP
 block for an industrial strain and pressure sensor chip on IHP SG13G2. It
 converts a 2 kHz band at an oversampling ratio of 32 (128 kS/s from a
 2.048 MHz clock, sixteen cycles a conversion) and is built from sg13_lv MOS,
@@ -16,6 +16,14 @@ capacitor C3, and during the next conversion the integrator output drives the
 comparator's second input pair. This error feedback gives the noise transfer
 function 1 − z⁻¹ (leaky by 1 − k, with k ≈ 0.9).
 
+A second-order mode, selected by the static input `order2`, adds one held
+residue capacitor per side, a pair used in turn. After the integration the
+held capacitor copies the integrator output S[n], and before the next
+decisions the one that holds S[n−1] is switched into the feedback path in the
+positive sense, so that the comparator sees F[n+1] = S[n] + g (S[n] − c S[n−1])
+with g = 1 (H = C3 / 2) and c = 1 by construction. The noise transfer function
+becomes (1 − z⁻¹)² / (1 − (1 − k)(2z⁻¹ − z⁻²)).
+
 ## 1. Block diagram
 
 ```
@@ -23,9 +31,10 @@ function 1 − z⁻¹ (leaky by 1 − k, with k ≈ 0.9).
  vinn ─┴─▶  │ input / vref / vssa switch per bit │─────────────▶│        │───────▶│        │
  vref ───▶  └────────────────▲──────────────────┘   integrate  │ preamp │        │ latch  │─▶ cmp
                              │ dac[9:0]             ──────────▶ │        │ pair 2 │ (SA+SR)│
- clk, rst_n, pd ─▶ sequencer ┤                     integrator  │        │◀─ out ─┘        │
- dout, valid, ovr, ready ◀───┘ track, top_reset,   opamp + C3  └────────┘        └────▲───┘
-                               integrate, int_reset, cmp_clk, analog_pd              cmp_clk
+ clk, rst_n, pd, ─▶ sequencer ┤                    integrator  │        │◀─ out ─┘        │
+ order2                      │                    opamp + C3  └────────┘        └────▲───┘
+ dout, valid, ovr, ready ◀───┘ track, top_reset,   + held H a/b                          cmp_clk
+                               integrate, int_reset, copy[1:0], transfer[1:0], cmp_clk, analog_pd
  bias: constant-gm currents, start-up, power-down; vcm = 0.65 V from vref
 ```
 
@@ -106,6 +115,7 @@ of the 1.2 V supply.
 | clk | in | 2.048 MHz conversion clock |
 | rst_n | in | asynchronous reset, active low |
 | pd | in | power-down, active high |
+| order2 | in | second-order mode when high; static, taken when a wake-up wait ends |
 | dout[9:0] | out | conversion result, offset binary (code 512 at 0 V) |
 | valid | out | one-cycle strobe with each new dout |
 | ovr | out | 32 end codes in a row; falls with the first code in range |
@@ -115,9 +125,17 @@ The reference draws 6.3 to 6.8 uA on average while the converter runs (dc,
 every corner), most of it from the low-resistance vcm divider, which is
 switched in only while the top plates or the integrator are reset, and about
 1.2 uA in power-down (pd bench, fast_hot). The ideal transfer is mean code =
-512 + Vdiff / LSB. After a release of pd, or a release of rst_n with pd low,
-the sequencer holds the integrator reset and the DAC top plates at vcm for 22
-clock cycles (10.7 us) before the first conversion, and no earlier code is marked valid.
+512 + Vdiff / LSB.
+
+After a release of pd the sequencer holds the integrator and both held
+capacitors reset and the DAC top plates at vcm for 5 clock cycles (2.44 us)
+before the first conversion, so the first valid code follows the release by
+about 9.2 us. The first conversion after a reset starts no sooner than 22
+cycles (10.7 us) after the release of rst_n, because vcm may start from 0 V
+after a supply ramp. No code before the first conversion is marked valid. A
+host that holds pd for 22 cycles after the release of rst_n gets the short
+wait at its first release of pd. `order2` is taken at the start of the first
+conversion after each wait and held until the next one.
 
 ## 4. Benches
 
