@@ -475,3 +475,41 @@ points in 182 s and ``vntol=1e-5`` 5,809 points in 182 s, so the run is bound
 by the breakpoints of the clock and logic edges, not by its truncation error.
 KLU had not finished its operating point after 20 minutes and was stopped.
 The deck keeps its settings, and the CI wall time stays above its aim.
+
+33. Leakage of a held residue capacitor
+=======================================
+
+A held capacitor of the second-order mode waits 17 clock cycles (8.3 us)
+between its copy and its transfer. A plate of 1.8 pF behind two off unit
+switches, held at +0.1 V and −0.1 V about vcm, rose by 1.354 mV and 1.898 mV
+in that time at fast_hot (scratch transient, schematic switches). Most of it is
+junction leakage common to both sides, which the CMFB absorbs, and the
+difference is −0.27% of the held differential, which lowers c. The switches
+stay at unit size, and the clear is a switch across each capacitor, so that
+the clear loads no output. The model bench measures the droop of each sample
+in its own transient and folds it into c̄.
+
+34. The short wake wait after a reset
+=====================================
+
+The first sequencer with two waits kept the long wait for the first wake
+after a reset, even when pd had been high long enough for vcm to settle. The
+second-order converter run (rst_n released at 3 us with pd high, pd released
+at 10 us) then gave its first valid code 10.75 us after the release of pd.
+The sequencer now counts cycles from the release of rst_n whatever pd does,
+and starts the first conversion 5 cycles after a release of pd and no sooner
+than 22 cycles after the release of rst_n. The converter run releases pd at
+12 us.
+
+35. Residue of the second-order loop
+====================================
+
+The second-order run at typ (code 600.30) gave codes 600, 600, 601, 601, 599,
+601, 600, 601, 600, 600, and its largest residue was 1.30 LSB, in conversion
+5, against 1.25 LSB for the first-order row. The top plates held that
+conversion's code − input within 0.004 LSB, so the DAC's final step was
+exact and the size came from the loop. The decision is taken on U + kF, so the
+residue can reach k|F| + 1 LSB, and the noise transfer function (1 − z⁻¹)²
+lets code − input reach about 2 LSB. The second-order residue row holds the
+departure from code − input within 0.25 LSB, the part of the residue budget
+kept for settling, injection and noise, and the size is printed.

@@ -34,8 +34,11 @@ ALPHA_BIT = 5
 T_FIRST = 100e-9
 SLOT = 150e-9
 
-NOISE_NOTE = ("opamp_noise_uv and comparator_noise_uv are estimates from .noise at the "
-              "operating point: ngspice has no periodic noise analysis")
+NOISE_NOTE = ("opamp_noise_uv, comparator_noise_uv, opamp_flicker_1hz_uv and "
+              "opamp_flicker_corner_hz are estimates from .noise at the operating point, "
+              "and noise_0p1_10hz_uv and noise_band_uv (0.1 Hz to 2 kHz, noise2_ in second "
+              "order) are estimates built on them and on kT/C: ngspice has no periodic "
+              "noise analysis")
 
 
 class BlockError(RuntimeError):
@@ -127,8 +130,9 @@ class Session:
         self.signature = None
         self.draws = shared_devices(self.netlist)
 
-    def run(self, name, deck, params, control):
+    def run(self, name, deck, params, control, prints=()):
         control = control.replace("SIGNATURE", "\n".join(f"print {draw}" for draw in self.draws))
+        control = control.replace("PRINTS", "\n".join(f"print {item}" for item in prints))
         (self.folder / f"{name}.sp").write_text(
             compose(deck, self.header, self.netlist, params, control))
         before = os.times()
@@ -302,6 +306,8 @@ def resistor_noise(path, prefix):
 # converter's differential input, so that the loop reads Vint = G * residue.
 # The integration network's output noise is referred through G, an estimate
 # for the same reason as the comparator's.
+# ngspice's capacitor table cuts long names, so the integrator's units are
+# printed one by one.
 ARRAY = """
 .control
 set wr_singlescale
@@ -312,6 +318,7 @@ let opamp_input = v(xint.sump) - v(xint.sumn)
 let opamp_output = v(outp) - v(outn)
 print opamp_input opamp_output
 show c : capacitance > capacitors.txt
+PRINTS
 tf v(xint.sump, xint.sumn) vloop
 let loop_transfer = transfer_function
 print loop_transfer
@@ -334,6 +341,8 @@ print g_out_real g_out_imag g_in
 noise v(outp, outn) vinp dec 5 100 1g 1
 print onoise_total
 print all > integrator_noise.txt
+setplot noise1
+wrdata integrator_spectrum.dat onoise_spectrum
 
 * The transient starts from the DC levels, so they are set to its start. With
 * 1 TH or 1 kH in the DC feedback its time step collapses at an edge, so the
@@ -352,10 +361,27 @@ wrdata steps.dat v(topp) v(topn)
 """
 
 
+# Integrator capacitors as (parameter, instance in the network, unit cell)
+INTEGRATOR_CAPS = (
+    ("c3_p", "xcp", "integrator_c3"), ("c3_n", "xcn", "integrator_c3"),
+    ("hold_a_p", "xhap.xc", "integrator_hold"), ("hold_a_n", "xhan.xc", "integrator_hold"),
+    ("hold_b_p", "xhbp.xc", "integrator_hold"), ("hold_b_n", "xhbn.xc", "integrator_hold"),
+)
+
+
+def integrator_capacitors(lines):
+    """Printed capacitance of every MIM unit of C3 and the held capacitors, by parameter."""
+    units = {cell: p.subckt_units(lines, cell) for cell in {cell for *_, cell in INTEGRATOR_CAPS}}
+    return {name: [f"@c.xint.xnet.{instance}.{unit}.c1[capacitance]" for unit in units[cell]]
+            for name, instance, cell in INTEGRATOR_CAPS}
+
+
 def array(session, vref, vdd):
     stop = T_FIRST + 2 * SLOT + 20e-9
+    capacitors = integrator_capacitors(inline(DECKS / "array.sp"))
     figures = session.run("array", "array.sp", {"t_first": T_FIRST, "slot": SLOT},
-                          ARRAY.format(vdd=vdd, stop=stop))
+                          ARRAY.format(vdd=vdd, stop=stop),
+                          [name for names in capacitors.values() for name in names])
 
     units = p.array_units(p.read_capacitances(session.folder / "capacitors.txt"))
     weights = {}
@@ -378,7 +404,16 @@ def array(session, vref, vdd):
                                    p.figure(figures, "g_out_imag"), p.figure(figures, "g_in"))
     noise = p.figure(figures, "onoise_total")
     resistor_noise(session.folder / "integrator_noise.txt", "xint.")
-    return {
+    spectrum = session.table("integrator_spectrum.dat")
+    flicker, white, corner = p.flicker_fit(
+        column(spectrum, "frequency"),
+        [(value / integrator) ** 2 for value in column(spectrum, "onoise_spectrum")])
+    found = {name: p.capacitance_sum(figures, names) for name, names in capacitors.items()}
+    for held in "ab":
+        sides = [p.held_gain(found[f"c3_{side}"], found[f"hold_{held}_{side}"], gain)
+                 for side in "pn"]
+        found[f"g_{held}"] = sum(sides) / 2
+    found.update({
         "weights_p": weights["p"],
         "weights_n": weights["n"],
         "ctot_p": totals["p"],
@@ -391,8 +426,64 @@ def array(session, vref, vdd):
         "opamp_gain_db": p.decibel(gain),
         "opamp_offset": offset,
         "opamp_noise": p.referred_noise(noise, integrator),
+        "opamp_flicker": flicker,
+        "opamp_white_density": white,
+        "opamp_flicker_corner": corner,
         "integrator_output_noise": noise,
-    }
+    })
+    return found
+
+
+#---- Held capacitors -------------------------------------------------------------
+# A pair copies at 14 to 15.5 of one conversion and transfers from 0.5 to
+# 3.5 of the next but one. Its change is read from the charge that the transfer moves,
+# not from the voltage across H. The copy's injection lifts both floating
+# plates by over 0.1 V, and charge that leaks from plate a is restored by the
+# output at the transfer, so neither shows in that charge as it does in the
+# voltage.
+HOLD_CYCLES = 17
+HOLD_TRANSFER = 3
+HOLD_COPY = 200e-9
+HOLD_MOVE = 300e-9
+HOLD_HELD = 0.2
+HOLD_CF = 3.6e-12
+
+HOLD = """
+.control
+set wr_singlescale
+set wr_vecnames
+SIGNATURE
+save v(int_ap) v(int_an) v(int_bp) v(int_bn)
+tran 50n {stop}
+PRINTS
+wrdata hold.dat v(int_ap) v(int_an) v(int_bp) v(int_bn)
+.endc
+"""
+
+
+def hold(session, opamp_gain):
+    """Change of each held pair from its copy to its transfer, and c from it."""
+    transfer = HOLD_COPY + HOLD_CYCLES * PERIOD
+    names = {f"{held}_{side}": [f"@c.xh{held}{side}.xc.{unit}.c1[capacitance]"
+                                for unit in p.subckt_units(inline(DECKS / "hold.sp"),
+                                                           "integrator_hold")]
+             for held in "ab" for side in "pn"}
+    params = {"held": HOLD_HELD, "cf": HOLD_CF, "t_copy": HOLD_COPY, "t_move": HOLD_MOVE,
+              "t_transfer": transfer}
+    end = transfer + HOLD_TRANSFER * PERIOD
+    figures = session.run("hold", "hold.sp", params, HOLD.format(stop=end),
+                          [name for group in names.values() for name in group])
+    table = session.table("hold.dat")
+    time = column(table, "time")
+    found = {}
+    for held in "ab":
+        steps = [p.charge_step(time, column(table, f"int_{held}{side}"), transfer, end)
+                 for side in "pn"]
+        hold = [p.capacitance_sum(figures, names[f"{held}_{side}"]) for side in "pn"]
+        change = p.transfer_change(steps, hold, HOLD_CF, HOLD_HELD)
+        found[f"hold_droop_{held}"] = change
+        found[f"c_{held}"] = p.held_decay(change, opamp_gain)
+    return found
 
 
 #---- Parameters -------------------------------------------------------------------
@@ -405,6 +496,7 @@ def block_parameters(header, netlist, folder):
     try:
         found = comparator(session, vdd)
         found.update(array(session, vref, vdd))
+        found.update(hold(session, found["opamp_gain"]))
     except (p.ParameterError, WaveformError) as error:
         raise BlockError(str(error)) from None
 
@@ -441,6 +533,14 @@ def write_parameters(result, path):
         "comparator_noise": "V rms at pair 1 (topn - topp)",
         "opamp_offset": "V at the op-amp input, sump - sumn",
         "opamp_noise": "V rms referred to the differential input through G",
+        "opamp_flicker": "V^2, the 1/f density times frequency, referred as opamp_noise",
+        "opamp_white_density": "V^2/Hz, referred as opamp_noise",
+        "opamp_flicker_corner": "Hz",
+        "c3_p, c3_n, hold_a_p, hold_a_n, hold_b_p, hold_b_n": "F; _p on sump, _n on sumn",
+        "g_a, g_b": "H (1 - 1/A) / (C3 (1 + 1/A) - H (1 - 1/A)), mean of the P and N sides",
+        "hold_droop_a, hold_droop_b": "change of the charge a transfer moves against an "
+                                      "ideal H, copy and 17 cycles of wait",
+        "c_a, c_b": "(1 + hold_droop) / (1 - 1/A)",
         "gain_g": "d(outp - outn) / d(residue at the differential input)",
         "alpha": "d(topn - topp) / d(residue at the differential input)",
         "k": "(gm2 / gm1) * G / alpha, signed",

@@ -33,7 +33,8 @@ SWING_MARGIN = 0.15       # each op-amp output stays this far inside its rails
 
 REQUIRED = ("vref", "vdd", "weights_p", "weights_n", "ctot_p", "ctot_n", "alpha", "gain_g",
             "opamp_gain", "opamp_offset", "comparator_offset", "keep_above", "k",
-            "opamp_noise", "comparator_noise")
+            "opamp_noise", "opamp_flicker", "comparator_noise", "g_a", "g_b", "c_a", "c_b")
+ORDERS = (1, 2)
 
 
 class ModelError(ValueError):
@@ -44,17 +45,21 @@ class ModelError(ValueError):
 class Loop:
     """The loop in LSB at the converter's input; the held residue I is in LSB too."""
 
-    weights: tuple             # bit 0 first, mean of the P and N arrays
-    k: float                   # decision on U - DAC + k I, signed as wired
-    pole: float                # integrator leak per conversion
-    opamp_offset: float        # charge left on the top plates each integration
-    comparator_offset: float   # added to the decision input
-    keep_above: bool           # the comparator keeps the trial bit above its trip point
-    sampling_noise: float      # rms, each conversion
-    integration_noise: float   # rms, each conversion, kT/C and op-amp together
-    comparator_noise: float    # rms, each decision
-    swing: float               # largest |I| the op-amp output can hold
-    overload_run: int          # end codes in a row that clear the integrator
+    weights: tuple                 # bit 0 first, mean of the P and N arrays
+    k: float                       # decision on U - DAC + k I, signed as wired
+    pole: float                    # integrator leak per conversion
+    opamp_offset: float            # charge left on the top plates each integration
+    comparator_offset: float       # added to the decision input
+    keep_above: bool               # the comparator keeps the trial bit above its trip point
+    sampling_noise: float          # rms, each conversion
+    integration_noise: float       # rms, each conversion, kT/C and op-amp together
+    comparator_noise: float        # rms, each decision
+    swing: float                   # largest |I| the op-amp output can hold
+    overload_run: int              # end codes in a row that clear the integrator
+    gains: tuple = (1.0, 1.0)      # g of held capacitors a and b
+    decays: tuple = (1.0, 1.0)     # c of held capacitors a and b
+    transfer_ratio: float = 0.0    # offset of a transfer per g, over an integration's
+    flicker: float = 0.0           # op-amp 1/f density times frequency, LSB^2
 
 
 #---- Parameters ------------------------------------------------------------------
@@ -110,7 +115,13 @@ def integrator_pole(opamp_gain, charge_ratio):
 
 
 def loop_from_parameters(params, temperature, run=None):
-    """A Loop from one block run's parameters (volts, as params.json holds them)."""
+    """A Loop from one block run's parameters (volts, as params.json holds them).
+
+    A transfer leaves the op-amp offset on the held capacitor's plate at the
+    summing node, which adds g / (1 - 1/A) of it at the integrator output.
+    Referred to the input through G, that is transfer_ratio * g times the
+    offset that an integration leaves.
+    """
     if not isinstance(params, dict):
         raise ModelError("the parameters must be a mapping")
     missing = [name for name in REQUIRED if name not in params]
@@ -131,9 +142,15 @@ def loop_from_parameters(params, temperature, run=None):
         raise ModelError(f"vref {vref} V or vdd {vdd} V leaves the loop no range")
     if opamp_gain <= 1 or gain == 0 or ctot_p <= 0 or ctot_n <= 0:
         raise ModelError("op-amp gain, G and the array capacitances must be positive")
-    for name in ("opamp_noise", "comparator_noise"):
+    for name in ("opamp_noise", "opamp_flicker", "comparator_noise"):
         if _number(params, name) < 0:
             raise ModelError(f"parameter {name} is negative")
+    gains = tuple(_number(params, name) for name in ("g_a", "g_b"))
+    decays = tuple(_number(params, name) for name in ("c_a", "c_b"))
+    if not all(0 < value < 10 for value in gains):
+        raise ModelError(f"held-capacitor gains {gains} are not plausible")
+    if not all(0.5 < value < 2 for value in decays):
+        raise ModelError(f"held-capacitor decays {decays} are not plausible")
 
     step = lsb(vref)
     at_input = alpha * step
@@ -154,6 +171,10 @@ def loop_from_parameters(params, temperature, run=None):
         comparator_noise=_number(params, "comparator_noise") / at_input,
         swing=swing / (abs(gain) * step),
         overload_run=overload_run() if run is None else run,
+        gains=gains,
+        decays=decays,
+        transfer_ratio=alpha / (gain * (1 - 1 / opamp_gain)),
+        flicker=_number(params, "opamp_flicker") / step ** 2,
     )
 
 
@@ -171,17 +192,48 @@ def ideal_loop(k=1.0, **changes):
 @dataclass
 class Record:
     codes: np.ndarray
-    held: np.ndarray           # I after each conversion
+    held: np.ndarray           # S, the integrator output after each conversion
+    decided: np.ndarray        # F, the integrator output during each search
     clears: int                # integrator clears by the overload rule
 
 
-def convert(loop, inputs, seed):
+def flicker_noise(coefficient, count, rng, rate=RATE):
+    """A sequence whose one-sided density is coefficient / f, DC left out.
+
+    White noise is shaped bin by bin, so the sequence repeats with the record.
+    """
+    if coefficient < 0 or count < 2:
+        raise ModelError("a 1/f sequence needs a coefficient of 0 or more and two samples")
+    bins = count // 2 + 1
+    frequency = np.arange(bins) * rate / count
+    density = np.zeros(bins)
+    density[1:] = coefficient / frequency[1:]
+    spectrum = np.sqrt(density * rate * count / 4) * (rng.standard_normal(bins)
+                                                      + 1j * rng.standard_normal(bins))
+    if count % 2 == 0:
+        spectrum[-1] = spectrum[-1].real * math.sqrt(2)
+    return np.fft.irfft(spectrum, count)
+
+
+def clip(value, limit):
+    return min(max(value, -limit), limit)
+
+
+def convert(loop, inputs, seed, order=1):
     """Codes of a sequence of inputs (LSB, ideal mean code equal to the input).
 
     Each conversion samples the input, searches with the comparator deciding on
-    U - DAC + k I, and integrates the residue U - DAC less the op-amp offset.
-    A run of end codes clears C3 in place of an integration, as the sequencer does.
+    U - DAC + k F, and integrates the residue U - DAC less the op-amp offset,
+    S = F + residue. In first order F is the last S. In second order the held
+    capacitor of the turn (a in the first conversion, then b, a, ...) first
+    gives F = S + g (S - c S'), S' being the S that it copied two conversions
+    before, less g times its share of the op-amp offset, and then copies this
+    conversion's S.
+    A run of end codes clears C3 and both held capacitors in place of an
+    integration, as the sequencer does.
     """
+    if order not in ORDERS:
+        raise ModelError(f"order {order!r} is not one of {ORDERS}")
     inputs = np.asarray(inputs, dtype=float)
     if inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
         raise ModelError("the inputs must be one finite sequence")
@@ -190,15 +242,23 @@ def convert(loop, inputs, seed):
     sampled = inputs + loop.sampling_noise * rng.standard_normal(count)
     integration = loop.integration_noise * rng.standard_normal(count)
     decision_noise = loop.comparator_noise * rng.standard_normal((count, BITS))
+    offset = np.full(count, loop.opamp_offset)
+    if loop.flicker > 0 and count > 1:
+        offset += flicker_noise(loop.flicker, count, rng)
 
     weights = loop.weights
     codes = np.empty(count, dtype=int)
     held_after = np.empty(count)
+    decided = np.empty(count)
     held = 0.0
+    copies = [0.0, 0.0]
+    # The first transfer moves a cleared capacitor, which leaves only the offset
+    state = 0.0 if order == 1 else -loop.gains[0] * loop.transfer_ratio * offset[0]
     end_run = 0
     clears = 0
     for n in range(count):
-        feedback = loop.k * held + loop.comparator_offset
+        feedback = loop.k * state + loop.comparator_offset
+        decided[n] = state
 
         # search
         code, level = 0, 0.0
@@ -216,13 +276,25 @@ def convert(loop, inputs, seed):
             end_run = 0
             clears += 1
             held = 0.0
+            copies = [0.0, 0.0]
         else:
             residue = sampled[n] - level
-            held = loop.pole * held + residue - loop.opamp_offset + integration[n]
-            held = min(max(held, -loop.swing), loop.swing)
+            held = loop.pole * state + residue - offset[n] + integration[n]
+            held = clip(held, loop.swing)
+            copies[n % 2] = held
         held_after[n] = held
 
-    return Record(codes, held_after, clears)
+        # transfer of the next conversion
+        if order == 1:
+            state = held
+        elif n + 1 < count:
+            turn = (n + 1) % 2
+            gain = loop.gains[turn]
+            state = (held + gain * (held - loop.decays[turn] * copies[turn])
+                     - gain * loop.transfer_ratio * offset[n + 1])
+            state = clip(state, loop.swing)
+
+    return Record(codes, held_after, decided, clears)
 
 
 def tone(amplitude_dbfs=AMPLITUDE_DBFS, tone_bin=TONE_BIN, record=RECORD, settle=SETTLE):
@@ -281,15 +353,47 @@ def first_order_sqnr_db(amplitude, oversampling, k=1.0):
     return 10 * math.log10((amplitude ** 2 / 2) / (shaped / 12 / k ** 2))
 
 
+def second_order_sqnr_db(amplitude, oversampling, k=1.0):
+    """SQNR of a second-order loop with white quantization error of 1/12 LSB^2.
+
+    In band, the NTF is close to (1 - z^-1)^2 / k, whose power 16 sin^4(w/2)
+    integrates to (6W - 8 sin W + sin 2W) / pi over 0..W.
+    """
+    edge = math.pi / oversampling
+    shaped = (6 * edge - 8 * math.sin(edge) + math.sin(2 * edge)) / math.pi
+    return 10 * math.log10((amplitude ** 2 / 2) / (shaped / 12 / k ** 2))
+
+
+def input_noise(loop, low, high, order=1):
+    """Unshaped noise at the input between low and high (Hz), LSB rms.
+
+    The op-amp's 1/f part enters with its offset, once more for each transfer
+    in second order, and the white part is kT/C and the sampled op-amp noise
+    spread over the Nyquist band.
+    """
+    if order not in ORDERS:
+        raise ModelError(f"order {order!r} is not one of {ORDERS}")
+    if not 0 < low < high <= RATE / 2:
+        raise ModelError(f"band {low} to {high} Hz is not inside 0 to {RATE / 2:g} Hz")
+    share = 1.0 if order == 1 else 1 + sum(loop.gains) / 2 * loop.transfer_ratio
+    white = (loop.sampling_noise ** 2 + loop.integration_noise ** 2) / (RATE / 2)
+    return math.sqrt(loop.flicker * share ** 2 * math.log(high / low) + white * (high - low))
+
+
+def farther_from_one(first, second):
+    """The value farther from 1, sign kept; the first wins a tie."""
+    return second if abs(second - 1) > abs(first - 1) else first
+
+
 #---- Figures of a block run ------------------------------------------------------
-def tone_sndr(loop, seed, amplitude_dbfs=AMPLITUDE_DBFS):
-    record = convert(loop, tone(amplitude_dbfs), seed)
+def tone_sndr(loop, seed, amplitude_dbfs=AMPLITUDE_DBFS, order=1):
+    record = convert(loop, tone(amplitude_dbfs), seed, order)
     return sndr_db(record.codes[SETTLE:]), record
 
 
-def dc_mean(loop, value, seed, first=3, last=10):
+def dc_mean(loop, value, seed, first=3, last=10, order=1):
     """Mean code of conversions first..last after a reset, counted from 1."""
-    record = convert(loop, np.full(last, float(value)), seed)
+    record = convert(loop, np.full(last, float(value)), seed, order)
     return float(record.codes[first - 1:last].mean())
 
 

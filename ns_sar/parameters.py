@@ -5,6 +5,8 @@
 import math
 import re
 
+import numpy as np
+
 from ns_sar.waveform import WaveformError, value_at
 
 BITS = 10
@@ -273,3 +275,144 @@ def referred_noise(output_rms, gain):
     if output_rms < 0:
         raise ParameterError("negative rms noise")
     return output_rms / abs(gain)
+
+
+#---- Held capacitors -----------------------------------------------------------
+def subckt_units(lines, cell):
+    """Instance names of the MIM units in one subcircuit of a deck, in order."""
+    start = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE)
+    inside = False
+    units = []
+    for line in lines:
+        if not inside:
+            inside = bool(start.match(line))
+            continue
+        fields = line.split()
+        if fields and fields[0].lower().startswith(".ends"):
+            if not units:
+                raise ParameterError(f"subcircuit {cell} holds no cap_cmim unit")
+            return units
+        if fields and fields[0].lower().startswith("x") and "cap_cmim" in (
+                field.lower() for field in fields):
+            units.append(fields[0].lower())
+    raise ParameterError(f"the deck defines no subcircuit {cell} with an .ends")
+
+
+def capacitance_sum(figures, names):
+    """Sum of printed capacitances; every name must have been printed, and positive."""
+    if not names:
+        raise ParameterError("no capacitors to add up")
+    values = [figure(figures, name) for name in names]
+    if any(value <= 0 for value in values):
+        raise ParameterError(f"a capacitance among {names[0]} ... is not positive")
+    return sum(values)
+
+
+def held_gain(c3, hold, opamp_gain):
+    """g of one side from the charge balance at its summing node during a transfer.
+
+    K = C3 (1 + 1/A), D = K - H (1 - 1/A), g = H (1 - 1/A) / D.
+    """
+    if c3 <= 0 or hold <= 0 or opamp_gain <= 1:
+        raise ParameterError("C3, H and the op-amp gain must be positive, the gain above 1")
+    loss = 1 - 1 / opamp_gain
+    denominator = c3 * (1 + 1 / opamp_gain) - hold * loss
+    if denominator <= 0:
+        raise ParameterError(f"H = {hold:.4g} F against C3 = {c3:.4g} F leaves the transfer "
+                             "without negative feedback")
+    return hold * loss / denominator
+
+
+def charge_step(time, values, before, after):
+    """Step of an integrator output between two instants."""
+    return value_at(time, values, after) - value_at(time, values, before)
+
+
+def transfer_change(steps, hold, feedback, held):
+    """Share by which a pair's transfer moves more charge than an ideal H would.
+
+    steps are the P and N integrator steps over the transfer, each the charge
+    into plate b over feedback; hold are the P and N capacitances. The output
+    moved by -held on the P side and +held on the N side since the copy, so an
+    ideal pair moves (H_p + H_n) held.
+    """
+    if feedback <= 0 or held <= 0 or len(steps) != 2 or len(hold) != 2 or min(hold) <= 0:
+        raise ParameterError("a transfer needs two steps, two positive H, a feedback "
+                             "capacitance and a held difference")
+    moved = feedback * (steps[0] - steps[1])
+    ideal = (hold[0] + hold[1]) * held
+    change = moved / ideal - 1
+    if abs(change) > 0.5:
+        raise ParameterError(f"the transfer moved {moved * 1e15:.4g} fC against "
+                             f"{ideal * 1e15:.4g} fC of an ideal pair")
+    return change
+
+
+def held_decay(change, opamp_gain):
+    """c = (1 + change) / (1 - 1/A), change being that of the transferred charge."""
+    if opamp_gain <= 1:
+        raise ParameterError("op-amp gain must be above 1")
+    return (1 + change) / (1 - 1 / opamp_gain)
+
+
+#---- Noise spectrum ------------------------------------------------------------
+# The fit takes the points about the lowest density times frequency below
+# FLICKER_TOP, as far as that product keeps rising and stays within
+# FLICKER_SPAN of its lowest value on either side
+FLICKER_SPAN = 2.0
+FLICKER_TOP = 1e6
+FLICKER_FIT = 0.15
+
+
+def flicker_fit(frequency, density):
+    """1/f coefficient K and white density W of a spectrum in V^2/Hz.
+
+    Fits J/f^2 + K/f + W by relative least squares over the points around the
+    lowest density times frequency, where 1/f is strongest, up to where the
+    loop's roll-off turns that product down again. J takes charge that a
+    current noise leaves on a floating capacitor, which a sampled loop does
+    not see as 1/f. Returns (K, W, corner = K/W).
+    """
+    frequency = [float(value) for value in frequency]
+    density = [float(value) for value in density]
+    if len(frequency) != len(density) or len(frequency) < 6:
+        raise ParameterError("a noise spectrum needs two equal columns of six or more points")
+    if any(value <= 0 or not math.isfinite(value) for value in frequency + density):
+        raise ParameterError("a noise spectrum holds a frequency or density that is not positive")
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise ParameterError("the spectrum's frequencies do not rise")
+
+    product = [f * s for f, s in zip(frequency, density)]
+    below = [index for index, f in enumerate(frequency) if f <= FLICKER_TOP]
+    if not below:
+        raise ParameterError(f"the spectrum starts above {FLICKER_TOP:.3g} Hz")
+    lowest = min(below, key=lambda index: product[index])
+    limit = FLICKER_SPAN * product[lowest]
+    first = last = lowest
+    while first > 0 and product[first] <= product[first - 1] <= limit:
+        first -= 1
+    while last + 1 < len(product) and product[last] <= product[last + 1] <= limit:
+        last += 1
+    chosen = range(first, last + 1)
+    if len(chosen) < 4:
+        raise ParameterError("the spectrum falls as 1/f over fewer than four points")
+
+    terms = [lambda f: 1 / f ** 2, lambda f: 1 / f, lambda f: 1.0]
+    for used in ((0, 1, 2), (1, 2)):
+        rows = np.array([[terms[term](frequency[index]) / density[index] for term in used]
+                         for index in chosen])
+        solution = np.linalg.lstsq(rows, np.ones(len(rows)), rcond=None)[0]
+        if solution[0] >= 0 or len(used) == 2:
+            break
+    coefficients = dict(zip(used, (float(value) for value in solution)))
+    flicker, white = coefficients[1], coefficients[2]
+    if not flicker > 0 or not white > 0:
+        raise ParameterError(f"the fit gives K = {flicker:.3g} V^2 and W = {white:.3g} V^2/Hz")
+    worst = max(abs(sum(coefficients[term] * terms[term](frequency[index]) for term in used)
+                    / density[index] - 1) for index in chosen)
+    if worst > FLICKER_FIT:
+        raise ParameterError(f"the 1/f fit misses the spectrum by {worst:.0%}")
+    if flicker < product[lowest] / 2:
+        raise ParameterError("1/f holds less than half of the spectrum at its flattest point")
+    return flicker, white, flicker / white
+

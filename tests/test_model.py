@@ -21,7 +21,8 @@ def parameters(**changes):
         "ctot_p": 14.3e-12, "ctot_n": 14.3e-12,
         "alpha": 0.95, "gain_g": 4.0, "opamp_gain": 10 ** (75 / 20),
         "opamp_offset": 0.0, "comparator_offset": 0.0, "keep_above": True, "k": 0.9,
-        "opamp_noise": 0.0, "comparator_noise": 0.0,
+        "opamp_noise": 0.0, "opamp_flicker": 0.0, "comparator_noise": 0.0,
+        "g_a": 1.0, "g_b": 1.0, "c_a": 1.0, "c_b": 1.0,
     }
     values.update(changes)
     return values
@@ -36,11 +37,72 @@ def test_ideal_loop_reaches_first_order_sqnr(k):
     assert record.clears == 0
 
 
+def test_ideal_loop_reaches_second_order_sqnr():
+    sndr, record = model.tone_sndr(model.ideal_loop(1.0), seed=1, order=2)
+    assert abs(sndr - model.second_order_sqnr_db(AMPLITUDE, 32)) < 1.0
+    assert record.clears == 0
+    # Far above the first-order figure, so the second transfer is not a no-op
+    assert sndr > model.first_order_sqnr_db(AMPLITUDE, 32) + 20
+
+
+def band_power(gain, decay, k, oversampling=32, points=20001):
+    """In-band power of V/Q = (1 - L) / (1 - (1 - k) L), L = (1 + g) z^-1 - g c z^-2."""
+    w = np.linspace(0, math.pi / oversampling, points)
+    z = np.exp(-1j * w)
+    feedback = (1 + gain) * z - gain * decay * z * z
+    ntf = (1 - feedback) / (1 - (1 - k) * feedback)
+    return np.trapezoid(np.abs(ntf) ** 2, w) / math.pi
+
+
+def test_second_order_sqnr_formula_matches_the_ntf():
+    edge = math.pi / 32
+    shaped = (6 * edge - 8 * math.sin(edge) + math.sin(2 * edge)) / math.pi
+    assert band_power(1.0, 1.0, 1.0) == pytest.approx(shaped, rel=1e-6)
+
+
+def test_held_decay_raises_shaped_noise_as_its_ntf_does():
+    clean, _ = model.tone_sndr(model.ideal_loop(1.0), seed=1, order=2)
+    drooped, record = model.tone_sndr(model.ideal_loop(1.0, decays=(0.98, 0.98)), seed=1,
+                                      order=2)
+    expected = 10 * math.log10(band_power(1.0, 0.98, 1.0) / band_power(1.0, 1.0, 1.0))
+    assert expected > 10
+    assert clean - drooped == pytest.approx(expected, abs=1.0)
+    assert record.clears == 0
+
+
+def test_each_frame_uses_its_own_held_capacitor():
+    loop = model.ideal_loop(0.9, gains=(0.9, 1.2), decays=(0.97, 1.01))
+    record = model.convert(loop, 600.3 + 30 * np.sin(np.arange(12)), seed=1, order=2)
+    held, decided = record.held, record.decided
+    assert decided[0] == 0
+    assert decided[1] == pytest.approx(held[0] + 1.2 * held[0])
+    for n in range(2, 12):
+        gain, decay = loop.gains[n % 2], loop.decays[n % 2]
+        assert decided[n] == pytest.approx(held[n - 1] + gain * (held[n - 1] - decay * held[n - 2]))
+        assert held[n] == pytest.approx(decided[n] + 600.3 + 30 * math.sin(n) - record.codes[n],
+                                        abs=1e-9)
+
+
 def test_swapped_loop_sign_does_not_converge():
     loop = model.ideal_loop(-0.9)
     record = model.convert(loop, np.full(200, 600.3), seed=1)
     assert record.clears > 0
     assert abs(record.codes[100:].mean() - 600.3) > 100
+
+
+def test_swapped_loop_sign_does_not_converge_in_second_order():
+    record = model.convert(model.ideal_loop(-0.9), np.full(200, 600.3), seed=1, order=2)
+    assert record.clears > 0
+    assert abs(record.codes[100:].mean() - 600.3) > 100
+    settled = model.convert(model.ideal_loop(0.9), np.full(200, 600.3), seed=1, order=2)
+    assert settled.clears == 0
+    assert settled.codes[100:].mean() == pytest.approx(600.3, abs=0.05)
+
+
+def test_unknown_order_fails():
+    for order in (0, 3, "2"):
+        with pytest.raises(model.ModelError):
+            model.convert(model.ideal_loop(), np.full(8, 600.0), seed=1, order=order)
 
 
 def test_opamp_offset_shifts_mean_code_by_offset_over_alpha():
@@ -51,6 +113,16 @@ def test_opamp_offset_shifts_mean_code_by_offset_over_alpha():
         assert loop.opamp_offset == pytest.approx(offset_lsb)
         mean = model.dc_mean(loop, 637.5, seed=1, first=33, last=96)
         assert mean - 637.5 == pytest.approx(-offset_lsb, abs=0.1)
+
+
+def test_transfer_adds_its_share_of_the_opamp_offset_in_second_order():
+    alpha, step, offset_lsb = 0.95, model.lsb(1.0), 2.0
+    loop = model.loop_from_parameters(parameters(opamp_offset=offset_lsb * alpha * step,
+                                                 alpha=alpha, gain_g=4.0), 27, run=16)
+    share = alpha / (4.0 * (1 - 10 ** (-75 / 20)))
+    assert loop.transfer_ratio == pytest.approx(share)
+    mean = model.dc_mean(loop, 637.5, seed=1, first=33, last=96, order=2)
+    assert mean - 637.5 == pytest.approx(-offset_lsb * (1 + share), abs=0.1)
 
 
 def test_comparator_offset_is_absorbed():
@@ -65,6 +137,89 @@ def test_overload_clears_after_the_sequencers_run():
     record = model.convert(loop, np.full(40, 1100.0), seed=1)
     assert record.clears == 2
     assert record.held[15] == 0 and record.held[31] == 0 and record.held[14] > 0
+
+
+def test_overload_clears_both_held_capacitors():
+    loop = model.ideal_loop(0.9, overload_run=16, swing=50.0)
+    inputs = np.concatenate([np.full(16, 1100.0), np.full(8, 700.3)])
+    record = model.convert(loop, inputs, seed=1, order=2)
+    held, decided = record.held, record.decided
+    assert record.clears == 1
+    assert held[13] != 0 and held[14] != 0 and held[15] == 0
+    # Capacitor a held S[14] and b held S[13] before the clear
+    assert decided[16] == 0
+    assert decided[17] == pytest.approx(2 * held[16])
+    assert np.abs(decided[:16]).max() == pytest.approx(50.0)
+
+
+def test_swing_limits_both_integrator_outputs():
+    inputs = 512 + 400 * np.sin(0.3 * np.arange(300))
+    # A weak loop lets S reach the swing
+    record = model.convert(model.ideal_loop(0.05, swing=3.0), inputs, seed=1, order=2)
+    assert np.abs(record.held).max() == pytest.approx(3.0)
+    assert np.abs(record.decided).max() == pytest.approx(3.0)
+    # A large g takes F past the swing while S stays inside it
+    loop = model.ideal_loop(0.9, swing=3.0, gains=(5.0, 5.0))
+    record = model.convert(loop, inputs, seed=1, order=2)
+    assert np.abs(record.held).max() < 2.0
+    assert np.abs(record.decided).max() == pytest.approx(3.0)
+
+
+#---- 1/f noise -----------------------------------------------------------------
+def in_band(values, low, high, rate=model.RATE):
+    """Power of a sequence between low and high from its one-sided periodogram."""
+    values = np.asarray(values, dtype=float)
+    spectrum = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    frequency = np.arange(len(spectrum)) * rate / len(values)
+    chosen = (frequency >= low) & (frequency < high)
+    return 2 * spectrum[chosen].sum() / len(values) ** 2
+
+
+def test_flicker_sequence_holds_its_coefficient():
+    # One record scatters by about 0.6 dB, so eight are averaged
+    coefficient, low, high = 1e-3, 20.0, 2000.0
+    found = np.mean([in_band(model.flicker_noise(coefficient, model.RECORD,
+                                                 np.random.default_rng(seed)), low, high)
+                     for seed in range(8)])
+    expected = coefficient * math.log(high / low)
+    assert 10 * math.log10(found / expected) == pytest.approx(0, abs=1.0)
+    # 20 to 200 Hz holds half the power of 20 Hz to 2 kHz, as a 1/f density does
+    tenth = np.mean([in_band(model.flicker_noise(coefficient, model.RECORD,
+                                                 np.random.default_rng(seed)), low, 200.0)
+                     for seed in range(8)])
+    assert tenth / found == pytest.approx(0.5, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [1, 2])
+def test_flicker_reaches_the_codes_unshaped(order):
+    coefficient, low, high = 2.0, 20.0, 2000.0
+    found = np.mean([in_band(model.convert(model.ideal_loop(0.9, flicker=coefficient),
+                                           np.full(model.RECORD, 600.3), seed, order).codes,
+                             low, high) for seed in range(4)])
+    expected = coefficient * math.log(high / low)
+    assert 10 * math.log10(found / expected) == pytest.approx(0, abs=1.0)
+
+
+def test_flicker_coefficient_is_referred_to_lsb():
+    step = model.lsb(1.0)
+    loop = model.loop_from_parameters(parameters(opamp_flicker=4 * step ** 2), 27, run=16)
+    assert loop.flicker == pytest.approx(4.0)
+    with pytest.raises(model.ModelError):
+        model.flicker_noise(-1.0, 64, np.random.default_rng(1))
+
+
+def test_input_noise_adds_flicker_and_white_parts():
+    loop = model.ideal_loop(0.9, flicker=2e-4, transfer_ratio=0.25, gains=(0.9, 1.1))
+    assert model.input_noise(loop, 0.1, 10.0) == pytest.approx(math.sqrt(2e-4 * math.log(100)))
+    assert model.input_noise(loop, 0.1, 10.0, order=2) == pytest.approx(
+        1.25 * math.sqrt(2e-4 * math.log(100)))
+    white = model.ideal_loop(0.9, sampling_noise=0.3, integration_noise=0.4)
+    assert model.input_noise(white, 1e3, 3e3) == pytest.approx(
+        math.sqrt(0.25 / 64e3 * 2e3))
+    with pytest.raises(model.ModelError):
+        model.input_noise(loop, 0.0, 10.0)
+    with pytest.raises(model.ModelError):
+        model.input_noise(loop, 10.0, 1e5)
 
 
 def test_mismatched_weights_lower_sndr():
@@ -105,6 +260,8 @@ def test_integrator_pole():
     {"k": None}, {"k": float("nan")}, {"k": "0.9"}, {"alpha": 1.4},
     {"weights_p": [1.0] * 9}, {"weights_n": [1.0] * 9 + [-512.0]},
     {"keep_above": 1}, {"opamp_gain": 0.5}, {"comparator_noise": -1e-3},
+    {"g_a": None}, {"g_b": "1.0"}, {"c_a": float("inf")}, {"c_b": 0.0}, {"g_a": -1.0},
+    {"opamp_flicker": None}, {"opamp_flicker": -1e-12},
 ])
 def test_garbled_parameter_fails(change):
     values = parameters()
@@ -125,6 +282,21 @@ def test_sequencer_overload_run_is_read(tmp_path):
         model.overload_run(source)
     with pytest.raises(model.ModelError):
         model.overload_run(tmp_path / "missing.sv")
+
+
+def test_held_gains_and_decays_are_read_per_capacitor():
+    loop = model.loop_from_parameters(parameters(g_a=0.99, g_b=1.01, c_a=0.998, c_b=0.997),
+                                      27, run=16)
+    assert loop.gains == (0.99, 1.01)
+    assert loop.decays == (0.998, 0.997)
+
+
+def test_farther_from_one_in_both_orders():
+    assert model.farther_from_one(0.97, 1.01) == 0.97
+    assert model.farther_from_one(1.01, 0.97) == 0.97
+    assert model.farther_from_one(1.03, 0.99) == 1.03
+    assert model.farther_from_one(0.99, 1.03) == 1.03
+    assert model.farther_from_one(-0.5, 1.2) == -0.5
 
 
 #---- Spectrum ------------------------------------------------------------------

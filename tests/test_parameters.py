@@ -2,12 +2,15 @@
 # test_parameters.py       Model parameters on cases with known answers
 # -----------------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
 import pytest
 
+from ns_sar import blocks
 from ns_sar import parameters as p
+from ns_sar.waveform import WaveformError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -246,6 +249,170 @@ def test_noise_referred_through_either_sign():
         p.referred_noise(1e-3, 0)
 
 
+#---- Held capacitors -------------------------------------------------------------
+DECK = """* integrator
+.subckt integrator_c3 a b
+x1  a  b  cap_cmim  w=24.4u  l=24.4u
+x2  a  b  cap_cmim  w=24.4u  l=24.4u
+.ends
+.subckt integrator_hold a b
+X1  a  b  cap_cmim  w=24.4u  l=24.4u
+xb  a  b  sg13_lv_nmos
+.ends
+.subckt empty a b
+.ends
+""".splitlines()
+
+
+def test_units_of_a_subcircuit():
+    assert p.subckt_units(DECK, "integrator_c3") == ["x1", "x2"]
+    assert p.subckt_units(DECK, "integrator_hold") == ["x1"]
+
+
+@pytest.mark.parametrize("cell", ["empty", "absent", "integrator"])
+def test_subcircuit_without_units_fails(cell):
+    with pytest.raises(p.ParameterError):
+        p.subckt_units(DECK, cell)
+
+
+def test_unended_subcircuit_fails():
+    with pytest.raises(p.ParameterError):
+        p.subckt_units(DECK[:4], "integrator_c3")
+
+
+def test_integrator_capacitors_follow_the_netlist():
+    names = blocks.integrator_capacitors(blocks.inline(blocks.DECKS / "array.sp"))
+    assert len(names["c3_p"]) == 4 and len(names["c3_n"]) == 4
+    for held in ("hold_a_p", "hold_a_n", "hold_b_p", "hold_b_n"):
+        assert len(names[held]) == 2
+    assert names["hold_b_n"][1] == "@c.xint.xnet.xhbn.xc.x2.c1[capacitance]"
+    assert names["c3_p"][0] == "@c.xint.xnet.xcp.x1.c1[capacitance]"
+
+
+def test_capacitances_add_up_by_printed_name(tmp_path):
+    log = tmp_path / "array.log"
+    log.write_text("@c.xint.xnet.xhap.xc.x1.c1[capacitance] = 9.0e-13\n"
+                   "@c.xint.xnet.xhap.xc.x2.c1[capacitance] = 8.5e-13\n"
+                   "@c.xint.xnet.xhan.xc.x1.c1[capacitance] = -1e-13\n")
+    figures = p.read_figures(log)
+    names = [f"@c.xint.xnet.xhap.xc.x{unit}.c1[capacitance]" for unit in (1, 2)]
+    assert p.capacitance_sum(figures, names) == pytest.approx(1.75e-12)
+    with pytest.raises(p.ParameterError):
+        p.capacitance_sum(figures, names + ["@c.xint.xnet.xhap.xc.x3.c1[capacitance]"])
+    with pytest.raises(p.ParameterError):
+        p.capacitance_sum(figures, ["@c.xint.xnet.xhan.xc.x1.c1[capacitance]"])
+    with pytest.raises(p.ParameterError):
+        p.capacitance_sum(figures, [])
+
+
+def test_held_gain_of_half_c3_is_one():
+    assert p.held_gain(3.6e-12, 1.8e-12, 1e15) == pytest.approx(1.0)
+    # One unit of four: H = C3 / 4
+    assert p.held_gain(3.6e-12, 0.9e-12, 1e15) == pytest.approx(1 / 3)
+    # A larger H gives more, a larger C3 less
+    assert p.held_gain(3.6e-12, 1.9e-12, 1e15) == pytest.approx(1.9 / 1.7)
+    assert p.held_gain(3.7e-12, 1.8e-12, 1e15) == pytest.approx(1.8 / 1.9)
+
+
+def test_held_gain_with_finite_opamp_gain():
+    gain = 1000.0
+    expected = 1.8 * (1 - 1 / gain) / (3.6 * (1 + 1 / gain) - 1.8 * (1 - 1 / gain))
+    assert p.held_gain(3.6e-12, 1.8e-12, gain) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(1 - 4 / gain, abs=2e-5)
+
+
+@pytest.mark.parametrize("c3, hold, gain", [
+    (3.6e-12, 4.0e-12, 1e4), (3.6e-12, 0.0, 1e4), (0.0, 1.8e-12, 1e4), (3.6e-12, 1.8e-12, 1.0)])
+def test_implausible_held_capacitors_fail(c3, hold, gain):
+    with pytest.raises(p.ParameterError):
+        p.held_gain(c3, hold, gain)
+
+
+def test_transfer_change_against_an_ideal_pair():
+    # 1.8 pF a side and 0.2 V move 360 fC a side, 0.1 V on 3.6 pF
+    hold = [1.8e-12, 1.8e-12]
+    assert p.transfer_change([0.1, -0.1], hold, 3.6e-12, 0.2) == pytest.approx(0.0, abs=1e-12)
+    assert p.transfer_change([0.1007, -0.1], hold, 3.6e-12, 0.2) == pytest.approx(0.0035)
+    assert p.transfer_change([0.0995, -0.0995], hold, 3.6e-12, 0.2) == pytest.approx(-0.005)
+    # An unequal pair is judged against its own total
+    assert p.transfer_change([0.1, -0.1], [1.7e-12, 1.9e-12], 3.6e-12, 0.2) == pytest.approx(0.0)
+    assert p.transfer_change([0.05, -0.05], hold, 3.6e-12, 0.1) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("steps, hold", [
+    ([-0.1, 0.1], [1.8e-12, 1.8e-12]),
+    ([0.1, 0.1], [1.8e-12, 1.8e-12]),
+    ([0.1, -0.1], [0.9e-12, 0.9e-12]),
+    ([0.1, -0.1], [1.8e-12, 0.0]),
+    ([0.1], [1.8e-12, 1.8e-12]),
+])
+def test_transfer_that_moved_the_wrong_charge_fails(steps, hold):
+    with pytest.raises(p.ParameterError):
+        p.transfer_change(steps, hold, 3.6e-12, 0.2)
+
+
+def test_charge_step_and_decay():
+    time = [0.0, 1e-6, 2e-6]
+    assert p.charge_step(time, [0.65, 0.65, 0.75], 0.5e-6, 2e-6) == pytest.approx(0.1)
+    assert p.charge_step(time, [0.65, 0.65, 0.55], 0.5e-6, 2e-6) == pytest.approx(-0.1)
+    with pytest.raises(WaveformError):
+        p.charge_step(time, [0.65, 0.65, 0.75], 0.5e-6, 3e-6)
+    assert p.held_decay(-0.0027, 1e4) == pytest.approx(0.9973 / 0.9999)
+    assert p.held_decay(0.0, 100.0) == pytest.approx(1 / 0.99)
+    with pytest.raises(p.ParameterError):
+        p.held_decay(0.0, 1.0)
+
+
+#---- Noise spectrum --------------------------------------------------------------
+def spectrum(flicker, white, current=0.0, roll=5e6):
+    """A spectrum of 5 points a decade from 100 Hz to 1 GHz, rolled off above roll."""
+    frequency = [100 * 10 ** (index / 5) for index in range(36)]
+    density = [(current / f ** 2 + flicker / f + white) / (1 + (f / roll) ** 2)
+               for f in frequency]
+    return frequency, density
+
+
+@pytest.mark.parametrize("flicker, white, current, roll", [
+    (1e-10, 2.5e-16, 0.0, 5e6), (1e-10, 2.5e-16, 2e-8, 5e6), (4e-12, 1e-16, 1e-10, 5e6),
+    (8e-11, 4e-16, 3e-9, 1e6)])
+def test_flicker_fit_recovers_its_terms(flicker, white, current, roll):
+    found, floor, corner = p.flicker_fit(*spectrum(flicker, white, current, roll))
+    assert found == pytest.approx(flicker, rel=0.05)
+    assert floor == pytest.approx(white, rel=0.1)
+    assert corner == pytest.approx(flicker / white, rel=0.15)
+
+
+@pytest.mark.parametrize("name, gain, top", [
+    ("integrator_spectrum_typ.dat", 3.9858, 1e6),
+    ("integrator_spectrum_slow_cold.dat", 3.9757, 2.5e5)])
+def test_flicker_fit_of_a_simulated_spectrum(name, gain, top):
+    # The white density is checked at the top of the fitted band, below the
+    # loop's roll-off
+    table = read_table(CASES / name)
+    frequency = column(table, "frequency")
+    density = [(value / gain) ** 2 for value in column(table, "onoise_spectrum")]
+    flicker, white, corner = p.flicker_fit(frequency, density)
+    product = [f * s for f, s in zip(frequency, density)]
+    assert flicker == pytest.approx(min(product), rel=0.1)
+    index = min(range(len(frequency)), key=lambda point: abs(frequency[point] - top))
+    assert white == pytest.approx((product[index] - flicker) / frequency[index], rel=0.25)
+    assert 1e5 < corner < 1e6
+
+
+@pytest.mark.parametrize("frequency, density", [
+    spectrum(0.0, 2.5e-16),
+    spectrum(0.0, 2.5e-16, 1e-8),
+    ([100.0, 200.0, 300.0], [1e-12, 1e-12, 1e-12]),
+    (spectrum(1e-10, 2.5e-16)[0], spectrum(1e-10, 2.5e-16)[1][:-1]),
+    (spectrum(1e-10, 2.5e-16)[0], [-1.0] + spectrum(1e-10, 2.5e-16)[1][1:]),
+    (spectrum(1e-10, 2.5e-16)[0][::-1], spectrum(1e-10, 2.5e-16)[1]),
+    (spectrum(1e-10, 2.5e-16)[0], [math.nan] + spectrum(1e-10, 2.5e-16)[1][1:]),
+])
+def test_spectrum_without_a_flicker_region_fails(frequency, density):
+    with pytest.raises(p.ParameterError):
+        p.flicker_fit(frequency, density)
+
+
 #---- Simulator logs --------------------------------------------------------------
 def test_reads_figures_and_device_parameters(tmp_path):
     log = tmp_path / "run.log"
@@ -299,10 +466,10 @@ def test_fixtures_wire_the_blocks_as_the_converter_does(tmp_path):
 
 
 def test_comparator_deck_shares_the_first_instances():
-    deck = (ROOT / "benches" / "model" / "comparator.sp").read_text()
-    array = (ROOT / "benches" / "model" / "array.sp").read_text()
+    decks = [(ROOT / "benches" / "model" / name).read_text()
+             for name in ("comparator.sp", "array.sp", "hold.sp")]
     include = ".include $ROOT/benches/model/blocks.spice"
-    for text in (deck, array):
+    for text in decks:
         before = text.split(include)[0]
         assert include in text
         assert not re.search(r"^x", before, re.IGNORECASE | re.MULTILINE)

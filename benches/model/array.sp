@@ -29,7 +29,8 @@ rinn      vinn_src  vinn  100
 * The DC levels serve the operating point, .tf, .ac and .noise, and alter sets
 * them between these. In the transient the array holds code 512, the top
 * plates are reset until 40 ns, and bit 5 is set at t_first and cleared one
-* slot later, a step that leaves the top plates near vcm.
+* slot later, a step that leaves the top plates near vcm. The held
+* capacitors stay idle, as in first order.
 .param t_first=100n slot=150n
 vtrack    track_src      0  dc 0
 vtop      top_src        0  dc {vdd}  pwl(0 {vdd} 40n {vdd} 41n 0)
@@ -46,6 +47,10 @@ rirst     reset_src      int_reset  2k
 rrequest  request_src    reset      2k
 rpd       0         pd       2k
 rclk      0         cmp_clk  2k
+rcopya    0         copy_a      2k
+rcopyb    0         copy_b      2k
+rtrana    0         transfer_a  2k
+rtranb    0         transfer_b  2k
 rd9       high      d9  2k
 rd8       0         d8  2k
 rd7       0         d7  2k
@@ -62,8 +67,8 @@ rd0       0         d0  2k
 
 * Wired exactly as in ns_sar_analog: topn is the positive input of the
 * integrator, and the P array holds the code
-xint   topn  topp  outp  outn  integrate  int_reset  vcm  ibias_opamp  pd  vdd  0
-+      integrator
+xint   topn  topp  outp  outn  integrate  int_reset  copy_a  copy_b  transfer_a
++      transfer_b  vcm  ibias_opamp  pd  vdd  0  integrator
 xdac   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
 +      topp  topn  vdd  0  cdac
 
@@ -71,6 +76,23 @@ xdac   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
 cw_topp   topp         0  40f
 cw_topn   topn         0  40f
 cw_ibop   ibias_opamp  0  20f
+
+*---- Held plates -------------------------------------------------------------
+* 10 MOhm from each plate of the idle held capacitors to a bench source at
+* vcm's nominal level. Behind their off switches the plates float, and no
+* stepping method found an operating point at every corner, whether they
+* floated or copied the outputs. Tied to vcm itself, they still slowed the
+* operating point of some samples to source stepping. The plates reach the
+* summing nodes and the outputs only through off switches.
+vplates  plates  0  0.65
+rhap_a  xint.xnet.xhap.plate_a  plates  10meg  noisy=0
+rhap_b  xint.xnet.xhap.plate_b  plates  10meg  noisy=0
+rhan_a  xint.xnet.xhan.plate_a  plates  10meg  noisy=0
+rhan_b  xint.xnet.xhan.plate_b  plates  10meg  noisy=0
+rhbp_a  xint.xnet.xhbp.plate_a  plates  10meg  noisy=0
+rhbp_b  xint.xnet.xhbp.plate_b  plates  10meg  noisy=0
+rhbn_a  xint.xnet.xhbn.plate_a  plates  10meg  noisy=0
+rhbn_b  xint.xnet.xhbn.plate_b  plates  10meg  noisy=0
 
 *---- DC feedback --------------------------------------------------------------
 * C3 leaves the op-amp open at DC, so each output returns to the opposite

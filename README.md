@@ -156,15 +156,15 @@ The benches behind the rows are listed below. Each is one file under
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| dc | command `benches/dc.py`: the span deck at Vdiff = 0.24512 V (code 637.5), ten conversions from a supply ramp with the top plates and the integrator at 0 V, analysed by `ns_sar/conversion.py`; at typ also the model's block runs and its loop on the same input | residue_max_lsb, mean_error_lsb, first_error_lsb, power_uw, iref_ua, alpha, timepoints, cpu_s, model_gap_lsb (typ) |
+| dc | command `benches/dc.py`: the span deck at Vdiff = 0.24512 V (code 637.5), ten conversions from a supply ramp with the top plates and the integrator at 0 V, analysed by `ns_sar/conversion.py`; at typ also, beside it, the second-order mode at Vdiff = 0.17246 V (code 600.30) with rst_n released at 3 us and pd at 12 us, and the model's block runs and both its loops on the same inputs | residue_max_lsb, residue_error_lsb, mean_error_lsb, first_error_lsb, first_search_error_lsb, power_uw, iref_ua, alpha, timepoints, cpu_s; at typ model_gap_lsb and order2_first_time_us, order2_first_error_lsb, order2_residue_max_lsb, order2_residue_error_lsb, order2_mean_error_lsb, order2_model_gap_lsb |
 | span | `ns_sar_analog` and the sequencer in ngspice (d_cosim with Icarus), one run each at Vdiff = −0.9 and +0.9 V | mean_error_lsb |
-| opamp | op-amp in the integration network (cdac holding code 637, its switches, C3, preamp pair 2), the hold network and the reset network, Tian injection | dc_gain_db, dm_phase_margin_deg, cm_phase_margin_deg, each network's margin |
-| settle | cdac with its per-bit switches, integrate switches, integrator and preamp; the 0.2 V output step is made by a code change | time_ns |
+| opamp | op-amp in the integration network (cdac holding code 637, its switches, C3, preamp pair 2), the hold network, the reset network, the copy network (integration with a held capacitor on the outputs) and the transfer network (hold with a held capacitor in the positive sense), Tian injection | dc_gain_db, dm_phase_margin_deg and cm_phase_margin_deg (worst of the five networks), each network's margin |
+| settle | cdac with its per-bit switches, integrate switches, integrator and preamp; the 0.2 V output step is made by a code change, once in first order and once with a held capacitor copying, then a transfer | time_ns (worse of the two), time_first_ns, time_copy_ns, transfer_time_ns |
 | wake | bias, integrator and preamp, from a vdda ramp with pd held and from op-amp nodes at vdda | time_us |
 | startup | bias generator with diode loads, slow supply ramp and pd release | time_us |
 | pd | `ns_sar_analog` powered up with pd and `int_reset` held, currents of vdda and vref from a transient | current_ua |
-| model | command `benches/model.py`: capacitor DAC, integrator and comparator wired as in `ns_sar_analog`, in three decks with the same device order, so that one mismatch draw holds for all; parameters extracted by `ns_sar/parameters.py` and written to params.json; then the behavioural loop `ns_sar/model.py` converts 2^14 samples of a −1 dBFS tone at 601.6 Hz (bin 77) and 64 of a DC input | inl, dnl, alpha, gain_g, opamp_gain_db, opamp_offset_mv, comparator_offset_mv, k, noise estimates, sndr_db, offset_lsb, cpu_s |
-| logic | command `benches/logic.py`: the sequencer in Icarus around a behavioural loop (`benches/logic/sequencer_tb.sv`), every output checked each half cycle, the wake wait after pd and after rst_n, R2's 160 overload cases, and a reset test that counts every unknown output bit | failures, unknown_outputs, checks, listed_misses |
+| model | command `benches/model.py`: capacitor DAC, integrator and comparator wired as in `ns_sar_analog`, in three decks with the same device order, so that one mismatch draw holds for all; parameters extracted by `ns_sar/parameters.py` and written to params.json; a fourth deck holds both sides' held capacitors for 17 cycles to measure their droop; then the behavioural loop `ns_sar/model.py` converts 2^14 samples of a −1 dBFS tone at 601.6 Hz (bin 77) and 64 of a DC input in each mode | inl, dnl, alpha, gain_g, opamp_gain_db, opamp_offset_mv, comparator_offset_mv, k, g, c_mean, noise estimates with the op-amp's 1/f corner, sndr_db, sndr2_db and both at OSR 16 and 8, pair2_peak_mv, pair2_peak2_mv, offset_lsb, cpu_s |
+| logic | command `benches/logic.py`: the sequencer in Icarus around a behavioural loop (`benches/logic/sequencer_tb.sv`), every output checked each half cycle in both modes, both wake waits, a change of order2 while converting, R2's 160 overload cases in each mode, second-order DC inputs, and a reset test that counts every unknown output bit | failures, unknown_outputs, checks, listed_misses |
 | flow | command `benches/flow.py`: the sequencer through the stock ORFS flow on ihp-sg13g2 (`benches/flow/config.mk`, `constraint.sdc`), then OpenROAD timing of the routed block at the slow and the fast Liberty, one at a time, with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 | gain (`opamp.toml`) | the extracted op-amp alone, biased by the bias cell, each output fed to the opposite input through 1 GH, gain read at 1 Hz | dc_gain_db |
 
