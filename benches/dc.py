@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,8 +86,13 @@ def main():
         print(f"dc: {missing} is not set", file=sys.stderr)
         return 2
 
-    # At the model's corner the second-order run goes beside the first
+    # At the model's corner the second-order run and the model's block runs
+    # go beside the first-order run
     started = time.process_time()
+    blocks = None
+    if corner == MODEL_CORNER:
+        blocks = ThreadPoolExecutor(max_workers=1).submit(
+            block_parameters, header, netlist, folder / "model")
     runs = {}
     try:
         runs["first"] = start(header, netlist, folder, {"vdiff": VDIFF})
@@ -101,6 +107,8 @@ def main():
             log.close()
         print(f"dc: {error}", file=sys.stderr)
         return 1
+    if blocks is not None:
+        wait([blocks])
     children = os.times()
     cpu = children.children_user + children.children_system - started
 
@@ -128,7 +136,7 @@ def main():
     print(f"order2_timepoints = {second['timepoints']}")
 
     try:
-        params = block_parameters(header, netlist, folder / "model")
+        params = blocks.result()
         loop = model.loop_from_parameters(params, params["temperature"])
         modelled = model.dc_mean(loop, ideal_code(VDIFF, params["vref"]), 0, FIRST, LAST)
         modelled2 = model.dc_mean(loop, ideal_code(VDIFF_ORDER2, params["vref"]), 0, FIRST,

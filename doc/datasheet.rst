@@ -5,8 +5,9 @@ khuri-shaper: noise-shaping SAR ADC on IHP SG13G2
 1. Description
 ==============
 
-khuri-shaper is a first-order noise-shaping SAR analog-to-digital converter
-for a strain and pressure sensor front end. It converts a 2 kHz band at
+khuri-shaper is a noise-shaping SAR analog-to-digital converter with a
+first-order and a second-order mode, for a strain and pressure sensor front
+end. It converts a 2 kHz band at
 128 kS/s (oversampling ratio 32) from a 2.048 MHz clock, sixteen cycles a
 conversion, with 10-bit codes whose noise is shaped out of the band. It is
 built from sg13_lv MOS, MIM capacitors and poly resistors and runs from
@@ -26,15 +27,34 @@ the held residue. The output is
 so the quantization error Q and the comparator's noise and offset are
 shaped, with k close to 0.9 at every corner and seed.
 
+In the second-order mode (``order2`` high) one held residue capacitor H per
+side, a pair used in turn, extends the loop filter. While the integration
+runs, the capacitor of the conversion copies the integrator output S[n].
+Before the next decisions, the capacitor that holds S[n−1] is switched from
+the summing node to the output of the same side, in the positive sense, so
+the net feedback capacitance is C3 − H and the integrator output becomes
+
+   F[n+1] = (C3 S[n] − H S[n−1]) / (C3 − H) = S[n] + g (S[n] − c S[n−1]).
+
+With H = C3 / 2, g = 1, and c = 1 by construction, because the capacitor that
+copies S is the one that later subtracts it. The noise transfer function is
+
+   NTF(z) = (1 − z⁻¹)² / (1 − (1 − k)(2z⁻¹ − z⁻²)),
+
+whose poles have |p|² = (1 − k) g c, so the loop is stable for k from about
+0.6 to 1. Finite op-amp gain A makes c = 1 / (1 − 1/A), and the copy's charge
+injection and a frame of leakage move it by about 0.1%.
+
 .. code-block:: text
 
     vinp ─┐    ┌──────── cdac (2 × 1024 Cu) ───────┐ topp/topn    ┌────────┐ pair 1 ┌────────┐
     vinn ─┴─▶  │ input / vref / vssa switch per bit │─────────────▶│        │───────▶│        │
     vref ───▶  └────────────────▲──────────────────┘   integrate  │ preamp │        │ latch  │─▶ cmp
                                 │ dac[9:0]             ──────────▶ │        │ pair 2 │ (SA+SR)│
-    clk, rst_n, pd ─▶ sequencer ┤                     integrator  │        │◀─ out ─┘        │
-    dout, valid, ovr, ready ◀───┘ track, top_reset,   opamp + C3  └────────┘        └────▲───┘
-                                  integrate, int_reset, cmp_clk, analog_pd              cmp_clk
+    clk, rst_n, pd, ─▶ sequencer ┤                    integrator  │        │◀─ out ─┘        │
+    order2                      │                    opamp + C3  └────────┘        └────▲───┘
+    dout, valid, ovr, ready ◀───┘ track, top_reset,   + held H a/b                          cmp_clk
+                                  integrate, int_reset, copy[1:0], transfer[1:0], cmp_clk, analog_pd
     bias: constant-gm currents, start-up, power-down; vcm = 0.65 V from vref
 
 The blocks are listed below with their form.
@@ -53,7 +73,9 @@ The blocks are listed below with their form.
    * - integrator
      - SPICE
      - op-amp, C3 = 3.6 pF a side (four units), integrate switches, reset
-       switches from the op-amp inputs to vcm and across the outputs
+       switches from the op-amp inputs to vcm and across the outputs; two
+       held capacitors H = 1.8 pF a side (two units each) with copy,
+       transfer and clear switches
    * - opamp
      - xschem, drawn
      - two-stage Miller op-amp with nulling resistors and continuous-time
@@ -70,7 +92,8 @@ The blocks are listed below with their form.
        always-on divider and a 20 uA divider switched in during resets
    * - sequencer
      - SystemVerilog
-     - conversion, residue step, integration, wake wait and overload rule
+     - conversion, residue step, integration, copy and transfer of the
+       second-order mode, both wake waits and overload rule
 
 2. Ports
 ========
@@ -103,6 +126,9 @@ of the 1.2 V supply.
    * - pd
      - in
      - power-down, active high
+   * - order2
+     - in
+     - second-order mode when high; static, taken when a wake-up wait ends
    * - dout[9:0]
      - out
      - conversion result, offset binary (code 512 at 0 V)
@@ -215,9 +241,34 @@ start, k rising and k.5 falling, as in the table below.
    * - 15.5
      - integrate off
 
-After a release of pd, or of rst_n with pd low, the sequencer holds the
-integrator reset and the top plates at vcm for 22 cycles (10.7 us) before the
-first conversion, and no earlier code is marked valid. Thirty-two end codes
+In the second-order mode two more phases use the held capacitor chosen by
+the conversion's turn, which alternates from one conversion to the next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Edge
+     - Action
+   * - 0.5
+     - transfer on (plate b to the summing node, plate a to the output of
+       its side)
+   * - 3.5
+     - transfer off, 0.5 cycle before the first decision
+   * - 14
+     - copy on with integrate (plate a to the output, plate b to vcm)
+   * - 15.5
+     - copy off with integrate
+
+int_reset shorts both plates of every held capacitor, so a wake, a reset and
+an overload clear empty them with C3. After a release of pd the sequencer
+holds the integrator and the held capacitors reset and the top plates at vcm
+for 5 cycles (2.44 us) before the first conversion. The first conversion
+after a reset starts no sooner than 22 cycles (10.7 us) after the release of
+rst_n, because vcm may start from 0 V after a supply ramp, so a host that
+keeps pd high for 22 cycles after the release of rst_n gets the short wait.
+No code before the first conversion is marked valid, and ``order2`` is taken
+when the first conversion starts. Thirty-two end codes
 in a row raise ovr and clear the integrator for one conversion. An input near
 an end keeps the wound-up integrator that gives it its mean code, which
 needs up to 27 conversions for an input 0.3 LSB inside an end with a 6 LSB
