@@ -21,14 +21,21 @@ rinn      vinn_src  vinn  100
 xbias     vref  pd  int_reset  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
 
 *---- Sequencer outputs --------------------------------------------------------
-* Code 637 held on the array, tracking and top-plate reset off. The integrate
-* and int_reset levels are set per network by the control section.
-.param integrate_level=0 reset_level=0
+* Code 637 held on the array, tracking and top-plate reset off. The levels of
+* integrate, int_reset, copy_a and transfer_a are set per network by the
+* control section. The b capacitors stay off.
+.param integrate_level=0 reset_level=0 copy_level=0 transfer_level=0
 vhigh     high  0  {vdd}
 vintegr   integrate_src  0  {integrate_level*vdd}
 vreset    reset_src      0  {reset_level*vdd}
-rinteg    integrate_src  integrate  2k
-rirst     reset_src      int_reset  2k
+vcopy     copy_src       0  {copy_level*vdd}
+vtransfer transfer_src   0  {transfer_level*vdd}
+rinteg    integrate_src  integrate   2k
+rirst     reset_src      int_reset   2k
+rcopy_a   copy_src       copy_a      2k
+rtrans_a  transfer_src   transfer_a  2k
+rcopy_b   0  copy_b      2k
+rtrans_b  0  transfer_b  2k
 rpd       0  pd         2k
 rtrack    0  track      2k
 rtrst     0  top_reset  2k
@@ -47,8 +54,8 @@ rd0       high  d0  2k
 *---- Integrator around the op-amp ---------------------------------------------
 xdac      d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
 +         topp  topn  vdd  0  cdac
-xnetwork  topn  topp  sump  sumn  outp  outn  integrate  int_reset  vcm  vdd  0
-+         integrator_network
+xnetwork  topn  topp  sump  sumn  outp  outn  integrate  int_reset
++         copy_a  copy_b  transfer_a  transfer_b  vcm  vdd  0  integrator_network
 xcmp      topn  topp  outp  outn  cmp_clk  cmp  ibias_preamp  pd  vdd  0
 +         comparator
 xamp      sump  sumn  amp_p  amp_n  vcm_amp  ibias_opamp  pd  vdd  0  opamp
@@ -72,9 +79,9 @@ iinject_n 0  outn  dc 0 ac 0 180
 vcm_inject  vcm  vcm_amp  dc 0 ac 0
 
 * DC level of the op-amp inputs and the top plates
-* A DC analysis cannot hold their charge. In the integration and hold networks
-* the op-amp inputs go to vcm through 1 kH and 1 kOhm, open above 1 kHz and far
-* below the loop crossovers, and the top plates through 10 MOhm. A 10 MOhm tie
+* A DC analysis cannot hold their charge. In every network but reset the op-amp
+* inputs go to vcm through 1 kH and 1 kOhm, open above 1 kHz and far below the
+* loop crossovers, and the top plates through 10 MOhm. A 10 MOhm tie
 * at the inputs stops the DC solver in the integration network, which has no
 * DC feedback, and the transient fallback leaves the outputs at the rails.
 * In the reset network the reset switches hold the inputs and the input tie is
@@ -87,6 +94,19 @@ rhold_sp  hold_sp  vcm      {input_tie}
 rhold_sn  hold_sn  vcm      {input_tie}
 rhold_tp  topp     vcm      10meg
 rhold_tn  topn     vcm      10meg
+
+* Held capacitor plates
+* Plates reached only through off switches defeat every DC homotopy, and the
+* transient fallback then leaves the outputs 0.34 V apart at typ. Each plate is
+* tied to vcm through 10 MOhm (a pole at 9 kHz with 1.8 pF).
+rheld_1   xnetwork.xhap.plate_a  vcm  10meg
+rheld_2   xnetwork.xhap.plate_b  vcm  10meg
+rheld_3   xnetwork.xhan.plate_a  vcm  10meg
+rheld_4   xnetwork.xhan.plate_b  vcm  10meg
+rheld_5   xnetwork.xhbp.plate_a  vcm  10meg
+rheld_6   xnetwork.xhbp.plate_b  vcm  10meg
+rheld_7   xnetwork.xhbn.plate_a  vcm  10meg
+rheld_8   xnetwork.xhbn.plate_b  vcm  10meg
 
 *---- Open-loop op-amp ---------------------------------------------------------
 * Its own bias, inputs at vcm through 100 Ohm, the comparator's pair 2 as load
@@ -104,39 +124,119 @@ cw_ol_n   out_ol_n  0  20f
 .control
 set num_threads=1
 
-*---- Loop gains of the three networks -----------------------------------------
+*---- Networks -----------------------------------------------------------------
+* Copy is the integration network with held capacitor a on the outputs. Transfer
+* is the hold network with its plate b on the summing nodes, so it keeps the
+* 1 kOhm input tie. Reset runs last, and the open-loop gain is read in its state.
+set networks     = ( integration  hold  copy  transfer  reset )
+set integrating  = ( 1            0     1     0         0     )
+set resetting    = ( 0            0     0     0         1     )
+set copying      = ( 0            0     1     0         0     )
+set transferring = ( 0            0     0     1         0     )
+set input_ties   = ( 1k           1k    1k    1k        1e12  )
+
+*---- Loop gains and margins ---------------------------------------------------
 * Per network: differential voltage and current injection (Tian), then the
-* CMFB reference. Integration first, then hold, then reset.
-foreach network 1 2 3
-  if $network = 1
-    alterparam integrate_level=1
-    alterparam reset_level=0
-    alterparam input_tie=1k
-  end
-  if $network = 2
-    alterparam integrate_level=0
-    alterparam reset_level=0
-    alterparam input_tie=1k
-  end
-  if $network = 3
-    alterparam integrate_level=0
-    alterparam reset_level=1
-    alterparam input_tie=1e12
-  end
+* CMFB reference, and the margins from the three plots.
+* Tian: T = (Tv * Ti - 1) / (Tv + Ti + 2), on differential quantities.
+* Margins are read where the gain last falls through 0 dB. At slow_cold the
+* reset loop rises just above unity from 0.2 to 6 MHz, and its first crossing
+* is a rising one with the phase still leading.
+* The unwrapped phase can start a turn away from 0 at low frequency, so each
+* margin is brought into -180 to 180 degrees (a CM margin once read 422).
+* A measure that fails voids the run. The -999 start values only mark a
+* network without a differential crossover.
+set dm_worst = 999
+set cm_worst = 999
+set dm_missing = 0
+set operating_failed = 0
+foreach index 1 2 3 4 5
+  set network = $networks[$index]
+  alterparam integrate_level=$integrating[$index]
+  alterparam reset_level=$resetting[$index]
+  alterparam copy_level=$copying[$index]
+  alterparam transfer_level=$transferring[$index]
+  alterparam input_tie=$input_ties[$index]
   reset
+
+  * operating point
+  * Margins read away from it are meaningless, so an output more than 50 mV
+  * from vcm withholds both worst margins.
+  op
+  let offset_p = abs(v(outp) - v(vcm))
+  let offset_n = abs(v(outn) - v(vcm))
+  if offset_p > 50e-3 or offset_n > 50e-3
+    echo "opamp: outputs off their operating point in the $network network"
+    set operating_failed = 1
+  end
+
   alter @vbreak_p[acmag]=0.5
   alter @vbreak_n[acmag]=0.5
   ac dec 20 100k 2g
+  set voltage_plot = $curplot
   alter @vbreak_p[acmag]=0
   alter @vbreak_n[acmag]=0
   alter @iinject_p[acmag]=0.5
   alter @iinject_n[acmag]=0.5
   ac dec 20 100k 2g
+  set current_plot = $curplot
   alter @iinject_p[acmag]=0
   alter @iinject_n[acmag]=0
   alter @vcm_inject[acmag]=1
   ac dec 20 100k 2g
   alter @vcm_inject[acmag]=0
+
+  * differential loop
+  let tv = -({$voltage_plot}.v(amp_p) - {$voltage_plot}.v(amp_n))
+  let tv = tv / ({$voltage_plot}.v(outp) - {$voltage_plot}.v(outn))
+  let ia = {$current_plot}.i(vbreak_p) - {$current_plot}.i(vbreak_n)
+  let ti = ia / (1 - ia)
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  wrdata loop_{$network}.dat loop
+  let loop_db = db(loop)
+  let loop_pm = 180 + cph(loop) * 180 / pi
+  let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)
+  let peak = vecmax(loop_db)
+  let ugf = -999
+  let pm = -999
+  if peak > 0
+    meas ac ugf when loop_db=0 fall=last > /dev/null
+    meas ac pm find loop_pm when loop_db=0 fall=last > /dev/null
+  end
+
+  * common-mode loop
+  let hcm = -(v(amp_p) + v(amp_n)) / 2
+  let loop_cm = hcm / (1 - hcm)
+  let loop_cm_db = db(loop_cm)
+  let loop_cm_pm = 180 + cph(loop_cm) * 180 / pi
+  let loop_cm_pm = loop_cm_pm - 360 * floor((loop_cm_pm + 180) / 360)
+  meas ac cm_pm find loop_cm_pm when loop_cm_db=0 fall=last > /dev/null
+
+  * figures and worst margins
+  * With the outputs shorted the differential loop gain can stay below unity at
+  * every frequency. The reset network then has no phase margin and its gain
+  * margin is printed instead. Any other network must cross.
+  if pm > -999
+    let ugf_mhz = ugf / 1e6
+    echo "{$network}_pm_deg = $&pm"
+    echo "{$network}_ugf_mhz = $&ugf_mhz"
+    if pm < $dm_worst
+      set dm_worst = "$&pm"
+    end
+  else
+    strcmp other $network reset
+    if $other = 0
+      let gain_margin = -peak
+      echo "{$network}_gain_margin_db = $&gain_margin"
+    else
+      echo "opamp: no differential crossover in the $network network"
+      set dm_missing = 1
+    end
+  end
+  echo "{$network}_cm_pm_deg = $&cm_pm"
+  if cm_pm < $cm_worst
+    set cm_worst = "$&cm_pm"
+  end
 end
 
 *---- Open-loop gain -----------------------------------------------------------
@@ -144,152 +244,15 @@ alter @vol_p[acmag]=0.5
 alter @vol_n[acmag]=0.5
 ac dec 5 1 1k
 let gain_ol = db(v(out_ol_p) - v(out_ol_n))
-let dc_gain = -999
 meas ac dc_gain find gain_ol at=10 > /dev/null
-set dc_gain = "$&dc_gain"
-
-*---- Margins ------------------------------------------------------------------
-* Tian: T = (Tv * Ti - 1) / (Tv + Ti + 2), on differential quantities. Results
-* are kept as variables because each measure lands in its own plot.
-* Margins are read where the gain last falls through 0 dB. At slow_cold the
-* reset loop rises just above unity from 0.2 to 6 MHz, and its first crossing
-* is a rising one with the phase still leading.
-* The unwrapped phase can start a turn away from 0 at low frequency, so each
-* margin is brought into -180 to 180 degrees (a CM margin once read 422).
-setplot ac3
-let tv = -(ac1.v(amp_p) - ac1.v(amp_n)) / (ac1.v(outp) - ac1.v(outn))
-let ia = ac2.i(vbreak_p) - ac2.i(vbreak_n)
-let ti = ia / (1 - ia)
-let loop = (tv * ti - 1) / (tv + ti + 2)
-wrdata loop_integration.dat loop
-let loop_db = db(loop)
-let loop_pm = 180 + cph(loop) * 180 / pi
-let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)
-let hcm = -(v(amp_p) + v(amp_n)) / 2
-let loop_cm = hcm / (1 - hcm)
-let loop_cm_db = db(loop_cm)
-let loop_cm_pm = 180 + cph(loop_cm) * 180 / pi
-let loop_cm_pm = loop_cm_pm - 360 * floor((loop_cm_pm + 180) / 360)
-let ugf = -999
-let pm = -999
-let cm_pm = -999
-let peak = vecmax(loop_db)
-if peak > 0
-  meas ac ugf when loop_db=0 fall=last > /dev/null
-  meas ac pm find loop_pm when loop_db=0 fall=last > /dev/null
-end
-meas ac cm_pm find loop_cm_pm when loop_cm_db=0 fall=last > /dev/null
-set integration_peak = "$&peak"
-set integration_ugf = "$&ugf"
-set integration_pm = "$&pm"
-set integration_cm_pm = "$&cm_pm"
-
-setplot ac6
-let tv = -(ac4.v(amp_p) - ac4.v(amp_n)) / (ac4.v(outp) - ac4.v(outn))
-let ia = ac5.i(vbreak_p) - ac5.i(vbreak_n)
-let ti = ia / (1 - ia)
-let loop = (tv * ti - 1) / (tv + ti + 2)
-wrdata loop_hold.dat loop
-let loop_db = db(loop)
-let loop_pm = 180 + cph(loop) * 180 / pi
-let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)
-let hcm = -(v(amp_p) + v(amp_n)) / 2
-let loop_cm = hcm / (1 - hcm)
-let loop_cm_db = db(loop_cm)
-let loop_cm_pm = 180 + cph(loop_cm) * 180 / pi
-let loop_cm_pm = loop_cm_pm - 360 * floor((loop_cm_pm + 180) / 360)
-let ugf = -999
-let pm = -999
-let cm_pm = -999
-let peak = vecmax(loop_db)
-if peak > 0
-  meas ac ugf when loop_db=0 fall=last > /dev/null
-  meas ac pm find loop_pm when loop_db=0 fall=last > /dev/null
-end
-meas ac cm_pm find loop_cm_pm when loop_cm_db=0 fall=last > /dev/null
-set hold_peak = "$&peak"
-set hold_ugf = "$&ugf"
-set hold_pm = "$&pm"
-set hold_cm_pm = "$&cm_pm"
-
-setplot ac9
-let tv = -(ac7.v(amp_p) - ac7.v(amp_n)) / (ac7.v(outp) - ac7.v(outn))
-let ia = ac8.i(vbreak_p) - ac8.i(vbreak_n)
-let ti = ia / (1 - ia)
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_pm = 180 + cph(loop) * 180 / pi
-let loop_pm = loop_pm - 360 * floor((loop_pm + 180) / 360)
-let hcm = -(v(amp_p) + v(amp_n)) / 2
-let loop_cm = hcm / (1 - hcm)
-let loop_cm_db = db(loop_cm)
-let loop_cm_pm = 180 + cph(loop_cm) * 180 / pi
-let loop_cm_pm = loop_cm_pm - 360 * floor((loop_cm_pm + 180) / 360)
-let ugf = -999
-let pm = -999
-let cm_pm = -999
-let peak = vecmax(loop_db)
-if peak > 0
-  meas ac ugf when loop_db=0 fall=last > /dev/null
-  meas ac pm find loop_pm when loop_db=0 fall=last > /dev/null
-end
-meas ac cm_pm find loop_cm_pm when loop_cm_db=0 fall=last > /dev/null
-set reset_peak = "$&peak"
-set reset_ugf = "$&ugf"
-set reset_pm = "$&pm"
-set reset_cm_pm = "$&cm_pm"
 
 *---- Figures ------------------------------------------------------------------
-if $dc_gain = -999
-  echo "opamp: open-loop gain not measured"
-else
-  echo "dc_gain_db = $dc_gain"
-end
-
-if $integration_pm = -999 or $hold_pm = -999
-  echo "opamp: no differential crossover in the integration or hold network"
-else
-  let dm_margin = $integration_pm
-  if $hold_pm < dm_margin
-    let dm_margin = $hold_pm
+echo "dc_gain_db = $&dc_gain"
+if $operating_failed = 0
+  if $dm_missing = 0
+    echo "dm_phase_margin_deg = $dm_worst"
   end
-  let integration_ugf_mhz = $integration_ugf / 1e6
-  let hold_ugf_mhz = $hold_ugf / 1e6
-  echo "integration_pm_deg = $integration_pm"
-  echo "hold_pm_deg = $hold_pm"
-  echo "dm_phase_margin_deg = $&dm_margin"
-  echo "integration_ugf_mhz = $&integration_ugf_mhz"
-  echo "hold_ugf_mhz = $&hold_ugf_mhz"
-end
-
-* With the outputs shorted the differential loop gain can stay below unity at
-* every frequency. The network then has no phase margin and its gain margin
-* is printed instead.
-if $reset_peak > 0
-  if $reset_pm = -999
-    echo "opamp: reset network margin not measured"
-  else
-    echo "reset_pm_deg = $reset_pm"
-  end
-else
-  let reset_gain_margin = -$reset_peak
-  echo "reset_gain_margin_db = $&reset_gain_margin"
-end
-
-if $integration_cm_pm = -999 or $hold_cm_pm = -999 or $reset_cm_pm = -999
-  echo "opamp: no common-mode crossover in a network"
-else
-  let cm_margin = $integration_cm_pm
-  if $hold_cm_pm < cm_margin
-    let cm_margin = $hold_cm_pm
-  end
-  if $reset_cm_pm < cm_margin
-    let cm_margin = $reset_cm_pm
-  end
-  echo "integration_cm_pm_deg = $integration_cm_pm"
-  echo "hold_cm_pm_deg = $hold_cm_pm"
-  echo "reset_cm_pm_deg = $reset_cm_pm"
-  echo "cm_phase_margin_deg = $&cm_margin"
+  echo "cm_phase_margin_deg = $cm_worst"
 end
 .endc
 

@@ -24,8 +24,12 @@ rpd     high  pd         2k
 rirst   high  int_reset  2k
 rtrack  0  track      2k
 rtrst   0  top_reset  2k
-rinteg  0  integrate  2k
-rclk    0  cmp_clk    2k
+rinteg  0  integrate   2k
+rcopya  0  copy_a      2k
+rcopyb  0  copy_b      2k
+rtransa 0  transfer_a  2k
+rtransb 0  transfer_b  2k
+rclk    0  cmp_clk     2k
 rd9     0  d9  2k
 rd8     0  d8  2k
 rd7     0  d7  2k
@@ -38,7 +42,8 @@ rd1     0  d1  2k
 rd0     0  d0  2k
 
 xana    vinp  vinn  vref  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  integrate
-+       int_reset  cmp_clk  pd  cmp  vdda  0  ns_sar_analog
++       int_reset  copy_a  copy_b  transfer_a  transfer_b  cmp_clk  pd  cmp  vdda  0
++       ns_sar_analog
 ccmp    cmp  0  10f
 
 * The latch keeps the decision it held when pd rose. Without a start value the

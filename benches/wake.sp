@@ -9,11 +9,12 @@ wake: integrator output common mode after power-down release
 *---- Starts -------------------------------------------------------------------
 * Start 1: the supply ramps from 0 V over 10 us with pd held, pd falls at 15 us.
 * Start 2: the supply is up, every op-amp node starts at vdda and pd falls at
-* 10 ns. int_reset is held for WAKE_CYCLES = 22 clock cycles after the release.
+* 10 ns. int_reset is held for the shorter wake wait, WAKE_CYCLES_PD = 5
+* clock cycles after the release, so its release kick falls inside the window.
 .param start=1
 .param t_ramp={start == 1 ? 10u : 1n}
 .param t_release={start == 1 ? 15u : 10n}
-.param t_wake=10.742u
+.param t_wake=2.441u
 .param level_ic={start == 1 ? 0 : vdd}
 
 *---- Supplies -----------------------------------------------------------------
@@ -32,13 +33,17 @@ vreset    reset_src  0  pwl(0 0 {t_ramp} {vdd} {t_release+t_wake} {vdd}
 +         {t_release+t_wake+2n} 0)
 rpd       pd_src     pd         2k
 rirst     reset_src  int_reset  2k
-rinteg    0  integrate  2k
-rclk      0  cmp_clk    2k
+rinteg    0  integrate   2k
+rcopy_a   0  copy_a      2k
+rcopy_b   0  copy_b      2k
+rtrans_a  0  transfer_a  2k
+rtrans_b  0  transfer_b  2k
+rclk      0  cmp_clk     2k
 
 *---- Integrator and comparator ------------------------------------------------
 * The top plates are at vcm while integrate is off
-xint      vcm  vcm  outp  outn  integrate  int_reset  vcm  ibias_opamp  pd  vdd  0
-+         integrator
+xint      vcm  vcm  outp  outn  integrate  int_reset  copy_a  copy_b  transfer_a
++         transfer_b  vcm  ibias_opamp  pd  vdd  0  integrator
 xcmp      vcm  vcm  outp  outn  cmp_clk  cmp  ibias_preamp  pd  vdd  0
 +         comparator
 
@@ -59,8 +64,9 @@ ccmp      cmp   0  10f
 
 .control
 * Output common mode within 10 mV of vcm for good: the last sample outside the
-* band after the release, counted to 3 us after int_reset falls. A run that
-* ends outside the band reads the whole window, as a lower bound.
+* band after the release, counted to 13.8 us after it. A run that ends outside
+* the band reads the whole window, as a lower bound, which is longer than the
+* 10 us that the wakeup row allows.
 tran 5n 28.8u
 wrdata wake_ramp.dat v(outp) v(outn) v(vcm)
 let error = abs((v(outp) + v(outn)) / 2 - v(vcm))

@@ -513,3 +513,38 @@ residue can reach k|F| + 1 LSB, and the noise transfer function (1 − z⁻¹)²
 lets code − input reach about 2 LSB. The second-order residue row holds the
 departure from code − input within 0.25 LSB, the part of the residue budget
 kept for settling, injection and noise, and the size is printed.
+
+36. Transfer of a large step
+============================
+
+The settle bench first tested the transfer with the 0.2 V integration step
+and a cleared held capacitor, so that F = 2S asked for 0.42 V differential at
+the output with the array off the summing nodes. At fast_hot the output
+doubled as it should (gain 1.9995, settled in 82 ns). At typ, slow_cold and
+slow_hot it reached 0.42 V within about 50 ns, and then the output common mode
+and the floating summing nodes fell together until the input pair's tail ran
+out of headroom and both outputs sat at 0 V (signoff sim, op-amp extracted).
+With the step halved, F = 2S still held but the common mode settled 31 mV
+low. The CMFB's sense pairs lose their common-mode gain at such swings (the
+fault M1 of the design review), and with the array off nothing else holds
+the summing nodes' common mode. The opamp bench cannot show it, because its
+DC tie holds the summing nodes. In the loop the largest swing at pair 2 is
+about 30 to 50 mV at −1 dBFS in the second-order mode (model bench), so the
+bench now transfers a 6-code step (about 47 mV), and the large swing is
+left to the op-amp's redesign with its ±150 mV sense range. An overload that
+does drive the outputs there is cleared by the 32-code rule, whose int_reset
+ties the inputs to vcm and shorts the outputs.
+
+37. Overload from a wake in the second-order mode
+=================================================
+
+The logic bench's behavioural loop in the second-order mode does not leave
+the end for an input 0.3 LSB inside an end with a comparator offset of 6 LSB
+away from that end, entered from a wake, at k = 0.85 and 1.0 (four cases).
+The first code lands about 6 LSB inside the end, the transfers carry that
+error on, and the codes stay at the end for 36 or more conversions, so the
+clear after 32 restarts the same path and ovr rises every 33 conversions. The
+same inputs entered from an overload settle, and so does every case with an
+offset of 3 LSB or less. The four cases are kept as listed misses of the
+logic bench. The comparator's redesign, which raises the preamp's gain ahead of
+the latch and so cuts the offset, is the fix in view.
