@@ -4,9 +4,10 @@
 # -----------------------------------------------------------------------------
 """Generates doc/spectrum.png, sndr_amplitude.png, wake.png and loop_gain.png.
 
-The spectrum and the SNDR sweep are the model's, fed with the parameters of the
-sign-off run whose SNDR is the lowest. The wake and loop-gain plots read runs of
-the wake and opamp benches, which this script makes with signoff sim.
+The spectrum and the SNDR sweep are the model's in both modes, each fed with
+the parameters of the sign-off run whose SNDR in that mode is the lowest. The
+wake and loop-gain plots read runs of the wake and opamp benches, which this
+script makes with signoff sim.
 """
 
 import argparse
@@ -16,11 +17,12 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -42,8 +44,16 @@ SCRIPT = "doc/plot_datasheet.py"
 PLOTS = ("spectrum", "sndr_amplitude", "wake", "loop_gain")
 WAKE_CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 LOOP_CORNERS = ("typ", "slow_hot", "fast_hot")
-NETWORKS = ("integration", "hold")
+NETWORKS = ("integration", "hold", "copy", "transfer")
+NETWORK_STYLES = ("-", "--", "-.", ":")
 PARALLEL = 2
+
+ORDER_NAMES = {1: "first order", 2: "second order"}
+SNDR_FIGURES = {1: "sndr_db", 2: "sndr2_db"}
+SNDR_ROWS = {1: "sndr", 2: "sndr2"}
+ORDER_COLORS = {1: "tab:blue", 2: "tab:green"}
+SNDR_LIMITS = (("sndr", "first order"), ("sndr2", "second order"),
+               ("sndr_stretch", "first-order stretch"))
 
 TONE_HZ = model.TONE_BIN * model.RATE / model.RECORD
 AMPLITUDES = sorted(set(range(-90, 1, 5)) | {-1})
@@ -52,6 +62,8 @@ WAKE_BAND_MV = 10
 SIZE = (6.4, 4.0)
 DPI = 100
 PALETTE = 128
+CAPTION_POINTS = 6.5
+CAPTION_WIDTH = 120
 COLORS = {"typ": "black", "slow_cold": "tab:blue", "slow_hot": "tab:purple",
           "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
 
@@ -169,19 +181,23 @@ def wake_timing(path=WAKE_DECK):
             spice_number(hold[0]))
 
 
-def limits(path=LIMITS):
-    """Each row's min or max, by row name."""
-    try:
-        rows = tomllib.loads(read_text(path)).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise PlotError(f"{path}: {error}") from None
-    return {row["name"]: row.get("min", row.get("max")) for row in rows if "name" in row}
+def limits(paths=(LIMITS, ROOT / CONFIG)):
+    """Each row's min or max, by row name, from the limits file and the configuration."""
+    table = {}
+    for path in paths:
+        try:
+            rows = tomllib.loads(read_text(path)).get("spec", [])
+        except tomllib.TOMLDecodeError as error:
+            raise PlotError(f"{path}: {error}") from None
+        table.update((row["name"], row.get("min", row.get("max")))
+                     for row in rows if "name" in row)
+    return table
 
 
 def limit(table, name):
     value = table.get(name)
-    if not isinstance(value, (int, float)):
-        raise PlotError(f"{LIMITS} has no row {name} with a limit")
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise PlotError(f"the sign-off rows hold no row {name} with a limit")
     return float(value)
 
 
@@ -202,8 +218,8 @@ class ModelRun:
     corner: str
     sample: int            # 0 for the run without mismatch
     params: dict
-    sndr: float = math.nan
-    codes: np.ndarray = None
+    sndr: dict = field(default_factory=dict)     # by order
+    codes: dict = field(default_factory=dict)
 
     @property
     def where(self):
@@ -248,24 +264,51 @@ def read_model_runs(folder):
 
 
 def model_sndr(run):
-    """The model's SNDR of a run, checked against the figure that its bench printed."""
+    """The model's SNDR of a run in both modes, each checked against its bench's figure."""
+    log = run.folder / "command.log"
+    names = [SNDR_FIGURES[order] for order in model.ORDERS]
+    printed = dict(zip(model.ORDERS, require(printed_figures(log), names, log)))
     try:
         loop = model.loop_from_parameters(run.params, run.params["temperature"])
-        sndr, record = model.tone_sndr(loop, run.seed)
+        records = {order: model.tone_sndr(loop, run.seed, order=order) for order in model.ORDERS}
     except model.ModelError as error:
         raise PlotError(f"{run.folder}: {error}") from None
-    log = run.folder / "command.log"
-    printed, = require(printed_figures(log), ["sndr_db"], log)
-    if abs(printed - sndr) > 1.5e-3:
-        raise PlotError(f"{run.folder}: the model gives {sndr:.3f} dB where the bench printed "
-                        f"{printed:.3f} dB, so the run and ns_sar/model.py disagree")
-    run.sndr, run.codes = sndr, record.codes[model.SETTLE:]
-    return sndr
+
+    # The bench prints three decimals
+    for order, (sndr, record) in records.items():
+        if abs(printed[order] - sndr) > 1.5e-3:
+            raise PlotError(f"{run.folder}: the model gives {SNDR_FIGURES[order]} {sndr:.3f} dB "
+                            f"where the bench printed {printed[order]:.3f} dB, so the run and "
+                            f"ns_sar/model.py disagree")
+        run.sndr[order], run.codes[order] = sndr, record.codes[model.SETTLE:]
+    return run.sndr
 
 
-def worst(runs):
-    """The run of lowest SNDR, the first of equal ones."""
-    return min(runs, key=lambda run: run.sndr)
+def worst(runs, order):
+    """The run of lowest SNDR in one mode, the first of equal ones."""
+    if not runs:
+        raise PlotError("no model runs to pick the worst from")
+    missing = [run.folder for run in runs if order not in run.sndr]
+    if missing:
+        raise PlotError(f"{missing[0]} has no {SNDR_FIGURES[order]} from the model")
+    return min(runs, key=lambda run: run.sndr[order])
+
+
+def worst_runs(runs):
+    """The worst run of each mode, by order."""
+    return {order: worst(runs, order) for order in model.ORDERS}
+
+
+def model_source(picked):
+    """Caption lines that name the run of each mode, one line for a run shared by both."""
+    lines = []
+    shared = {id(run): run for run in picked.values()}
+    for run in shared.values():
+        orders = [ORDER_NAMES[order] for order, each in picked.items() if each is run]
+        modes = "both modes" if len(orders) == len(model.ORDERS) else " and ".join(orders)
+        lines.append(f"Model in {modes}, parameters from the block runs in {shown(run.folder)}, "
+                     f"noise seed {run.seed} ({netlist_view(run.folder)})")
+    return "\n".join(lines)
 
 
 def spectrum_dbfs(codes):
@@ -275,10 +318,10 @@ def spectrum_dbfs(codes):
     return 10 * np.log10(np.maximum(power, full_scale * 1e-30) / full_scale)
 
 
-def amplitude_sweep(run, amplitudes=AMPLITUDES):
+def amplitude_sweep(run, order, amplitudes=AMPLITUDES):
     try:
         loop = model.loop_from_parameters(run.params, run.params["temperature"])
-        return [model.tone_sndr(loop, run.seed, amplitude)[0] for amplitude in amplitudes]
+        return [model.tone_sndr(loop, run.seed, amplitude, order)[0] for amplitude in amplitudes]
     except model.ModelError as error:
         raise PlotError(f"{run.folder}: {error}") from None
 
@@ -331,8 +374,13 @@ def figure(pyplot, size=SIZE, rows=1):
 
 
 def caption(fig, text):
-    fig.text(0.01, 0.01, f"{text}.\nGenerated by {SCRIPT}.", fontsize=6.5, color="dimgray",
-             ha="left", va="bottom", linespacing=1.3)
+    """Writes the caption and gives the share of the figure's height that it takes."""
+    lines = [textwrap.fill(line, CAPTION_WIDTH, break_long_words=False, break_on_hyphens=False)
+             for line in f"{text}.\nGenerated by {SCRIPT}.".splitlines()]
+    text = "\n".join(lines)
+    fig.text(0.01, 0.01, text, fontsize=CAPTION_POINTS, color="dimgray", ha="left",
+             va="bottom", linespacing=1.3)
+    return 0.02 + (text.count("\n") + 1) * CAPTION_POINTS * 1.3 / 72 / fig.get_figheight()
 
 
 def shown(path):
@@ -341,7 +389,7 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def save(fig, out, name):
+def save(fig, out, name, source):
     path = Path(out) / name
     path.parent.mkdir(parents=True, exist_ok=True)
 
@@ -352,64 +400,87 @@ def save(fig, out, name):
     image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE)
     info = PngImagePlugin.PngInfo()
     info.add_text("Comment", f"Generated by {SCRIPT}")
+    info.add_text("Source", source)
     image.save(path, optimize=True, pnginfo=info)
     size = path.stat().st_size
     say(f"wrote {shown(path)} ({size / 1024:.0f} kB)")
     return path
 
 
-def plot_spectrum(pyplot, run, table):
-    power = spectrum_dbfs(run.codes)
-    bins = np.arange(1, len(power))
-    frequency = bins * model.RATE / len(run.codes)
+def plot_spectrum(pyplot, picked, table):
+    fig, axes = figure(pyplot, (6.4, 6.2), rows=len(picked))
+    for axis, (order, run) in zip(axes, picked.items()):
+        power = spectrum_dbfs(run.codes[order])
+        bins = np.arange(1, len(power))
+        frequency = bins * model.RATE / len(run.codes[order])
+        row = SNDR_ROWS[order]
 
-    fig, (axis,) = figure(pyplot)
-    axis.semilogx(frequency, power[1:], lw=0.6, color="tab:blue")
-    axis.axvline(model.BAND, color="tab:red", lw=1, ls="--")
-    axis.text(model.BAND * 1.08, -15, "2 kHz band edge", color="tab:red", fontsize=8)
-    axis.set_xlim(frequency[0], model.RATE / 2)
-    axis.set_ylim(-160, 5)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Power (dBFS)")
-    axis.set_title(f"Output spectrum, -1 dBFS tone at {TONE_HZ:.1f} Hz, worst run")
-    axis.grid(True, lw=0.3, alpha=0.5)
-    axis.text(0.02, 0.05, f"{run.where}, noise seed {run.seed}\n"
-              f"SNDR {run.sndr:.1f} dB in 2 kHz (limit {limit(table, 'sndr'):.0f} dB)\n"
-              f"{len(run.codes)} codes, Blackman-Harris window",
-              transform=axis.transAxes, fontsize=8, va="bottom",
-              bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8})
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
-    caption(fig, f"Model, with the parameters of the block runs in {shown(run.folder)} "
-            f"({netlist_view(run.folder)})")
-    return fig
+        axis.semilogx(frequency, power[1:], lw=0.6, color=ORDER_COLORS[order])
+        axis.axvline(model.BAND, color="tab:red", lw=1, ls="--")
+        axis.text(model.BAND * 1.08, -15, "2 kHz band edge", color="tab:red", fontsize=8)
+        axis.set_xlim(frequency[0], model.RATE / 2)
+        axis.set_ylim(-160, 5)
+        axis.set_ylabel("Power (dBFS)")
+        axis.set_title(f"{ORDER_NAMES[order].capitalize()}, worst run of {SNDR_FIGURES[order]}",
+                       fontsize=9)
+        axis.grid(True, lw=0.3, alpha=0.5)
+        axis.text(0.02, 0.05, f"{run.where}, noise seed {run.seed}\n"
+                  f"SNDR {run.sndr[order]:.1f} dB in 2 kHz (limit {limit(table, row):.0f} dB)\n"
+                  f"{len(run.codes[order])} codes, Blackman-Harris window",
+                  transform=axis.transAxes, fontsize=8, va="bottom",
+                  bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8})
+    axes[-1].set_xlabel("Frequency (Hz)")
+    fig.suptitle(f"Output spectrum, -1 dBFS tone at {TONE_HZ:.1f} Hz", fontsize=11)
+    source = model_source(picked)
+    fig.tight_layout(rect=(0, caption(fig, source), 1, 1))
+    return fig, source
 
 
-def plot_sndr_amplitude(pyplot, run, sweep, table):
+def limit_lines(table):
+    """Each distinct SNDR limit with the rows that set it, in the order of SNDR_LIMITS."""
+    lines = {}
+    for name, label in SNDR_LIMITS:
+        lines.setdefault(limit(table, name), []).append(label)
+    return lines
+
+
+def plot_sndr_amplitude(pyplot, picked, sweeps, table):
     oversampling = model.RATE / (2 * model.BAND)
     levels = np.linspace(AMPLITUDES[0], 0, 200)
-    ideal = [model.first_order_sqnr_db(model.CODES / 2 * 10 ** (level / 20), oversampling)
-             for level in levels]
+    ideals = {1: model.first_order_sqnr_db, 2: model.second_order_sqnr_db}
 
-    fig, (axis,) = figure(pyplot)
-    axis.plot(levels, ideal, color="gray", lw=1, ls=":", label="ideal first-order loop, k = 1")
-    axis.plot(AMPLITUDES, sweep, color="tab:blue", marker="o", ms=3, lw=1,
-              label=f"model, {run.where}, noise seed {run.seed}")
-    for name, style in (("sndr", "-"), ("sndr_stretch", "--")):
-        value = limit(table, name)
+    fig, (axis,) = figure(pyplot, (6.4, 4.6))
+    highest = -math.inf
+    for order, run in picked.items():
+        ideal = [ideals[order](model.CODES / 2 * 10 ** (level / 20), oversampling)
+                 for level in levels]
+        highest = max(highest, max(ideal), max(sweeps[order]))
+        axis.plot(levels, ideal, color=ORDER_COLORS[order], lw=0.8, ls=":",
+                  label=f"ideal {ORDER_NAMES[order].replace(' ', '-')} loop, k = 1")
+        axis.plot(AMPLITUDES, sweeps[order], color=ORDER_COLORS[order], marker="o", ms=3, lw=1,
+                  label=f"model, {ORDER_NAMES[order]}, {run.where}, noise seed {run.seed}")
+
+    # limits, each labelled below its line but the highest, so that close ones stay apart
+    lines = limit_lines(table)
+    for value, labels in lines.items():
+        style = "--" if all("stretch" in label for label in labels) else "-"
+        above = value == max(lines)
         axis.axhline(value, color="tab:red", lw=0.8, ls=style)
-        axis.text(AMPLITUDES[0] + 1, value + 1.5, f"{value:.0f} dB"
-                  + (" (stretch)" if "stretch" in name else ""), color="tab:red", fontsize=8)
+        axis.text(AMPLITUDES[0] + 1, value + (1.5 if above else -1.5),
+                  f"{value:.0f} dB ({', '.join(labels)})", color="tab:red", fontsize=7,
+                  va="bottom" if above else "top")
+
+    lowest = min(min(sweep) for sweep in sweeps.values())
     axis.set_xlim(AMPLITUDES[0] - 2, 2)
-    axis.set_ylim(min(-10, min(sweep) - 5), max(max(ideal), max(sweep)) + 5)
+    axis.set_ylim(min(-10, lowest - 5), highest + 5)
     axis.set_xlabel("Input amplitude (dBFS)")
     axis.set_ylabel("SNDR in 2 kHz (dB)")
     axis.set_title(f"SNDR against input amplitude, {TONE_HZ:.1f} Hz tone")
     axis.grid(True, lw=0.3, alpha=0.5)
-    axis.legend(loc="lower right", fontsize=8)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
-    caption(fig, f"Model, with the parameters of the block runs in {shown(run.folder)} "
-            f"({netlist_view(run.folder)})")
-    return fig
+    axis.legend(loc="upper left", fontsize=7)
+    source = model_source(picked)
+    fig.tight_layout(rect=(0, caption(fig, source), 1, 1))
+    return fig, source
 
 
 def common_mode_error(path, release):
@@ -445,7 +516,7 @@ def plot_wake(pyplot, folders, table):
     axis.plot([], [], color="gray", lw=0.9, ls="-", label="supply ramp start")
     axis.plot([], [], color="gray", lw=0.9, ls="--", label="nodes at vdd start")
     axis.axvline(hold * 1e6, color="gray", lw=0.6, ls=":",
-                 label=f"int_reset falls\n{hold * 1e6:.1f} us")
+                 label=f"int_reset falls\n{hold * 1e6:.2f} us")
     axis.fill_between([], [], color="tab:green", alpha=0.12, lw=0,
                       label=f"±{WAKE_BAND_MV} mV band")
 
@@ -461,11 +532,11 @@ def plot_wake(pyplot, folders, table):
     axis.grid(True, which="major", lw=0.3, alpha=0.5)
     axis.legend(loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=6.5, title="corner, wake time",
                 title_fontsize=6.5, borderaxespad=0)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
     runs = shown(next(iter(folders.values()))[0].parents[3])
-    caption(fig, f"Wake bench ({'; '.join(sorted(views))}), signoff sim at each corner "
-            f"into {runs}/wake_CORNER")
-    return fig
+    source = (f"Wake bench ({'; '.join(sorted(views))}), signoff sim at each corner "
+              f"into {runs}/wake_CORNER")
+    fig.tight_layout(rect=(0, caption(fig, source), 1, 1))
+    return fig, source
 
 
 def loop_phase(frequency, loop, crossover):
@@ -476,10 +547,10 @@ def loop_phase(frequency, loop, crossover):
 
 
 def plot_loop_gain(pyplot, folders, table):
-    fig, (gain_axis, phase_axis) = figure(pyplot, (6.4, 4.8), rows=2)
+    fig, (gain_axis, phase_axis) = figure(pyplot, (6.4, 5.6), rows=2)
     views = set()
     for corner, (folder, figures) in folders.items():
-        for network, style in zip(NETWORKS, ("-", "--")):
+        for network, style in zip(NETWORKS, NETWORK_STYLES):
             frequency, loop = complex_vector(folder / f"loop_{network}.dat")
             ugf = figures[f"{network}_ugf_mhz"] * 1e6
             margin = figures[f"{network}_pm_deg"]
@@ -503,15 +574,22 @@ def plot_loop_gain(pyplot, folders, table):
     phase_axis.set_ylim(-270, 0)
     phase_axis.set_yticks(range(-270, 1, 45))
     gain_axis.set_xlim(1e5, 2e9)
-    gain_axis.set_title("Op-amp differential loop gain, integration and hold networks")
+    gain_axis.set_title(f"Op-amp differential loop gain, {', '.join(NETWORKS[:-1])} and "
+                        f"{NETWORKS[-1]} networks", fontsize=10)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, lw=0.3, alpha=0.5)
-    gain_axis.legend(loc="lower left", fontsize=6, ncol=1)
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    gain_axis.legend(loc="lower left", fontsize=5.5, ncol=2)
     runs = shown(next(iter(folders.values()))[0].parents[3])
-    caption(fig, f"Opamp bench with Tian injection ({'; '.join(sorted(views))}), signoff sim "
-            f"at each corner into {runs}/opamp_CORNER")
-    return fig
+    source = (f"Opamp bench with Tian injection ({'; '.join(sorted(views))}), signoff sim "
+              f"at each corner into {runs}/opamp_CORNER")
+    fig.tight_layout(rect=(0, caption(fig, source), 1, 1))
+    return fig, source
+
+
+def loop_figures(path):
+    """Phase margin and crossover of each plotted network, from an opamp run's log."""
+    names = [f"{network}_{figure}" for network in NETWORKS for figure in ("pm_deg", "ugf_mhz")]
+    return dict(zip(names, require(printed_figures(path), names, path)))
 
 
 #---- Main ---------------------------------------------------------------------
@@ -558,23 +636,28 @@ def main(argv=None):
         runs = read_model_runs(options.signoff)
         samples = sum(1 for run in runs if run.sample)
         say(f"read {len(runs)} model runs in {shown(options.signoff)} "
-              f"({samples} with mismatch, {len(runs) - samples} without)")
+            f"({samples} with mismatch, {len(runs) - samples} without)")
         for run in runs:
             model_sndr(run)
-        for corner in sorted({run.corner for run in runs}):
-            values = [run.sndr for run in runs if run.corner == corner]
-            say(f"model sndr_db {corner}: {min(values):.3f} to "
-                  f"{max(values):.3f} dB over {len(values)} runs")
-        low = worst(runs)
-        say(f"worst sndr_db = {low.sndr:.3f} dB at {low.where}, "
-              f"noise seed {low.seed} ({shown(low.folder)})")
+        for order in model.ORDERS:
+            for corner in sorted({run.corner for run in runs}):
+                values = [run.sndr[order] for run in runs if run.corner == corner]
+                say(f"model {SNDR_FIGURES[order]} {corner}: {min(values):.3f} to "
+                    f"{max(values):.3f} dB over {len(values)} runs")
+        picked = worst_runs(runs)
+        for order, low in picked.items():
+            say(f"worst {SNDR_FIGURES[order]} = {low.sndr[order]:.3f} dB at {low.where}, "
+                f"noise seed {low.seed} ({shown(low.folder)})")
         if "spectrum" in options.only:
-            figures.append(("spectrum.png", plot_spectrum(pyplot, low, table)))
+            figures.append(("spectrum.png", *plot_spectrum(pyplot, picked, table)))
         if "sndr_amplitude" in options.only:
-            sweep = amplitude_sweep(low)
-            for amplitude, sndr in zip(AMPLITUDES, sweep):
-                say(f"{low.where} at {amplitude:4d} dBFS: sndr_db = {sndr:.2f}")
-            figures.append(("sndr_amplitude.png", plot_sndr_amplitude(pyplot, low, sweep, table)))
+            sweeps = {}
+            for order, low in picked.items():
+                sweeps[order] = amplitude_sweep(low, order)
+                for amplitude, sndr in zip(AMPLITUDES, sweeps[order]):
+                    say(f"{low.where} at {amplitude:4d} dBFS: {SNDR_FIGURES[order]} = {sndr:.2f}")
+            figures.append(("sndr_amplitude.png",
+                            *plot_sndr_amplitude(pyplot, picked, sweeps, table)))
 
     # bench runs
     jobs = []
@@ -592,26 +675,24 @@ def main(argv=None):
             ramp, ic, worst_us = require(printed_figures(log),
                                          ["time_ramp_us", "time_ic_us", "time_us"], log)
             say(f"wake {corner}: time_us = {worst_us:.3f} "
-                  f"(supply ramp {ramp:.3f}, nodes at vdd {ic:.3f})")
+                f"(supply ramp {ramp:.3f}, nodes at vdd {ic:.3f})")
             wake[corner] = (folder, worst_us)
-        figures.append(("wake.png", plot_wake(pyplot, wake, table)))
+        figures.append(("wake.png", *plot_wake(pyplot, wake, table)))
 
     if "loop_gain" in options.only:
         loops = {}
-        names = [f"{network}_{figure}" for network in NETWORKS for figure in ("pm_deg", "ugf_mhz")]
         for corner in options.loop_corners:
             folder = folders["opamp", corner]
-            log = folder / "run.log"
-            values = dict(zip(names, require(printed_figures(log), names, log)))
+            values = loop_figures(folder / "run.log")
             say(f"loop {corner}: " + ", ".join(
                 f"{network} {values[network + '_pm_deg']:.1f} deg at "
                 f"{values[network + '_ugf_mhz']:.1f} MHz" for network in NETWORKS))
             loops[corner] = (folder, values)
-        figures.append(("loop_gain.png", plot_loop_gain(pyplot, loops, table)))
+        figures.append(("loop_gain.png", *plot_loop_gain(pyplot, loops, table)))
 
     # written only once every plot is made, so that a failure leaves the old set
-    for name, fig in figures:
-        save(fig, options.out, name)
+    for name, fig, source in figures:
+        save(fig, options.out, name, source)
         pyplot.close(fig)
     return 0
 

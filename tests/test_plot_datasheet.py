@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from PIL import Image
 
 from ns_sar import model
 
@@ -20,21 +21,33 @@ SPEC.loader.exec_module(plots)
 PlotError = plots.PlotError
 
 
+# Rounded from a typ sample run of the model bench
 def run_params(seed=3):
     return {"vref": 1.0, "vdd": 1.2, "temperature": 27.0, "noise_seed": seed,
             "weights_p": [float(1 << bit) for bit in range(10)],
             "weights_n": [float(1 << bit) for bit in range(10)],
             "ctot_p": 14.3e-12, "ctot_n": 14.3e-12, "alpha": 0.95, "gain_g": 4.0,
-            "opamp_gain": 1e4, "opamp_offset": 0.0, "comparator_offset": 0.0,
-            "keep_above": True, "k": 0.9, "opamp_noise": 50e-6, "comparator_noise": 400e-6}
+            "opamp_gain": 1e4, "opamp_offset": -0.9e-3, "comparator_offset": 0.4e-3,
+            "keep_above": True, "k": 0.9, "opamp_noise": 67e-6, "opamp_flicker": 9.6e-11,
+            "comparator_noise": 500e-6, "g_a": 0.9997, "g_b": 0.9994, "c_a": 1.0008,
+            "c_b": 1.0011}
+
+
+def model_log(first, second=None):
+    text = f"k = 0.9\nsndr_db = {first:.3f}\n"
+    return text if second is None else text + f"sndr2_db = {second:.3f}\n"
 
 
 def write_run(folder, params, printed=None):
     folder.mkdir(parents=True)
     (folder / "params.json").write_text(json.dumps(params))
     if printed is not None:
-        (folder / "command.log").write_text(f"k = 0.9\nsndr_db = {printed:.3f}\n")
+        (folder / "command.log").write_text(model_log(*printed))
     return folder
+
+
+def fake_run(name, corner, sample, first, second):
+    return plots.ModelRun(Path(name), corner, sample, {}, sndr={1: first, 2: second})
 
 
 #---- Logs and wrdata files ----------------------------------------------------
@@ -100,11 +113,18 @@ def test_wake_timing_of_the_deck_and_a_changed_copy(tmp_path):
     releases, hold = plots.wake_timing()
     assert releases["ramp"] == pytest.approx(15e-6)
     assert releases["ic"] == pytest.approx(10e-9)
-    assert hold == pytest.approx(10.742e-6)
+    cycles = hold * 2.048e6
+    assert cycles >= 1 and cycles == pytest.approx(round(cycles), abs=0.01)
 
+    text = plots.WAKE_DECK.read_text()
     deck = tmp_path / "wake.sp"
-    deck.write_text(plots.WAKE_DECK.read_text().replace(".param t_release", ".param t_free"))
+    deck.write_text(plots.HOLD.sub(".param t_wake=2.441u", text))
+    assert plots.wake_timing(deck)[1] == pytest.approx(2.441e-6)
+    deck.write_text(text.replace(".param t_release", ".param t_free"))
     with pytest.raises(PlotError, match="t_release"):
+        plots.wake_timing(deck)
+    deck.write_text(plots.HOLD.sub(".param t_wake={5/2.048meg}", text))
+    with pytest.raises(PlotError, match="not a SPICE number"):
         plots.wake_timing(deck)
 
 
@@ -134,11 +154,24 @@ def test_run_names():
         plots.run_name("Slow-Hot")
 
 
-def test_worst_run_in_both_orders():
-    low = plots.ModelRun(Path("a"), "slow_hot", 7, {}, sndr=74.2)
-    high = plots.ModelRun(Path("b"), "typ", 2, {}, sndr=88.4)
-    assert plots.worst([low, high]) is low
-    assert plots.worst([high, low]) is low
+def test_worst_run_of_each_mode_in_both_orders():
+    first_low = fake_run("a", "slow_hot", 7, 74.2, 90.1)
+    second_low = fake_run("b", "fast_hot", 3, 88.4, 73.0)
+    middle = fake_run("c", "typ", 2, 80.0, 80.0)
+    for runs in ([first_low, middle, second_low], [second_low, middle, first_low]):
+        assert plots.worst(runs, 1) is first_low
+        assert plots.worst(runs, 2) is second_low
+        assert plots.worst_runs(runs) == {1: first_low, 2: second_low}
+
+
+def test_worst_run_without_a_second_order_figure_fails():
+    runs = [fake_run("a", "typ", 1, 80.0, 81.0), plots.ModelRun(Path("b"), "typ", 2, {},
+                                                                 sndr={1: 82.0})]
+    assert plots.worst(runs, 1) is runs[0]
+    with pytest.raises(PlotError, match="b has no sndr2_db"):
+        plots.worst(runs, 2)
+    with pytest.raises(PlotError, match="no model runs"):
+        plots.worst([], 1)
 
 
 def test_missing_or_partial_signoff_folder_fails(tmp_path):
@@ -167,19 +200,49 @@ def test_missing_or_partial_signoff_folder_fails(tmp_path):
 def test_model_sndr_must_agree_with_the_bench(tmp_path):
     params = run_params(5)
     loop = model.loop_from_parameters(params, params["temperature"])
-    expected, _ = model.tone_sndr(loop, 5)
+    first, _ = model.tone_sndr(loop, 5)
+    second, _ = model.tone_sndr(loop, 5, order=2)
+    assert abs(first - second) > 0.01
 
-    good = write_run(tmp_path / "typ_sample_5", params, printed=expected)
+    good = write_run(tmp_path / "typ_sample_5", params, printed=(first, second))
     run, = plots.read_model_runs(tmp_path)
-    assert plots.model_sndr(run) == pytest.approx(expected, abs=1e-9)
-    assert len(run.codes) == model.RECORD
+    assert plots.model_sndr(run) == pytest.approx({1: first, 2: second}, abs=1e-9)
+    assert [len(run.codes[order]) for order in (1, 2)] == [model.RECORD, model.RECORD]
 
-    (good / "command.log").write_text(f"sndr_db = {expected + 1:.3f}\n")
-    with pytest.raises(PlotError, match="disagree"):
+    # the two figures swapped, each one off, or the second missing
+    for printed, figure in (((second, first), "sndr_db"), ((first + 1, second), "sndr_db"),
+                            ((first, second - 1), "sndr2_db")):
+        (good / "command.log").write_text(model_log(*printed))
+        with pytest.raises(PlotError, match=f"{figure} .* disagree"):
+            plots.model_sndr(run)
+    (good / "command.log").write_text(model_log(first))
+    with pytest.raises(PlotError, match="prints no sndr2_db"):
+        plots.model_sndr(run)
+    (good / "command.log").write_text(model_log(first) + "sndr2_db = nan\n")
+    with pytest.raises(PlotError, match="sndr2_db is nan"):
         plots.model_sndr(run)
     (good / "command.log").unlink()
     with pytest.raises(PlotError, match="cannot read"):
         plots.model_sndr(run)
+
+
+def test_model_source_names_the_run_of_each_mode(tmp_path):
+    heading = "* The cells of bench model\n* opamp, extracted by Magic\n"
+    first = write_run(tmp_path / "slow_hot_sample_7", run_params(7))
+    second = write_run(tmp_path / "fast_hot_sample_3", run_params(3))
+    for folder in (first, second):
+        (folder / "cells.spice").write_text(heading)
+    runs = {run.sample: run for run in plots.read_model_runs(tmp_path)}
+
+    text = plots.model_source({1: runs[7], 2: runs[3]})
+    assert text.splitlines() == [
+        f"Model in first order, parameters from the block runs in {first}, noise seed 7 "
+        f"(transistors, op-amp extracted)",
+        f"Model in second order, parameters from the block runs in {second}, noise seed 3 "
+        f"(transistors, op-amp extracted)"]
+    assert plots.model_source({1: runs[3], 2: runs[3]}) == (
+        f"Model in both modes, parameters from the block runs in {second}, noise seed 3 "
+        f"(transistors, op-amp extracted)")
 
 
 def test_spectrum_reads_a_tone_in_dbfs():
@@ -207,6 +270,21 @@ def test_loop_phase_at_the_crossover():
     assert inverted == pytest.approx(expected - 180, abs=1e-6)
 
 
+def test_loop_figures_of_every_plotted_network(tmp_path):
+    log = tmp_path / "run.log"
+    lines = [f"{network}_pm_deg = {60 + index}\n{network}_ugf_mhz = {10 + index}\n"
+             for index, network in enumerate(("integration", "hold", "copy", "transfer"))]
+    log.write_text("".join(lines) + "reset_gain_margin_db = 6.2\ndc_gain_db = 81.1\n")
+    figures = plots.loop_figures(log)
+    assert figures["copy_pm_deg"] == 62 and figures["copy_ugf_mhz"] == 12
+    assert figures["transfer_pm_deg"] == 63 and figures["transfer_ugf_mhz"] == 13
+    assert len(figures) == 8
+
+    log.write_text("".join(lines[:3]))
+    with pytest.raises(PlotError, match="prints no transfer_pm_deg, transfer_ugf_mhz"):
+        plots.loop_figures(log)
+
+
 #---- Limits, netlists and runs ------------------------------------------------
 def test_limits_of_the_plotted_rows():
     table = plots.limits()
@@ -214,8 +292,21 @@ def test_limits_of_the_plotted_rows():
     assert plots.limit(table, "sndr_stretch") == 78
     assert plots.limit(table, "wakeup") == 10
     assert plots.limit(table, "wakeup_stretch") == 3
+    assert plots.limit(table, "sndr2") == 72
     with pytest.raises(PlotError, match="no row nokit"):
         plots.limit(table, "nokit")
+
+
+def test_sndr_limits_share_a_line_only_when_equal():
+    table = {"sndr": 72, "sndr2": 72, "sndr_stretch": 78}
+    assert plots.limit_lines(table) == {72.0: ["first order", "second order"],
+                                        78.0: ["first-order stretch"]}
+    table["sndr2"] = 75
+    assert plots.limit_lines(table) == {72.0: ["first order"], 75.0: ["second order"],
+                                        78.0: ["first-order stretch"]}
+    del table["sndr2"]
+    with pytest.raises(PlotError, match="no row sndr2"):
+        plots.limit_lines(table)
 
 
 def test_netlist_view(tmp_path):
@@ -227,6 +318,20 @@ def test_netlist_view(tmp_path):
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(PlotError, match="cannot read"):
         plots.netlist_view(tmp_path)
+
+
+def test_saved_png_names_its_script_and_source(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    fig, (axis,) = plots.figure(pyplot, (2, 1.5))
+    axis.plot([0, 1], [1, 0])
+    path = plots.save(fig, tmp_path, "line.png", "Model in both modes, typ_sample_4")
+    pyplot.close(fig)
+    with Image.open(path) as image:
+        assert image.text["Comment"] == "Generated by doc/plot_datasheet.py"
+        assert image.text["Source"] == "Model in both modes, typ_sample_4"
 
 
 def test_a_failed_or_missing_run_stops(tmp_path, monkeypatch):
