@@ -138,8 +138,10 @@ that covers it.
        the converter began at once with C3 not emptied, the bias not yet up
        and the op-amp possibly in its zero-current state, and marked those
        codes valid.
-     - Releasing rst_n with pd low runs the same ``int_reset`` hold and
-       22-cycle wait as a release of pd (``rtl/sequencer.sv``).
+     - Releasing rst_n with pd low runs the same ``int_reset`` hold as a
+       release of pd, and the first conversion after a reset starts no
+       sooner than 22 cycles after the release of rst_n; any other release
+       of pd waits 5 cycles (``rtl/sequencer.sv``).
      - ``dc`` and ``span`` ramp vdda with pd low and release rst_n; the
        ``logic`` bench checks the wait after both releases.
      - ``logic_bench`` row; ``first_code`` row
@@ -234,3 +236,127 @@ that covers it.
        network, α from the cdac with its real loads.
      - ``model`` parameters and the tests of their extraction.
      - ``model`` parameters; tests/test_parameters.py
+   * - M1
+     - major
+     - The CMFB cancels most of its own sense gain, so every 1% of ratio
+       error between the first stage's current sources moves the output
+       common mode by about 6 mV: 0.57 to 0.67 V over 20 seeds, and the wake
+       row with ten seeds at typ never reaches 10 mV.
+     - CMFB loop gain restored, long tails, ±150 mV sense range; static CM
+       error within ±6 mV as 3σ and release kicks within 3.5 mV. This is
+       the op-amp redesign that follows the second-order mode.
+     - Op-amp CM bench with ten seeds at every corner and the wake row with
+       ten seeds at typ, both with the redesign.
+     - none yet (the op-amp's redesign); ``wakeup`` is held at the five
+       corners without mismatch
+   * - M2
+     - major
+     - Preamp pair-1 gain of about 3 and a 2 um² latch pair leave 9.3 mV of
+       offset at pair 1 (fast_hot, seed 3), so pair 2 must supply 42.9 mV
+       of its ±60 mV linear range before any integrator swing.
+     - Pair-1 gain of 8 or more, latch input pair of 8 um² or more, one
+       pair-2 budget for both offsets and the swing (N3). This is the
+       comparator's redesign.
+     - ``model`` prints the largest pair-2 input of each mode's tone run.
+     - ``pair2_peak_mv`` and ``pair2_peak2_mv`` printed, no row yet
+   * - M3
+     - major
+     - The constant-gm core runs in strong inversion, so active power spans
+       105 to 380 uW over the corners, above 300 uW at fast_hot.
+     - Weak-inversion core with a current spread of 2.3 times or less. This
+       is the bias's redesign.
+     - ``dc`` power at every corner, a project row with the redesign.
+     - ``dc`` power printed at 5 corners, no row yet
+   * - M4
+     - minor
+     - The op-amp takes 141 of the 203 uW for a settling of 127 ns against
+       300 ns.
+     - Both stages at about 0.6 times their current, with the op-amp
+       redesign.
+     - ``settle`` row; a project row on power at typ with the redesign.
+     - ``settling`` row; power row not yet
+   * - M5
+     - minor
+     - The model drew the op-amp's sampled noise as white, so its 1/f part,
+       which the loop does not shape, was undercounted in a near-DC band.
+     - The model adds the op-amp's 1/f noise, fitted to the .noise spectrum
+       of the integration network, where the op-amp offset enters the loop.
+     - Known-answer test of the 1/f term; ``model`` prints the corner
+       frequency and the noise in 0.1 to 10 Hz and in band (estimates).
+     - tests/test_model.py; ``model`` figures
+   * - M6
+     - minor
+     - Every σ figure comes from ten seeds, whose worst is about 1.6σ.
+     - 100-seed runs of short block decks by a make target outside CI, with
+       the op-amp redesign.
+     - make target and its recorded run.
+     - none yet (the op-amp's redesign)
+   * - M7
+     - minor
+     - CI took 35.5 min because the span runs started 16 minutes into the
+       spec phase, queued behind the model runs.
+     - The lock lists the rows with the longest runs first, and the
+       second-order converter run goes inside dc at typ.
+     - CI phase table in the README, measured.
+     - CI wall time, README section 7
+   * - M8
+     - minor
+     - The agreement row's input at code 637.5 gives 637 and 638 in turn in
+       any stable loop, so both means read 637.500 and the row cannot see a
+       wrong k or offset.
+     - The second-order converter run is held against its model at code
+       600.30, off the half code.
+     - ``dc`` at typ, second-order run.
+     - ``order2_agreement`` row
+   * - M9
+     - minor
+     - The search truncates, so a first code from an empty integrator errs
+       by the input's fraction of an LSB, and a row judged at a half code
+       hides it.
+     - The second-order run's first code is judged against the truncating
+       search (floor of the input), at an input off the half code.
+     - ``dc`` at typ, second-order run.
+     - ``order2_first_code`` row
+   * - N1
+     - major
+     - c from a capacitor ratio cannot sit at or above 1 for every seed, and
+       one frame of leakage puts it below.
+     - The held capacitor that copies S is the one that later subtracts it,
+       so c is 1 by construction apart from finite gain and leakage, and g
+       is the ratio H / (C3 − H). c̄ is held within 0.995 to 1.006 and g
+       within ±2%.
+     - ``model`` prints g and c̄ of each sample, with the droop of a held
+       capacitor over its 17 cycles from a transient.
+     - ``g``, ``c_mean`` and ``g_typ`` rows; fault held_capacitor_one_unit
+   * - N2
+     - major
+     - A copy in the hold network would add 1.8 to 3.6 pF to each output at
+       β ≈ 0.9 and take the extracted margin at fast_hot to 40 to 49°.
+     - The copy runs with the integration, while the array still loads the
+       summing node; the transfer runs with the array off (β ≈ 0.3, net
+       feedback C3 − H). Both networks join the opamp and settle benches.
+     - ``opamp`` worst DM margin of five networks; ``settle`` with the copy
+       load and the transfer.
+     - ``dm_stability`` and ``settling`` rows
+   * - N3
+     - major
+     - Pair 2 must hold 4.67 times both offsets plus the second-order swing,
+       about 71 mV at the first cut's offsets.
+     - One pair-2 budget with the comparator's redesign.
+     - ``model`` prints the largest pair-2 input of each mode's tone run.
+     - ``pair2_peak_mv`` and ``pair2_peak2_mv`` printed, no row yet
+   * - N4
+     - major
+     - A static CM error of ±10 mV as 3σ fills the wake row's 10 mV band.
+     - Static CM error within ±6 mV as 3σ and release kicks within 3.5 mV,
+       with the op-amp redesign.
+     - Op-amp CM bench; wake row with seeds.
+     - none yet (the op-amp's redesign)
+   * - N5
+     - major
+     - The mode, the seeds and three more drawn leaves would add about
+       320 CPU-min to the main phase.
+     - A phase table before the work, ten seeds in CI, the second-order
+       converter run inside dc at typ, converter runs queued first.
+     - CI phase table in the README, measured.
+     - CI wall time, README section 7

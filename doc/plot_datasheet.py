@@ -547,7 +547,7 @@ def loop_phase(frequency, loop, crossover):
 
 
 def plot_loop_gain(pyplot, folders, table):
-    fig, (gain_axis, phase_axis) = figure(pyplot, (6.4, 5.6), rows=2)
+    fig, (gain_axis, phase_axis) = figure(pyplot, (6.4, 6.4), rows=2)
     views = set()
     for corner, (folder, figures) in folders.items():
         for network, style in zip(NETWORKS, NETWORK_STYLES):
@@ -578,7 +578,11 @@ def plot_loop_gain(pyplot, folders, table):
                         f"{NETWORKS[-1]} networks", fontsize=10)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, lw=0.3, alpha=0.5)
-    gain_axis.legend(loc="lower left", fontsize=5.5, ncol=2)
+
+    # legend under the phase plot, because twelve traces leave no room inside
+    handles, labels = gain_axis.get_legend_handles_labels()
+    phase_axis.legend(handles, labels, loc="upper center", bbox_to_anchor=(0.5, -0.22),
+                      fontsize=5.5, ncol=len(folders), frameon=False)
     runs = shown(next(iter(folders.values()))[0].parents[3])
     source = (f"Opamp bench with Tian injection ({'; '.join(sorted(views))}), signoff sim "
               f"at each corner into {runs}/opamp_CORNER")

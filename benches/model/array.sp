@@ -78,21 +78,22 @@ cw_topn   topn         0  40f
 cw_ibop   ibias_opamp  0  20f
 
 *---- Held plates -------------------------------------------------------------
-* 10 MOhm from each plate of the idle held capacitors to a bench source at
+* 1 MOhm from each plate of the idle held capacitors to a bench source at
 * vcm's nominal level. Behind their off switches the plates float, and no
 * stepping method found an operating point at every corner, whether they
 * floated or copied the outputs. Tied to vcm itself, they still slowed the
-* operating point of some samples to source stepping. The plates reach the
-* summing nodes and the outputs only through off switches.
+* operating point of some samples to source stepping, and with 10 MOhm one
+* sample at typ found none. The plates reach the summing nodes and the
+* outputs only through off switches.
 vplates  plates  0  0.65
-rhap_a  xint.xnet.xhap.plate_a  plates  10meg  noisy=0
-rhap_b  xint.xnet.xhap.plate_b  plates  10meg  noisy=0
-rhan_a  xint.xnet.xhan.plate_a  plates  10meg  noisy=0
-rhan_b  xint.xnet.xhan.plate_b  plates  10meg  noisy=0
-rhbp_a  xint.xnet.xhbp.plate_a  plates  10meg  noisy=0
-rhbp_b  xint.xnet.xhbp.plate_b  plates  10meg  noisy=0
-rhbn_a  xint.xnet.xhbn.plate_a  plates  10meg  noisy=0
-rhbn_b  xint.xnet.xhbn.plate_b  plates  10meg  noisy=0
+rhap_a  xint.xnet.xhap.plate_a  plates  1meg     noisy=0
+rhap_b  xint.xnet.xhap.plate_b  plates  1meg     noisy=0
+rhan_a  xint.xnet.xhan.plate_a  plates  1meg     noisy=0
+rhan_b  xint.xnet.xhan.plate_b  plates  1meg     noisy=0
+rhbp_a  xint.xnet.xhbp.plate_a  plates  1meg     noisy=0
+rhbp_b  xint.xnet.xhbp.plate_b  plates  1meg     noisy=0
+rhbn_a  xint.xnet.xhbn.plate_a  plates  1meg     noisy=0
+rhbn_b  xint.xnet.xhbn.plate_b  plates  1meg     noisy=0
 
 *---- DC feedback --------------------------------------------------------------
 * C3 leaves the op-amp open at DC, so each output returns to the opposite

@@ -258,6 +258,9 @@ caught. Known limits outside the rows are listed below.
 | Op-amp layout | 5.6° of differential margin lost to wiring at fast_hot (64.4° extracted) |
 | SNDR at small signals | 71.9 dB at −10 dBFS in the worst run, on an in-band floor of about −90 dBFS set mostly by the integrator's unshaped noise (datasheet section 9) |
 | Overload run | the 32-code run covers an input 0.3 LSB inside an end with a 6 LSB offset down to k = 0.73; the k row holds k at 0.75 or more |
+| Second-order overload from a wake | the logic bench keeps four listed misses: an input 0.3 LSB inside an end with a 6 LSB comparator offset away from that end, entered from a wake, at k = 0.85 and 1.0, stays at the end and raises ovr every 33 conversions (design note 37) |
+| Large transfer swing | a transfer that asks for 0.4 V differential at the output with the array off the summing nodes drives both op-amp outputs to 0 V at typ and the slow corners, because the CMFB's sense range is too narrow; the loop's largest pair-2 swing at −1 dBFS is about 30 to 50 mV, and the settle bench transfers a 6-code step (design note 36) |
+| Op-amp 1/f noise | it enters the loop where the op-amp offset does and is not shaped, so it sets the in-band floor at OSR 32 and the second-order mode gains only at OSR 16 and 8 (model) |
 
 The datasheet, the design review and the design notes are in
 `doc/datasheet.rst`, `doc/design_review.rst` and `doc/design_notes.rst`.
