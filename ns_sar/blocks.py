@@ -319,9 +319,6 @@ let opamp_output = v(outp) - v(outn)
 print opamp_input opamp_output
 show c : capacitance > capacitors.txt
 PRINTS
-tf v(xint.sump, xint.sumn) vloop
-let loop_transfer = transfer_function
-print loop_transfer
 
 alter @vtrack[dc] = {vdd}
 alter @vtop[dc] = 0
@@ -343,6 +340,22 @@ print onoise_total
 print all > integrator_noise.txt
 setplot noise1
 wrdata integrator_spectrum.dat onoise_spectrum
+
+* The loop's DC transfer from vloop, as .tf would give it. ngspice 45 stops
+* with a segmentation fault in .tf once the deck holds a .nodeset, so it is
+* read from an AC run at 1 uHz, where each 1 TH inductor is 6.3 MOhm against
+* over 1e16 Ohm of C3: the real part matches .tf within 1e-7.
+alter @vtrack[dc] = 0
+alter @vtop[dc] = {vdd}
+alter @vrequest[dc] = {vdd}
+alter @vinteg[dc] = 0
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vloop[acmag] = 1
+ac lin 1 1e-6 1e-6
+let loop_transfer = real(v(xint.sump) - v(xint.sumn))
+print loop_transfer
+alter @vloop[acmag] = 0
 
 * The transient starts from the DC levels, so they are set to its start. With
 * 1 TH or 1 kH in the DC feedback its time step collapses at an edge, so the

@@ -100,14 +100,20 @@ rhbn_b  xint.xnet.xhbn.plate_b  plates  1meg     noisy=0
 * input through 1 TH, a loop that closes at DC only, far below every frequency
 * that the runs look at. Only the differential output is returned, about vcm:
 * with the plain outputs fed back, out = in = 0 V is a second operating point
-* that the solver finds first. vloop opens the loop for .tf, split evenly
-* between the two inputs: a test voltage in one branch alone moves the input
+* that the solver finds first. vloop opens the loop for its DC transfer,
+* split evenly between the two inputs: a test voltage in one branch alone moves the input
 * common mode, and the mismatch's common-to-differential gain then swamped the
 * differential error and read as a negative op-amp gain in some samples.
 vloop    test     0       dc 0
+
 efb_p    fb_p     vcm     outn  outp  0.5
 efb_n    fb_n     vcm     outp  outn  0.5
 lfb_p    fb_p     loop_p  1e12
 etest_p  loop_p   xint.sump  test  0  0.5
 lfb_n    fb_n     loop_n  1e12
 etest_n  loop_n   xint.sumn  test  0  -0.5
+
+* Starting guess of the operating point. Without it some samples at typ and
+* the cold corners fail every stepping method, and the transient fallback runs
+* for minutes.
+.nodeset v(outp)=0.65 v(outn)=0.65 v(xint.sump)=0.65 v(xint.sumn)=0.65
