@@ -113,7 +113,8 @@ etest_p  loop_p   xint.sump  test  0  0.5
 lfb_n    fb_n     loop_n  1e12
 etest_n  loop_n   xint.sumn  test  0  -0.5
 
-* Starting guess of the operating point. Without it some samples at typ and
-* the cold corners fail every stepping method, and the transient fallback runs
-* for minutes.
+* Starting guess of the operating points. Without it some samples at typ and
+* the cold corners fail every stepping method, in the hold state or with
+* tracking and integration on, and the transient fallback runs for minutes.
 .nodeset v(outp)=0.65 v(outn)=0.65 v(xint.sump)=0.65 v(xint.sumn)=0.65
++        v(topp)=0.65 v(topn)=0.65
