@@ -7,12 +7,13 @@ model array: capacitor DAC, integrator and comparator as converter blocks
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/comparator.spice
 
-* 1 TOhm from every node to ground. With the top plates switched between the
-* reset and the op-amp inputs, the operating points of some slow_cold samples
-* failed every stepping method, and the transient fallback then ran for minutes
-* against the 1 TH feedback. At 2 kHz, where G is read, the shunts load C3
-* and the array by under 0.01%.
-.option rshunt=1e12
+* 100 GOhm from every node to ground. With the top plates switched between the
+* reset and the op-amp inputs, the operating points of some samples failed
+* every stepping method, and the transient fallback then ran for many minutes
+* against the 1 TH feedback. With the held capacitors in the deck, 1 TOhm was
+* no longer enough at typ and the cold corners. At 2 kHz, where G is read,
+* the shunts load C3 and the array by about 0.02% (G moved by 5 ppm).
+.option rshunt=1e11
 
 *---- Supplies and inputs ------------------------------------------------------
 * Source impedances: supply 0.5 Ohm, reference 2 Ohm, inputs 100 Ohm, logic 2 kOhm
