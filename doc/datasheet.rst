@@ -708,11 +708,14 @@ figures of the same CI run are given below.
      - Value
      - Limit
    * - Testbench checks made
-     - 3,127,197
+     - 7,948,908
      -
-   * - Failures, R2 overload cases included (160 cases)
+   * - Failures, R2 overload cases in both modes included
      - 0
      - 0
+   * - Listed misses (second-order overload from a wake)
+     - 4
+     -
    * - Unknown output bits after reset
      - 0
      - 0
@@ -720,26 +723,34 @@ figures of the same CI run are given below.
      - 0
      - 0
    * - Worst setup slack, slow and fast corners, 5% derate (ns)
-     - 59.33 (slow)
+     - 59.57 (slow)
      - ≥ 0
    * - Worst hold slack, slow and fast corners, 5% derate (ns)
      - 0.132 (fast)
      - ≥ 0
    * - Standard cells
-     - 358
+     - 399
      -
 
-The overload cases cover comparator offsets of 0, ±3 and ±6 LSB, inputs 0.3,
-0.5, 1.5 and 3 LSB inside each end, entered from a wake and from three
-conversions at 1.05 times full scale, at k = 0.85 and 1.0. No case is a
-listed miss.
+The testbench checks every output each half cycle in both modes, both wake
+waits (including a pd pulse during the wait after a reset), a change of
+``order2`` while converting and in the last half cycle of a wait, and
+second-order DC inputs with comparator offsets of 0 and ±3 LSB. The overload
+cases cover comparator offsets of 0, ±3 and ±6 LSB, inputs 0.3, 0.5, 1.5 and
+3 LSB inside each end, entered from a wake and from three conversions at
+1.05 times full scale, at k = 0.85 and 1.0, in each mode. Four second-order
+cases are listed misses: an input 0.3 LSB inside an end with a 6 LSB offset
+away from that end, entered from a wake, stays at the end and raises ovr
+every 33 conversions (design note 37). The same inputs entered from an
+overload settle.
 
 12. Verification
 ================
 
-The sign-off plants three faults, each a patch that ``signoff run`` applies
-to a copy of the project. All three were caught in the same CI run, as the
-table shows.
+The sign-off plants five faults, each a patch that ``signoff run`` applies
+to a copy of the project. The first three were caught in the CI run at commit
+995a263, and the two faults of the second-order mode in runs of a patched copy
+(a model run at typ and a logic run), as the table shows.
 
 .. list-table::
    :header-rows: 1
@@ -757,6 +768,12 @@ table shows.
    * - Overload counter not cleared by an in-range code
      - logic_bench
      - 4651 failures
+   * - Held capacitor built from one of its two units
+     - g_typ (model)
+     - g = 0.333
+   * - Mode input taken at every conversion instead of at a wake
+     - logic_bench
+     - 182 failures (logic run of the patched tree)
 
 A fourth, in the op-amp's layout (a cross-quad finger joined to the other
 side), fails LVS in ``signoff/opamp.toml``.
@@ -789,6 +806,19 @@ CPU (27,395 to 29,599 time points).
 ================
 
 The following limits are known and are not rows of the specification.
+
+- The op-amp's 1/f noise enters the loop where its offset does and is not
+  shaped. It sets the in-band floor at OSR 32, so the second-order mode gains
+  nothing there and 2 to 4 dB at OSR 16 and 8 (model).
+- A transfer that asks for about 0.4 V differential at the op-amp output
+  with the array off the summing nodes takes the op-amp out of its CMFB's
+  sense range at typ and the slow corners, and both outputs fall to 0 V
+  (design note 36). The loop's own swing at pair 2 stays at 50 mV or less in
+  the model's tone runs, and an overload that reaches 0.4 V is cleared by the
+  32-code rule.
+- In the second-order mode, an input 0.3 LSB inside an end with a 6 LSB
+  comparator offset away from that end, entered from a wake, stays at the end
+  and raises ovr every 33 conversions (logic bench, four listed misses).
 
 - Power at fast_hot is 380 uW, above the 300 uW that the specification
   states at typ only.

@@ -548,3 +548,20 @@ same inputs entered from an overload settle, and so does every case with an
 offset of 3 LSB or less. The four cases are kept as listed misses of the
 logic bench. The comparator's redesign, which raises the preamp's gain ahead of
 the latch and so cuts the offset, is the fix in view.
+
+38. Operating points of the model's array deck
+==============================================
+
+With the held capacitors in the array deck, some samples of the model bench
+(typ samples 1 and 10, several at slow_cold and fast_cold) failed every
+stepping method in one of the deck's operating points and fell back to a
+transient operating point that ran for 10 to 25 minutes, or failed. Ties of
+the idle held plates to 0.65 V (first 10 MOhm, then 1 MOhm) and a
+``.nodeset`` of the op-amp nodes and the top plates helped some samples only.
+ngspice 45 stops with a segmentation fault in ``.tf`` once a deck holds a
+``.nodeset``, so the loop's DC transfer is read from an AC run at 1 uHz,
+which matches ``.tf`` within 1e-7. Shunting every node by 100 GOhm instead
+of 1 TOhm made every stalled sample converge at once (typ samples 1 and 10,
+slow_cold sample 4, slow_hot sample 3), moved G by 5 ppm and the op-amp
+gain read by 0.03%, and the model bench then ran all ten seeds at every
+corner without a stall (signoff sim at the final commit).

@@ -40,39 +40,53 @@ becomes (1 − z⁻¹)² / (1 − (1 − k)(2z⁻¹ − z⁻²)).
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone at commit
-995a263 (`signoff run signoff/ns_sar.toml`, SIGNOFF PASS, 22 of 22 rows and
-3 of 3 planted faults), at the five locked corners. Circuit figures come from
-ngspice with the op-amp's extracted layout (capacitance only) in every bench
-and the other blocks from their schematics with estimated wire loads, so
-signoff marks those rows "met on the schematic". Model figures come from the
-behavioural loop fed by block runs at the same corner and seed.
-`doc/datasheet.rst` gives every figure at every corner.
+The figures below come from the runs named in the last column, made with
+`signoff sim` and `.ci/run` on the commits of the second-order mode. The full
+`.ci/run` did not complete on the final commit: three runs were stopped when
+model runs stalled in their operating point, which the final commits mend
+(design note 38), and the last model runs were repeated at all five corners
+with ten seeds on the final commit. Circuit figures come from ngspice with the
+op-amp's extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads. Model figures come from the behavioural
+loop fed by block runs at the same corner and seed.
 
-| Row | Limit | typ | Worst (corner) | Source, bench |
+| Row | Limit | typ | Worst (corner) | Source, run |
 |---|---|---|---|---|
-| SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds a corner (sndr; stretch 78 dB) | ≥ 72 dB | 83.4 to 90.2 | 82.7 (fast_hot, seed 3) | model, model |
-| Model against transistors, mean of eight codes at code 637.5 (agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc |
-| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.503 | 0.556 (fast_hot) | schematic, dc |
-| Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.0014 | 0.0014 (every corner) | schematic, dc |
-| Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | schematic, span |
-| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.501 | 0.501 (every corner) | schematic, dc |
-| Active power from vdda, sequencer excluded (power) | ≤ 300 uW | 203 | typ only | schematic, dc |
-| Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | schematic, dc |
-| Power-down current, vdda and vref (pd_current) | ≤ 5 uA | | 2.92 (fast_hot only) | schematic, pd |
-| Op-amp DC gain (opamp_gain) | ≥ 66 dB | 81.1 | 75.1 (slow_hot) | extracted, opamp |
-| Integrator settling to 0.25 LSB of a 0.2 V step (settling) | ≤ 300 ns | 90.0 | 126.9 (slow_cold) | extracted, settle |
-| DM phase margin, integration and hold networks (dm_stability) | ≥ 60° | 72.8 | 64.4 (fast_hot) | extracted, opamp |
-| CM phase margin (cm_stability) | ≥ 45° | 65.1 | 60.1 (fast_cold) | extracted, opamp |
-| Wake-up to 10 mV of the output common mode (wakeup; stretch 3 us) | ≤ 10 us | 0.74 | 1.23 (slow_cold) | schematic, wake |
-| Bias start-up to 95% of its current (startup) | ≤ 5 us | 0.10 | 0.14 (slow_hot) | schematic, startup |
-| Loop gain k at typ without mismatch, own row (k_typ) | ≤ 1 | 0.899 | typ only | block runs, model |
-| Loop gain k, every corner and ten seeds, own row (k) | 0.75 to 1 | 0.889 to 0.919 | 0.875 to 0.930 | block runs, model |
-| Sequencer testbench failures (logic_bench) | 0 | 0 of 3,127,197 checks | no corner | Icarus, logic |
+| SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds a corner (sndr; stretch 78 dB) | ≥ 72 dB | 82.0 to 87.3 | 81.4 (fast_hot, seed 3) | model, final commit |
+| SNDR in the second-order mode, same tone and seeds, own row (sndr2) | ≥ 72 dB | 82.1 to 86.6 | 81.6 (fast_hot, seed 3) | model, final commit |
+| Model against transistors, mean of eight codes at code 637.5 (agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc in CI |
+| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.503 | 0.556 (fast_hot) | schematic, dc in CI |
+| Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.0014 | 0.0014 (every corner) | schematic, dc in CI |
+| Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | schematic, span in CI |
+| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.501 | 0.501 (every corner) | schematic, dc in CI |
+| Active power from vdda, sequencer excluded (power) | ≤ 300 uW | 203 | typ only | schematic, dc in CI |
+| Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | schematic, dc in CI |
+| Second-order run: pd release to the first valid code, own row (order2_first_time) | ≤ 10 us | 9.24 | typ only | schematic, dc in CI |
+| Second-order run: first code against the truncating search, own row (order2_first_code) | ≤ 1 LSB | 0 | typ only | schematic, dc in CI |
+| Second-order run: residue against code − input, own row (order2_residue) | ≤ 0.25 LSB | 0.0039 | typ only | schematic, dc in CI |
+| Second-order run: mean of eight codes at code 600.30, own row (order2_conversion) | ≤ 1 LSB | 0.075 | typ only | schematic, dc in CI |
+| Second-order model against transistors at code 600.30, own row (order2_agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc in CI |
+| Power-down current, vdda and vref (pd_current) | ≤ 5 uA | | 3.11 (fast_hot only) | schematic, pd |
+| Op-amp DC gain (opamp_gain) | ≥ 66 dB | 81.1 | 75.1 (slow_hot) | extracted, opamp at four corners |
+| Integrator settling to 0.25 LSB of a 0.2 V step, first order and with a held capacitor copying (settling) | ≤ 300 ns | 108 | 183 (slow_cold) | extracted, settle at four corners |
+| Settling after a held capacitor's transfer of a 6-code step, own row (transfer_settling) | ≤ 1465 ns | 77 | 165 (slow_cold) | extracted, settle at typ and slow_cold |
+| DM phase margin, worst of integration, hold, reset, copy and transfer networks (dm_stability) | ≥ 60° | 71.4 | 64.7 (fast_hot, hold) | extracted, opamp at four corners |
+| CM phase margin, worst of the five networks (cm_stability) | ≥ 45° | 65.1 | 63.6 (fast_hot) | extracted, opamp at four corners |
+| Wake-up to 10 mV of the output common mode, 5-cycle hold (wakeup; stretch 3 us) | ≤ 10 us | 0.74 | 1.23 (slow_cold) | schematic, wake in CI |
+| Loop gain k at typ without mismatch, own row (k_typ) | ≤ 1 | 0.899 | typ only | block runs, model, final commit |
+| Transfer gain g at typ without mismatch, own row (g_typ) | 0.98 to 1.02 | 0.9996 | typ only | block runs, model, final commit |
+| Sequencer testbench failures (logic_bench) | 0 | 0 of 7,948,908 checks | no corner | Icarus, logic |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | no corner | Icarus, logic |
 | Detailed-route violations of the sequencer (flow_routing) | 0 | 0 | no corner | ORFS, flow |
-| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | ≥ 0 ns | | 59.33 (slow) | ORFS, flow |
+| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | ≥ 0 ns | | 59.57 (slow) | ORFS, flow |
 | Worst hold slack, slow and fast Liberty, 5% derate (flow_hold) | ≥ 0 ns | | 0.132 (fast) | ORFS, flow |
+
+The rows k, g and c_mean over ten seeds at every corner, the bias start-up,
+and opamp and settle at fast_cold are not repeated in this table: their runs
+at the final commit are those of the next `.ci/run`. The converter runs of the
+CI gave codes 637 and 638 from the third conversion on at every corner, and
+600, 600, 601, 601, 599, 601, 600, 601, 600, 600 in the second-order run at
+typ, whose model gives the same mean (600.375).
 
 The drawn op-amp alone (`signoff run signoff/opamp.toml`, same CI run,
 SIGNOFF PASS) has no DRC error, its LVS matches 53 devices and 9 ports, and
@@ -95,12 +109,14 @@ Power at fast_hot is above 300 uW; the specification states the power row at
 typ only. The input offset comes from the op-amp, whose offset the loop does
 not remove (Vos/α, design review R8).
 
-Three planted faults, each a patch applied to a copy, were caught in the same
-run: the integrator reset made as a switch across C3 (wakeup reads 13.8 us at
-every corner), C3 built from two of its four units (k_typ reads 1.795), and
-an overload counter that an in-range code does not clear (logic_bench counts
-4651 failures). A fourth, a cross-quad finger of the op-amp joined to the
-other side, fails LVS in `opamp.toml`.
+Five planted faults are patches applied to a copy: the integrator reset made
+as a switch across C3 (wakeup), C3 built from two of its four units (k_typ),
+an overload counter that an in-range code does not clear (logic_bench), the
+held capacitor built from one of its two units (g_typ; g reads 0.333 at typ
+in a model run of the patched tree), and the mode input taken at every
+conversion (logic_bench; 182 failures in a logic run of the patched tree). A
+sixth, a cross-quad finger of the op-amp joined to the other side, fails LVS
+in `opamp.toml`.
 
 ## 3. Interface
 
@@ -237,6 +253,13 @@ at commit 995a263 before the mode.
 | `ns_sar.toml` faults | wake at five corners, model at typ twice, logic twice | 250 s | 213 s |
 | `opamp.toml` | DRC, LVS, extraction, gain at five corners, cross-quad fault | 25 s | 23 s |
 | Whole `.ci/run` | | 1785 s (29.8 min) | 2131 s (35.5 min) |
+
+The measured phases come from the `.ci/run` at commit f97151f, which was
+stopped in its spec phase: set-up took 79 s, and the seven converter runs
+with the second-order run took about 17.5 minutes of wall time, as planned.
+The model runs after them stalled in their operating points, so the phase
+did not end in time to be measured; the final commits mend them (design note
+38) and the whole run at the final commit is the next CI's.
 
 The spec phase is set by the converter runs. The locked rows list span and dc
 first, so the seven converter runs and the second-order run start together,
