@@ -643,38 +643,40 @@ swing, and clears it after 32 end codes as the sequencer does.
 9. Typical curves
 =================
 
-The output spectrum of the worst run of the sndr row (fast_hot, seed 3,
-82.7 dB) is shown below. The tone's third harmonic at 1.80 kHz, at about
-−85 dBFS, comes from the DAC's mismatch, which the loop does not shape.
+The output spectra of the worst runs of the sndr and sndr2 rows are shown
+below (fast_hot, seed 3, 81.4 dB in first order and 81.6 dB in second order,
+model runs of ``signoff sim signoff/ns_sar.toml model --samples 10`` at the
+final commit). The tone's third harmonic at 1.80 kHz comes from the DAC's
+mismatch, which neither loop shapes. The in-band floor is set by the
+op-amp's 1/f noise, which enters where its offset does, so the second-order
+mode gains nothing at OSR 32 and shapes more above the band.
 
 .. image:: spectrum.png
 
-SNDR against input amplitude for the same run is shown below. It is 71.9 dB
-at −10 dBFS and falls with the amplitude below that, on an in-band floor
-of about −90 dBFS. The floor is set mostly by the integrator's own noise,
-which enters the loop unshaped (the op-amp noise estimate of 110 uV rms at
-fast_hot and kT/C), as scratch runs of the model with each noise source
-removed show. Near full scale the DAC's mismatch dominates: a scratch run of
-the model with the same parameters but exact bit weights gives 88.4 dB at
-−1 dBFS.
+SNDR against input amplitude for the same runs is shown below, in both
+modes, beside the ideal loops. The two modes lie within about 1 dB of each
+other below −5 dBFS, on the same unshaped floor.
 
 .. image:: sndr_amplitude.png
 
 The integrator's output common mode after the release of power-down is
 shown below for every corner, from a supply ramp with pd held and from
 op-amp nodes started at vdda. It enters the ±10 mV band within 1.23 us at
-every corner, well inside the 22-cycle wait (10.7 us) before the first
-conversion.
+every corner (wake bench with the 5-cycle hold), inside the 5-cycle wait
+(2.44 us) before the first conversion. The plot is that of commit 995a263,
+made with the 22-cycle hold.
 
 .. image:: wake.png
 
 The op-amp's differential loop gain in the integration and hold networks
-at typ, slow_hot and fast_hot is shown below.
+at typ, slow_hot and fast_hot is shown below (commit 995a263; the copy and
+transfer networks are drawn by ``make plots`` from the next sign-off run).
 
 .. image:: loop_gain.png
 
-The spectrum and SNDR curves come from the model fed by the block runs of
-the CI run (``make plots`` reads them from ``build/signoff``). The wake-up
+The spectrum and SNDR curves come from the model fed by the block runs named
+above (``doc/plot_datasheet.py --signoff`` reads them; ``make plots`` reads
+``build/signoff``). The wake-up
 and loop-gain curves come from ``signoff sim`` runs of the ``wake`` and
 ``opamp`` benches that ``doc/plot_datasheet.py`` makes itself, at the same
 commit, and give the same figures as the CI run.
