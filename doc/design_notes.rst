@@ -564,4 +564,6 @@ which matches ``.tf`` within 1e-7. Shunting every node by 100 GOhm instead
 of 1 TOhm made every stalled sample converge at once (typ samples 1 and 10,
 slow_cold sample 4, slow_hot sample 3), moved G by 5 ppm and the op-amp
 gain read by 0.03%, and the model bench then ran all ten seeds at every
-corner without a stall (signoff sim at the final commit).
+corner without a stall (signoff sim at the final commit). The run without
+mismatch at slow_cold, which no row asks for, still fell back to a transient
+operating point in its integration state, so the deck stays fragile there.
