@@ -147,8 +147,10 @@ def loop_from_parameters(params, temperature, run=None):
             raise ModelError(f"parameter {name} is negative")
     gains = tuple(_number(params, name) for name in ("g_a", "g_b"))
     decays = tuple(_number(params, name) for name in ("c_a", "c_b"))
-    if not all(0 < value < 10 for value in gains):
-        raise ModelError(f"held-capacitor gains {gains} are not plausible")
+    # Any positive g is a circuit: one far above 1 (C3 little larger than H)
+    # is a fault that the rows on g must show, so the loop is still stepped
+    if not all(value > 0 for value in gains):
+        raise ModelError(f"held-capacitor gains {gains} are not all positive")
     if not all(0.5 < value < 2 for value in decays):
         raise ModelError(f"held-capacitor decays {decays} are not plausible")
 

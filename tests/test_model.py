@@ -274,6 +274,16 @@ def test_garbled_parameter_fails(change):
         model.loop_from_parameters(values, 27, run=16)
 
 
+def test_held_gain_far_above_one_is_stepped_not_refused():
+    # C3 built no larger than H gives g in the thousands: a fault, whose
+    # figures must still be printed so that the rows on k and g can fail
+    loop = model.loop_from_parameters(parameters(g_a=5644.9, g_b=5644.9), 27, run=16)
+    assert loop.gains == (5644.9, 5644.9)
+    sndr2, _ = model.tone_sndr(model.ideal_loop(1.0, gains=loop.gains, swing=40.0), seed=1,
+                               order=2)
+    assert sndr2 < 60
+
+
 def test_sequencer_overload_run_is_read(tmp_path):
     assert model.overload_run() >= 16
     source = tmp_path / "sequencer.sv"
