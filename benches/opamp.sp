@@ -121,6 +121,10 @@ xcmp_ol   vcm_ol  vcm_ol  out_ol_p  out_ol_n  0  cmp_ol  ibias_preamp_ol  pd  vd
 cw_ol_p   out_ol_p  0  20f
 cw_ol_n   out_ol_n  0  20f
 
+* Each AC analysis solves its own operating point; keepopinfo keeps it as the
+* plot opN beside acN, so no separate op analysis is run for the check below.
+.option keepopinfo
+
 .control
 set num_threads=1
 
@@ -159,21 +163,22 @@ foreach index 1 2 3 4 5
   alterparam input_tie=$input_ties[$index]
   reset
 
-  * operating point
-  * Margins read away from it are meaningless, so an output more than 50 mV
-  * from vcm withholds both worst margins.
-  op
-  let offset_p = abs(v(outp) - v(vcm))
-  let offset_n = abs(v(outn) - v(vcm))
-  if offset_p > 50e-3 or offset_n > 50e-3
-    echo "opamp: outputs off their operating point in the $network network"
-    set operating_failed = 1
-  end
-
   alter @vbreak_p[acmag]=0.5
   alter @vbreak_n[acmag]=0.5
   ac dec 20 100k 2g
   set voltage_plot = $curplot
+
+  * operating point, that of the AC analysis acN just run (plot opN)
+  * Margins read away from it are meaningless, so an output more than 50 mV
+  * from vcm withholds both worst margins.
+  strslice run_number $voltage_plot 2 4
+  set op_plot = op$run_number
+  let offset_p = abs({$op_plot}.v(outp) - {$op_plot}.v(vcm))
+  let offset_n = abs({$op_plot}.v(outn) - {$op_plot}.v(vcm))
+  if offset_p > 50e-3 or offset_n > 50e-3
+    echo "opamp: outputs off their operating point in the $network network"
+    set operating_failed = 1
+  end
   alter @vbreak_p[acmag]=0
   alter @vbreak_n[acmag]=0
   alter @iinject_p[acmag]=0.5

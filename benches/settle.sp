@@ -102,7 +102,10 @@ foreach index 1 2
   set run = $runs[$index]
   alterparam copy=$copying[$index]
   reset
-  tran 0.2n $stops[$index]
+  * Maximum step 2 ns: without it ngspice takes the 0.2 ns print step as the
+  * largest, and the run makes over 6,000 points. The step control still
+  * resolves the edge, and the times moved by under 0.5 ns at typ and slow_cold.
+  tran 0.2n $stops[$index] 0 2n
   let out = v(outp) - v(outn)
 
   meas tran start_out find out at=490n
@@ -139,7 +142,7 @@ alterparam copy=1
 alterparam big=0
 alterparam transfer=1
 reset
-tran 0.5n 3200n
+tran 0.5n 3200n 0 2n
 let out = v(outp) - v(outn)
 meas tran held_out find out at=1710n
 meas tran transfer_edge when v(transfer_b)=0.6 rise=1

@@ -67,7 +67,11 @@ ccmp      cmp   0  10f
 * band after the release, counted to 13.8 us after it. A run that ends outside
 * the band reads the whole window, as a lower bound, which is longer than the
 * 10 us that the wakeup row allows.
-tran 5n 28.8u
+* Maximum step 25 ns, where the 5 ns print step would be the largest: the step
+* control follows the kick. The figure is the last time point outside the band,
+* so it can read up to one step early; against 5 ns steps it moved by 3 ns at
+* typ, 5 ns at fast_hot and 20 ns at slow_cold.
+tran 5n 28.8u 0 25n
 wrdata wake_ramp.dat v(outp) v(outn) v(vcm)
 let error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 let outside = (error gt 10e-3) * (time ge 15u)
@@ -78,7 +82,7 @@ set error_1 = "$&error_1"
 
 alterparam start=2
 reset
-tran 5n 13.8u uic
+tran 5n 13.8u 0 25n uic
 wrdata wake_ic.dat v(outp) v(outn) v(vcm)
 let error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 let outside = (error gt 10e-3) * (time ge 10n)
