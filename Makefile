@@ -93,5 +93,17 @@ $(BUILD)/layout/opamp.gds: layout/opamp.tcl
 	    > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
 	@grep -q '^opamp: wrote' $(@D)/magic.log || { tail -20 $(@D)/magic.log; rm -f $@; exit 1; }
 
+# The op-amp's extraction with its parallel fingers merged, which every bench
+# of ns_sar.toml simulates (51 transistors in place of 172, the same circuit)
+.PHONY: extracted
+all: extracted
+
+extracted: $(BUILD)/extracted/opamp_merged.spice
+
+$(BUILD)/extracted/opamp_merged.spice: $(BUILD)/layout/opamp.gds $(BUILD)/xschem/opamp.spice \
+                                       ns_sar/netlist.py
+	signoff extract signoff/opamp.toml opamp
+	python3 -m ns_sar.netlist $(BUILD)/extracted/opamp.spice $@
+
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py

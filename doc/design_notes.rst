@@ -567,3 +567,57 @@ gain read by 0.03%, and the model bench then ran all ten seeds at every
 corner without a stall (signoff sim at the final commit). The run without
 mismatch at slow_cold, which no row asks for, still fell back to a transient
 operating point in its integration state, so the deck stays fragile there.
+
+39. A fault in C3 that the model refused
+========================================
+
+With C3 built from two of its four units (the planted fault of k_typ), C3
+equals the held capacitance H, and the transfer gain g = H/(C3 − H) read
+from the hold deck was about 5,600. The model refused gains outside 0 to 10
+as implausible and exited, so the model bench printed no k and the fault's
+row gave no value instead of failing (CI of the previous commit: faults 4 of
+5). Any positive g is a circuit, so the model now steps the loop for every
+positive g and refuses only a gain of 0 or less; the patched tree then reads
+k = 1.795 and fails k_typ (``signoff run signoff/ns_sar.toml``, faults 5 of
+5). A test holds that a g of 5,645 is stepped and gives an SNDR far below
+the limit.
+
+40. CI wall time with the second-order mode
+===========================================
+
+The first whole ``.ci/run`` of the mode took 2714 s, and a ``signoff run
+signoff/ns_sar.toml`` on the idle machine 2557 s: spec 2188 s, faults 368 s.
+Read from the run folders' times, the seven converter runs ended at 981 s,
+the 51 model runs at 1932 s, and the settle runs, started last, at 2187 s;
+the wake runs of the reset fault (its output never settles, so each run goes
+to its end) set the faults phase. The settle deck's transients had the
+0.2 ns print step as their largest step (over 6,000 points a run) and the
+wake deck's the 5 ns one. With 2 ns and 25 ns as maximum steps, settle at
+slow_cold took 233 s of CPU and its times moved by under 0.5 ns at typ,
+fast_hot and slow_cold; wake at typ took 34 s and its time moved by 3 to
+20 ns (the figure is the last point outside the band, so it can read up to
+one step early). The op-amp bench ran an operating point of its own before
+the three AC analyses of each network, each of which solves the same point
+again; the check now reads the first AC analysis's point (option
+keepopinfo), which gave the same figures at typ.
+
+41. Parallel fingers of the extracted op-amp
+============================================
+
+With the bench fixes of note 40 the clean ``.ci/run`` took 1997 s, over the
+30 minutes aimed at: its seven converter runs ended at 1181 s and the model
+runs at 1743 s. Magic extracts each finger of the drawn op-amp as its own
+transistor, 172 where the schematic has 53 instances, and every converter
+time point evaluates each of them. A 20 us run of the converter at typ took
+123 s of CPU with the extraction as it is and 102 s with each set of fingers
+that share all four nets and their sizes merged into one device of m fingers
+(scratch runs of the dc deck). The kit's model multiplies a device by m and
+draws its threshold and mobility mismatch with a deviation scaled by
+1/sqrt(m W L), as for m separate fingers, so the merged netlist is the same
+circuit with the same statistics, and every wiring capacitance is kept.
+``make extracted`` writes it from Magic's extraction (``signoff extract
+signoff/opamp.toml``, 51 transistors), and ``ns_sar.toml`` simulates it.
+The op-amp bench gave the same margins and gain to five digits at typ, and
+settle the same times within 0.01 ns at typ and slow_cold. The seeds' draws
+are new, so the op-amp offsets of the model bench differ seed by seed (typ:
+−2.30 to 4.16 mV, against −3.11 to 1.48 mV before).
