@@ -277,18 +277,20 @@ comparator offset towards it.
 5. Electrical characteristics
 =============================
 
-Every figure in this section comes from one run of ``.ci/run`` on a clean
-clone at commit 995a263 (``signoff run signoff/ns_sar.toml``, SIGNOFF PASS),
-unless a row names another run. The source column says whether a figure
-comes from the model (the behavioural loop fed by block runs at the same
-corner and seed) or from a circuit simulation. Every circuit simulation here
-uses the op-amp's extracted layout (capacitance only) and the schematics of
-the other blocks with estimated wire loads. Rows that the specification
+Every figure in this section and in sections 6 to 10 comes from one run of
+``.ci/run`` on a clean clone with an empty HOME at commit 136f4f0
+(``signoff run signoff/ns_sar.toml`` and ``signoff/opamp.toml``, both
+SIGNOFF PASS), unless a row names another run. The source column says whether
+a figure comes from the model (the behavioural loop fed by block runs at the
+same corner and seed) or from a circuit simulation. Every circuit simulation
+here uses the op-amp's extracted layout (capacitance only, its parallel
+fingers merged into devices of m fingers, design note 41) and the schematics
+of the other blocks with estimated wire loads. Rows that the specification
 states on the extracted layout are marked "extracted", the others
 "schematic".
 
 The binding rows of the specification are listed below with their figure at
-every corner. SNDR and k give the worst of ten mismatch seeds at each corner.
+every corner. SNDR gives the worst of ten mismatch seeds at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -302,13 +304,21 @@ every corner. SNDR and k give the worst of ten mismatch seeds at each corner.
      - fast_cold
      - fast_hot
      - Source, bench
-   * - SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds (dB)
+   * - SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, worst of ten seeds (dB)
      - ≥ 72
-     - 83.4
-     - 83.7
-     - 83.2
-     - 83.1
-     - 82.7
+     - 83.0
+     - 83.0
+     - 82.5
+     - 82.9
+     - 82.3
+     - model, ``model``
+   * - SNDR in the second-order mode, same tone, worst of ten seeds, own row (dB)
+     - ≥ 72
+     - 82.6
+     - 82.8
+     - 81.9
+     - 82.9
+     - 81.9
      - model, ``model``
    * - DAC residue after the final step (LSB)
      - ≤ 1.25
@@ -320,27 +330,27 @@ every corner. SNDR and k give the worst of ten mismatch seeds at each corner.
      - schematic, ``dc``
    * - Op-amp DC gain (dB)
      - ≥ 66
-     - 81.1
+     - 81.0
      - 82.1
      - 75.1
      - 84.7
      - 78.4
      - extracted, ``opamp``
-   * - Integrator settling to 0.25 LSB of a 0.2 V step (ns)
+   * - Integrator settling to 0.25 LSB of a 0.2 V step, worse of first order and copy (ns)
      - ≤ 300
-     - 90.0
-     - 126.9
-     - 83.4
-     - 70.8
-     - 61.7
+     - 107.9
+     - 182.8
+     - 145.5
+     - 111.6
+     - 76.7
      - extracted, ``settle``
    * - Wake-up to 10 mV of the output common mode (us)
      - ≤ 10
-     - 0.74
-     - 1.23
-     - 0.91
+     - 0.73
+     - 1.21
+     - 0.90
      - 0.61
-     - 0.48
+     - 0.47
      - schematic, ``wake``
    * - Active power from vdda, sequencer excluded (uW)
      - ≤ 300
@@ -356,23 +366,23 @@ every corner. SNDR and k give the worst of ten mismatch seeds at each corner.
      - 
      - 
      - 
-     - 2.92
+     - 3.11
      - schematic, ``pd``, fast_hot only
    * - Stretch: SNDR (dB)
      - ≥ 78
-     - 83.4
-     - 83.7
-     - 83.2
-     - 83.1
-     - 82.7
+     - 83.0
+     - 83.0
+     - 82.5
+     - 82.9
+     - 82.3
      - model, ``model``
    * - Stretch: wake-up (us)
      - ≤ 3
-     - 0.74
-     - 1.23
-     - 0.91
+     - 0.73
+     - 1.21
+     - 0.90
      - 0.61
-     - 0.48
+     - 0.47
      - schematic, ``wake``
    * - Model against schematic, mean of eight codes at code 637.5 (LSB)
      - ≤ 1
@@ -383,13 +393,15 @@ every corner. SNDR and k give the worst of ten mismatch seeds at each corner.
      - 
      - model and schematic, ``dc``, typ only
 
-Both mean codes of the agreement row are 637.500. Over conversions 3 to 10
-the schematic run gives codes 637 and 638 in turn, and the loop fed by the
-block runs at typ gives four of each in another order, because its noise is
-drawn from a seeded generator.
+The worst run of both SNDR rows is fast_hot seed 3: 82.3 dB in first
+order and 81.9 dB in second order. Both mean codes of the agreement row are
+637.500. Over conversions 3 to 10 the schematic run gives codes 637 and 638
+in turn, and the loop fed by the block runs at typ gives four of each in
+another order, because its noise is drawn from a seeded generator.
 
 The rows below hold the main function, stability and start-up in circuit
-simulation, as the sign-off requires, and the project's own rows.
+simulation, as the sign-off requires, the second-order mode, and the
+project's own rows.
 
 .. list-table::
    :header-rows: 1
@@ -419,21 +431,21 @@ simulation, as the sign-off requires, and the project's own rows.
      - 
      - 
      - schematic, ``span``, typ only
-   * - DM phase margin, worse of integration and hold (°)
+   * - DM phase margin, worst of integration, hold, reset, copy and transfer (°)
      - ≥ 60
-     - 72.8
-     - 76.6
-     - 78.2
-     - 66.3
-     - 64.4
+     - 71.4
+     - 76.0
+     - 75.1
+     - 66.2
+     - 64.7
      - extracted, ``opamp``
-   * - CM phase margin, worst network (°)
+   * - CM phase margin, worst of the five networks (°)
      - ≥ 45
      - 65.1
-     - 66.7
-     - 68.9
-     - 60.1
-     - 63.5
+     - 66.8
+     - 69.0
+     - 60.2
+     - 63.6
      - extracted, ``opamp``
    * - Bias start-up to 95% of its current (us)
      - ≤ 5
@@ -459,6 +471,54 @@ simulation, as the sign-off requires, and the project's own rows.
      - 6.77
      - 6.67
      - schematic, ``dc``
+   * - Settling after a held capacitor's transfer of a 6-code step, own row (ns)
+     - ≤ 1465
+     - 76.8
+     - 164.9
+     - 63.0
+     - 54.1
+     - 50.8
+     - extracted, ``settle``
+   * - Second order: pd release to the first valid code, own row (us)
+     - ≤ 10
+     - 9.24
+     - 
+     - 
+     - 
+     - 
+     - schematic, ``dc``, typ only
+   * - Second order: first code against the truncating search, own row (LSB)
+     - ≤ 1
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - schematic, ``dc``, typ only
+   * - Second order: residue against code − input, own row (LSB)
+     - ≤ 0.25
+     - 0.0041
+     - 
+     - 
+     - 
+     - 
+     - schematic, ``dc``, typ only
+   * - Second order: mean of eight codes at code 600.30, own row (LSB)
+     - ≤ 1
+     - 0.075
+     - 
+     - 
+     - 
+     - 
+     - schematic, ``dc``, typ only
+   * - Second-order model against schematic at code 600.30, own row (LSB)
+     - ≤ 1
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - model and schematic, ``dc``, typ only
    * - Loop gain k without mismatch, own row
      - ≤ 1
      - 0.899
@@ -475,11 +535,142 @@ simulation, as the sign-off requires, and the project's own rows.
      - 0.894 to 0.930
      - 0.897 to 0.915
      - block runs, ``model``
+   * - Transfer gain g without mismatch, own row
+     - 0.98 to 1.02
+     - 0.9996
+     - 
+     - 
+     - 
+     - 
+     - block runs, ``model``, typ only
+   * - Transfer gain g, ten seeds, own row (least to greatest)
+     - 0.98 to 1.02
+     - 0.9985 to 1.0006
+     - 0.9985 to 1.0007
+     - 0.9981 to 1.0002
+     - 0.9986 to 1.0007
+     - 0.9984 to 1.0005
+     - block runs, ``model``
+   * - Two-frame mean c̄ of the held capacitors, ten seeds, own row
+     - 0.995 to 1.006
+     - 1.0005 to 1.0009
+     - 1.0004 to 1.0007
+     - 1.0006 to 1.0009
+     - 1.0007 to 1.0011
+     - 1.0008 to 1.0014
+     - block runs, ``model``
 
-The worst DM margin belongs to the hold network at the fast corners (64.4°
-at 101.9 MHz at fast_hot), and the integration network keeps 75° or more at
-every corner. The wiring of the drawn op-amp costs 5.6° of the hold
-network's margin at fast_hot against its schematic (70.0°).
+The worst DM margin belongs to the hold network at the fast corners (64.7°
+at 98.8 MHz at fast_hot). Of the networks of the second-order mode, copy
+keeps 67.4° or more and transfer 68.0° or more (both least at fast_cold),
+and the integration network keeps 75.2° or more at every corner. The wiring
+of the drawn op-amp cost 5.6° of the hold network's margin at fast_hot
+against its schematic (70.0°), measured at commit 995a263 (design note 22).
+
+Resolution against oversampling ratio
+-------------------------------------
+
+The model bench prints the SNDR of the same tone runs in the 4 kHz and 8 kHz
+bands too (OSR 16 and 8; no row holds them). The table gives the worst of
+the ten seeds at each corner, from the same CI run. The op-amp's 1/f noise
+enters where its offset does and neither loop shapes it, so it sets the
+floor at OSR 32, where the second-order mode is up to 0.6 dB below the
+first; the second-order shaping shows at OSR 8, about 2 dB better.
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure, worst of ten seeds (dB)
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - SNDR at OSR 32 (2 kHz), first order
+     - 83.0
+     - 83.0
+     - 82.5
+     - 82.9
+     - 82.3
+   * - SNDR at OSR 16 (4 kHz), first order
+     - 79.4
+     - 79.6
+     - 78.8
+     - 79.6
+     - 78.7
+   * - SNDR at OSR 8 (8 kHz), first order
+     - 76.0
+     - 76.4
+     - 75.2
+     - 76.2
+     - 75.2
+   * - SNDR at OSR 32 (2 kHz), second order
+     - 82.6
+     - 82.8
+     - 81.9
+     - 82.9
+     - 81.9
+   * - SNDR at OSR 16 (4 kHz), second order
+     - 79.7
+     - 80.0
+     - 79.4
+     - 79.9
+     - 79.1
+   * - SNDR at OSR 8 (8 kHz), second order
+     - 78.1
+     - 78.6
+     - 77.6
+     - 78.3
+     - 77.3
+
+Input-referred noise
+--------------------
+
+The table gives the converter's unshaped noise referred to its input over
+0.1 to 10 Hz and over the 2 kHz band (from 0.1 Hz), from the same model
+runs. It is an estimate: the op-amp's 1/f part comes from a fit to its
+``.noise`` spectrum at the operating point, once more for each transfer in
+second order, and the white part is the kT/C of both arrays and the sampled
+op-amp noise spread over the Nyquist band; ngspice has no periodic noise
+analysis. Shaped quantization noise is not included.
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Estimate, least to greatest of ten seeds (uV rms)
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - 0.1 to 10 Hz, first order
+     - 20.9 to 21.1
+     - 18.6 to 19.2
+     - 25.3 to 25.5
+     - 17.3 to 17.5
+     - 23.6 to 23.8
+   * - 0.1 Hz to 2 kHz, first order
+     - 33.4 to 33.7
+     - 29.3 to 30.2
+     - 40.3 to 40.7
+     - 28.3 to 28.7
+     - 40.5 to 40.7
+   * - 0.1 to 10 Hz, second order
+     - 25.9 to 26.1
+     - 23.1 to 23.8
+     - 31.3 to 31.7
+     - 21.3 to 21.6
+     - 29.2 to 29.3
+   * - 0.1 Hz to 2 kHz, second order
+     - 40.2 to 40.6
+     - 35.5 to 36.6
+     - 48.6 to 49.1
+     - 33.8 to 34.2
+     - 47.7 to 47.9
 
 6. Power and reference
 ======================
@@ -523,7 +714,7 @@ Most of the reference current is drawn by the 20 uA vcm divider, which is
 switched in only while the top plates or the integrator are reset. At the
 ends of the range the DAC's own charge moves it to 7.22 uA (Vdiff = −0.9 V)
 and 5.57 uA (+0.9 V), span runs at typ. In power-down the analog blocks draw
-1.76 uA from vdda and 1.15 uA from vref at fast_hot (``pd``, 2.92 uA in all).
+1.94 uA from vdda and 1.17 uA from vref at fast_hot (``pd``, 3.11 uA in all).
 
 7. Offsets over seeds
 =====================
@@ -533,8 +724,12 @@ plates are reset to vcm rather than to the op-amp's input, so the op-amp
 offset Vos moves the mean residue by Vos/α and the mean code by −Vos/(α·LSB).
 The table gives the spread over the ten seeds at each corner from the model
 bench. The input offset is the mean of 64 codes of the loop at code 637.5
-after 32 conversions, less 637.5, and the other two are the block runs'
-figures.
+after 32 conversions, less 637.5, in each mode; the op-amp and comparator
+offsets and the pair-2 input that cancels the comparator's are the block
+runs' figures. The largest pair-2 input over each mode's tone run, offsets
+and swing together, is the budget that the comparator's pair 2 must hold.
+The second-order mode moves the input offset by about a quarter more,
+because each transfer adds the op-amp offset left on the held capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -546,18 +741,24 @@ figures.
      - slow_hot
      - fast_cold
      - fast_hot
-   * - Input offset, model (LSB)
-     - −0.84 to 1.64
-     - −0.80 to 1.66
-     - −0.88 to 1.67
-     - −0.83 to 1.64
-     - −0.92 to 1.66
+   * - Input offset, first order, model (LSB)
+     - −2.23 to 1.25
+     - −2.20 to 1.30
+     - −2.28 to 1.20
+     - −2.19 to 1.28
+     - −2.28 to 1.16
+   * - Input offset, second order, model (LSB)
+     - −2.75 to 1.53
+     - −2.72 to 1.59
+     - −2.83 to 1.44
+     - −2.70 to 1.59
+     - −2.81 to 1.41
    * - Op-amp input offset (mV)
-     - −3.11 to 1.48
-     - −3.14 to 1.37
-     - −3.14 to 1.52
-     - −3.07 to 1.44
-     - −3.10 to 1.60
+     - −2.30 to 4.16
+     - −2.43 to 4.13
+     - −2.20 to 4.28
+     - −2.38 to 4.06
+     - −2.10 to 4.23
    * - Comparator offset at pair 1 (mV)
      - −4.7 to 2.9
      - −5.1 to 2.7
@@ -565,13 +766,25 @@ figures.
      - −5.0 to 4.3
      - −10.1 to 9.3
    * - Pair-2 input that cancels it (mV)
-     - −21.7 to 13.4
+     - −21.6 to 13.4
      - −23.3 to 12.2
      - −27.0 to 21.4
      - −22.7 to 19.5
      - −46.5 to 42.9
+   * - Largest pair-2 input over the tone run, first order (mV)
+     - 12.9 to 35.4
+     - 14.7 to 36.5
+     - 18.8 to 52.3
+     - 9.7 to 34.4
+     - 17.4 to 61.1
+   * - Largest pair-2 input over the tone run, second order (mV)
+     - 25.5 to 58.0
+     - 26.8 to 57.4
+     - 34.6 to 74.4
+     - 21.2 to 57.6
+     - 28.6 to 90.5
 
-Offsets are untrimmed. A host that needs better than about 2 LSB of offset
+Offsets are untrimmed. A host that needs better than about 3 LSB of offset
 must calibrate it at the system level.
 
 8. Model parameters
@@ -595,10 +808,10 @@ operating point, because ngspice has no periodic noise analysis.
      - fast_hot
    * - Bit-weight INL, worse array (LSB)
      - −0.13 to 0.15
-     - −0.14 to 0.15
-     - −0.14 to 0.15
-     - −0.15 to 0.12
-     - −0.15 to 0.12
+     - −0.13 to 0.15
+     - −0.15 to 0.09
+     - −0.11 to 0.15
+     - −0.13 to 0.15
    * - Bit-weight DNL, worse array (LSB)
      - −0.29 to 0.23
      - −0.29 to 0.23
@@ -608,21 +821,27 @@ operating point, because ngspice has no periodic noise analysis.
    * - G, integrator output per residue
      - 3.985 to 3.987
      - 3.975 to 3.977
-     - 3.973 to 3.974
-     - 3.999 to 4.000
-     - 3.997 to 3.999
+     - 3.972 to 3.974
+     - 3.998 to 4.000
+     - 3.997 to 3.998
    * - Op-amp DC gain (dB)
-     - 80.5 to 81.4
-     - 80.6 to 84.0
-     - 74.5 to 75.4
-     - 83.9 to 85.8
-     - 78.2 to 78.6
+     - 79.9 to 82.0
+     - 79.9 to 84.3
+     - 74.1 to 75.4
+     - 82.7 to 86.1
+     - 77.9 to 78.8
    * - Op-amp noise, input-referred estimate (uV rms)
-     - 67
-     - 53
-     - 81
-     - 65
-     - 110
+     - 67 to 68
+     - 53 to 54
+     - 83
+     - 65 to 66
+     - 112 to 113
+   * - Op-amp 1/f corner, estimate (kHz)
+     - 340 to 372
+     - 116 to 141
+     - 273 to 286
+     - 396 to 433
+     - 449 to 474
    * - Comparator noise, input-referred estimate (uV rms)
      - 495 to 519
      - 449 to 485
@@ -630,11 +849,11 @@ operating point, because ngspice has no periodic noise analysis.
      - 402 to 425
      - 563 to 580
    * - CPU time of one model run (s)
-     - 46 to 94
-     - 46 to 79
-     - 36 to 66
-     - 47 to 84
-     - 41 to 66
+     - 32 to 72
+     - 49 to 149
+     - 37 to 96
+     - 43 to 63
+     - 45 to 111
 
 The loop takes sampling and integration kT/C from the array capacitance and
 the corner's temperature, limits the held residue to the op-amp's output
@@ -643,43 +862,43 @@ swing, and clears it after 32 end codes as the sequencer does.
 9. Typical curves
 =================
 
+Every curve below is drawn by ``doc/plot_datasheet.py`` from the runs of the
+CI run named in section 5 (commit 136f4f0): the model runs of
+``build/signoff/ns_sar/spec/model`` and the ``wake`` and ``opamp`` run
+folders of the same sign-off, read with ``--reuse``. ``make plots`` draws
+them from the last ``make signoff`` and runs the wake and opamp benches
+itself.
+
 The output spectra of the worst runs of the sndr and sndr2 rows are shown
-below (fast_hot, seed 3, 81.4 dB in first order and 81.6 dB in second order,
-model runs of ``signoff sim signoff/ns_sar.toml model --samples 10`` at the
-final commit). The tone's third harmonic at 1.80 kHz comes from the DAC's
+below (fast_hot, seed 3, 82.3 dB in first order and 81.9 dB in second
+order). The tone's third harmonic at 1.80 kHz comes from the DAC's
 mismatch, which neither loop shapes. The in-band floor is set by the
 op-amp's 1/f noise, which enters where its offset does, so the second-order
 mode gains nothing at OSR 32 and shapes more above the band.
 
 .. image:: spectrum.png
 
-SNDR against input amplitude for the same runs is shown below, in both
+SNDR against input amplitude for the same run is shown below, in both
 modes, beside the ideal loops. The two modes lie within about 1 dB of each
-other below −5 dBFS, on the same unshaped floor.
+other from −90 to −1 dBFS, on the same unshaped floor, and fall below 72 dB
+under −10 dBFS (71.1 dB in first order and 70.8 dB in second order at
+−10 dBFS).
 
 .. image:: sndr_amplitude.png
 
 The integrator's output common mode after the release of power-down is
 shown below for every corner, from a supply ramp with pd held and from
-op-amp nodes started at vdda. It enters the ±10 mV band within 1.23 us at
-every corner (wake bench with the 5-cycle hold), inside the 5-cycle wait
-(2.44 us) before the first conversion. The plot is that of commit 995a263,
-made with the 22-cycle hold.
+op-amp nodes started at vdda. It enters the ±10 mV band within 1.21 us at
+every corner (wake bench with the 5-cycle hold of int_reset), inside the
+5-cycle wait (2.44 us) before the first conversion.
 
 .. image:: wake.png
 
-The op-amp's differential loop gain in the integration and hold networks
-at typ, slow_hot and fast_hot is shown below (commit 995a263; the copy and
-transfer networks are drawn by ``make plots`` from the next sign-off run).
+The op-amp's differential loop gain in the integration, hold, copy and
+transfer networks at typ, slow_hot and fast_hot is shown below, with the
+phase margin and crossover of each.
 
 .. image:: loop_gain.png
-
-The spectrum and SNDR curves come from the model fed by the block runs named
-above (``doc/plot_datasheet.py --signoff`` reads them; ``make plots`` reads
-``build/signoff``). The wake-up
-and loop-gain curves come from ``signoff sim`` runs of the ``wake`` and
-``opamp`` benches that ``doc/plot_datasheet.py`` makes itself, at the same
-commit, and give the same figures as the CI run.
 
 10. Layout
 ==========
@@ -750,9 +969,8 @@ overload settle.
 ================
 
 The sign-off plants five faults, each a patch that ``signoff run`` applies
-to a copy of the project. The first three were caught in the CI run at commit
-995a263, and the two faults of the second-order mode in runs of a patched copy
-(a model run at typ and a logic run), as the table shows.
+to a copy of the project. The CI run named in section 5 caught each of them,
+as the table shows.
 
 .. list-table::
    :header-rows: 1
@@ -769,16 +987,16 @@ to a copy of the project. The first three were caught in the CI run at commit
      - k = 1.795
    * - Overload counter not cleared by an in-range code
      - logic_bench
-     - 4651 failures
+     - 7752 failures
    * - Held capacitor built from one of its two units
      - g_typ (model)
      - g = 0.333
    * - Mode input taken at every conversion instead of at a wake
      - logic_bench
-     - 182 failures (logic run of the patched tree)
+     - 182 failures
 
-A fourth, in the op-amp's layout (a cross-quad finger joined to the other
-side), fails LVS in ``signoff/opamp.toml``.
+A sixth, in the op-amp's layout (a cross-quad finger joined to the other
+side), fails LVS in ``signoff/opamp.toml`` in the same run.
 
 CI runs on 8 cores. The phases of the same run took the times below.
 
@@ -788,21 +1006,21 @@ CI runs on 8 cores. The phases of the same run took the times below.
 
    * - Phase
      - Wall time
-   * - Set-up: packages, netlists, layout, sequencer image, pytest (149 tests)
-     - 41 s
-   * - ``ns_sar.toml`` spec: dc at 5 corners, span twice, model 51 runs, block benches, logic, flow
-     - 1853 s
+   * - Set-up: packages, netlists, layout, merged extraction, sequencer image, pytest (233 tests)
+     - 52 s
+   * - ``ns_sar.toml`` spec: dc at 5 corners with the second-order run at typ, span twice, model 51 runs, block benches, logic, flow
+     - 1450 s
    * - ``ns_sar.toml`` faults
-     - 213 s
+     - 87 s
    * - ``opamp.toml``: DRC, LVS, extraction, gain at 5 corners, layout fault
-     - 23 s
+     - 17 s
    * - Whole ``.ci/run``
-     - 2131 s (35.5 min)
+     - 1606 s (26.8 min)
 
-The whole run misses the 30 minutes aimed at, because the two span runs
-(about 880 s each) are queued after every run of the earlier rows and start
-16 minutes into the spec phase. A dc run took 782 to 835 s of ngspice
-CPU (27,395 to 29,599 time points).
+The seven converter runs started together and ended at 815 to 832 s of the
+spec phase; a dc run took 666 to 720 s of ngspice CPU (the run at typ,
+which holds the second-order run too, 1478 s), 27,500 to 29,900 time points
+a run.
 
 13. Known limits
 ================
@@ -815,20 +1033,20 @@ The following limits are known and are not rows of the specification.
 - A transfer that asks for about 0.4 V differential at the op-amp output
   with the array off the summing nodes takes the op-amp out of its CMFB's
   sense range at typ and the slow corners, and both outputs fall to 0 V
-  (design note 36). The loop's own swing at pair 2 stays at 50 mV or less in
-  the model's tone runs, and an overload that reaches 0.4 V is cleared by the
-  32-code rule.
+  (design note 36). The loop's own input at pair 2, offsets included, stays
+  at 91 mV or less in the model's tone runs of both modes, and an overload
+  that reaches 0.4 V is cleared by the 32-code rule.
 - In the second-order mode, an input 0.3 LSB inside an end with a 6 LSB
   comparator offset away from that end, entered from a wake, stays at the end
   and raises ovr every 33 conversions (logic bench, four listed misses).
 
 - Power at fast_hot is 380 uW, above the 300 uW that the specification
   states at typ only.
-- The input offset, set by the op-amp, reaches about 1.7 LSB over ten seeds
-  and is not trimmed.
+- The input offset, set by the op-amp, reaches about 2.3 LSB in first order
+  and 2.8 LSB in second order over ten seeds, and is not trimmed.
 - SNDR falls below 72 dB for tones under −10 dBFS.
 - With mismatch, the op-amp's CMFB leaves its output common mode 0.57 to
   0.67 V at balanced output, so the wake-up row, which compares it with vcm,
   is held at the corners without mismatch.
-- Model runs take up to 94 s of CPU on the loaded CI machine against one
-  minute aimed at (35 to 46 s on a less loaded one).
+- Model runs took 32 to 149 s of CPU in the CI run of section 5, against one
+  minute aimed at; the operating points of the array deck take most of it.

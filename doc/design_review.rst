@@ -8,8 +8,8 @@ sequences, the CPU time of the longest run). Each fault below was shown by a
 failing case, and the plan or the design was changed. The last column names
 the row, fault or figure of ``signoff run signoff/ns_sar.toml`` that covers
 the fault in every CI run. Every row and fault named there ran and passed in
-the CI run at commit 995a263. The CI wall time is recorded there too, and it
-misses the 30 minutes aimed at (35.5 min).
+the clean-clone CI run at commit 136f4f0, which took 26.8 min against the 30
+minutes aimed at (README section 7).
 
 1. Faults and their coverage
 ============================
@@ -297,7 +297,8 @@ that covers it.
        spec phase, queued behind the model runs.
      - The lock lists the rows with the longest runs first, and the
        second-order converter run goes inside dc at typ.
-     - CI phase table in the README, measured.
+     - CI phase table in the README, measured: the converter runs start
+       together at 0 s and end at 815 to 832 s of the spec phase (136f4f0).
      - CI wall time, README section 7
    * - M8
      - minor
@@ -357,6 +358,8 @@ that covers it.
      - The mode, the seeds and three more drawn leaves would add about
        320 CPU-min to the main phase.
      - A phase table before the work, ten seeds in CI, the second-order
-       converter run inside dc at typ, converter runs queued first.
-     - CI phase table in the README, measured.
+       converter run inside dc at typ, converter runs queued first; lighter
+       settle, wake and op-amp benches and the op-amp's extraction
+       simulated with its parallel fingers merged (design notes 40, 41).
+     - CI phase table in the README, measured: 26.8 min at 136f4f0.
      - CI wall time, README section 7

@@ -533,8 +533,8 @@ def plot_wake(pyplot, folders, table):
     axis.legend(loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=6.5, title="corner, wake time",
                 title_fontsize=6.5, borderaxespad=0)
     runs = shown(next(iter(folders.values()))[0].parents[3])
-    source = (f"Wake bench ({'; '.join(sorted(views))}), signoff sim at each corner "
-              f"into {runs}/wake_CORNER")
+    source = (f"Wake bench ({'; '.join(sorted(views))}), one run a corner, read from "
+              f"{runs}/wake_CORNER")
     fig.tight_layout(rect=(0, caption(fig, source), 1, 1))
     return fig, source
 
@@ -584,8 +584,8 @@ def plot_loop_gain(pyplot, folders, table):
     phase_axis.legend(handles, labels, loc="upper center", bbox_to_anchor=(0.5, -0.22),
                       fontsize=5.5, ncol=len(folders), frameon=False)
     runs = shown(next(iter(folders.values()))[0].parents[3])
-    source = (f"Opamp bench with Tian injection ({'; '.join(sorted(views))}), signoff sim "
-              f"at each corner into {runs}/opamp_CORNER")
+    source = (f"Opamp bench with Tian injection ({'; '.join(sorted(views))}), one run a "
+              f"corner, read from {runs}/opamp_CORNER")
     fig.tight_layout(rect=(0, caption(fig, source), 1, 1))
     return fig, source
 

@@ -40,68 +40,68 @@ becomes (1 − z⁻¹)² / (1 − (1 − k)(2z⁻¹ − z⁻²)).
 
 ## 2. Results
 
-The figures below come from the runs named in the last column, made with
-`signoff sim` and `.ci/run` on the commits of the second-order mode. The full
-`.ci/run` did not complete on the final commit: three runs were stopped when
-model runs stalled in their operating point, which the final commits mend
-(design note 38), and the last model runs were repeated at all five corners
-with ten seeds on the final commit. Circuit figures come from ngspice with the
-op-amp's extracted layout (capacitance only) and the other blocks from their
-schematics with estimated wire loads. Model figures come from the behavioural
-loop fed by block runs at the same corner and seed.
+Every figure below comes from one `.ci/run` on a clean clone with an empty
+HOME at commit 136f4f0 (SIGNOFF PASS on `ns_sar.toml` and `opamp.toml`,
+1606 s), unless a row names another run. Circuit figures come from ngspice
+with the op-amp's extracted layout (capacitance only, parallel fingers merged,
+section 5) and the other blocks from their schematics with estimated wire
+loads. Model figures come from the behavioural loop fed by block runs at the
+same corner and seed.
 
-| Row | Limit | typ | Worst (corner) | Source, run |
+| Row | Limit | typ | Worst (corner) | Source |
 |---|---|---|---|---|
-| SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds a corner (sndr; stretch 78 dB) | ≥ 72 dB | 82.0 to 87.3 | 81.4 (fast_hot, seed 3) | model, final commit |
-| SNDR in the second-order mode, same tone and seeds, own row (sndr2) | ≥ 72 dB | 82.1 to 86.6 | 81.6 (fast_hot, seed 3) | model, final commit |
-| Model against transistors, mean of eight codes at code 637.5 (agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc in CI |
-| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.503 | 0.556 (fast_hot) | schematic, dc in CI |
-| Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.0014 | 0.0014 (every corner) | schematic, dc in CI |
-| Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | schematic, span in CI |
-| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.501 | 0.501 (every corner) | schematic, dc in CI |
-| Active power from vdda, sequencer excluded (power) | ≤ 300 uW | 203 | typ only | schematic, dc in CI |
-| Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | schematic, dc in CI |
-| Second-order run: pd release to the first valid code, own row (order2_first_time) | ≤ 10 us | 9.24 | typ only | schematic, dc in CI |
-| Second-order run: first code against the truncating search, own row (order2_first_code) | ≤ 1 LSB | 0 | typ only | schematic, dc in CI |
-| Second-order run: residue against code − input, own row (order2_residue) | ≤ 0.25 LSB | 0.0039 | typ only | schematic, dc in CI |
-| Second-order run: mean of eight codes at code 600.30, own row (order2_conversion) | ≤ 1 LSB | 0.075 | typ only | schematic, dc in CI |
-| Second-order model against transistors at code 600.30, own row (order2_agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc in CI |
+| SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds a corner (sndr; stretch 78 dB) | ≥ 72 dB | 83.0 to 87.0 | 82.3 (fast_hot, seed 3) | model |
+| SNDR in the second-order mode, same tone and seeds, own row (sndr2) | ≥ 72 dB | 82.6 to 86.3 | 81.9 (fast_hot, seed 3) | model |
+| Model against transistors, mean of eight codes at code 637.5 (agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc |
+| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.503 | 0.556 (fast_hot) | schematic, dc |
+| Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.0014 | 0.0014 (every corner) | schematic, dc |
+| Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | schematic, span |
+| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.501 | 0.501 (every corner) | schematic, dc |
+| Active power from vdda, sequencer excluded (power) | ≤ 300 uW | 203 | typ only | schematic, dc |
+| Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | schematic, dc |
+| Second-order run: pd release to the first valid code, own row (order2_first_time) | ≤ 10 us | 9.24 | typ only | schematic, dc |
+| Second-order run: first code against the truncating search, own row (order2_first_code) | ≤ 1 LSB | 0 | typ only | schematic, dc |
+| Second-order run: residue against code − input, own row (order2_residue) | ≤ 0.25 LSB | 0.0041 | typ only | schematic, dc |
+| Second-order run: mean of eight codes at code 600.30, own row (order2_conversion) | ≤ 1 LSB | 0.075 | typ only | schematic, dc |
+| Second-order model against transistors at code 600.30, own row (order2_agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc |
 | Power-down current, vdda and vref (pd_current) | ≤ 5 uA | | 3.11 (fast_hot only) | schematic, pd |
-| Op-amp DC gain (opamp_gain) | ≥ 66 dB | 81.1 | 75.1 (slow_hot) | extracted, opamp at four corners |
-| Integrator settling to 0.25 LSB of a 0.2 V step, first order and with a held capacitor copying (settling) | ≤ 300 ns | 108 | 183 (slow_cold) | extracted, settle at four corners |
-| Settling after a held capacitor's transfer of a 6-code step, own row (transfer_settling) | ≤ 1465 ns | 77 | 165 (slow_cold) | extracted, settle at typ and slow_cold |
-| DM phase margin, worst of integration, hold, reset, copy and transfer networks (dm_stability) | ≥ 60° | 71.4 | 64.7 (fast_hot, hold) | extracted, opamp at four corners |
-| CM phase margin, worst of the five networks (cm_stability) | ≥ 45° | 65.1 | 63.6 (fast_hot) | extracted, opamp at four corners |
-| Wake-up to 10 mV of the output common mode, 5-cycle hold (wakeup; stretch 3 us) | ≤ 10 us | 0.74 | 1.23 (slow_cold) | schematic, wake in CI |
-| Loop gain k at typ without mismatch, own row (k_typ) | ≤ 1 | 0.899 | typ only | block runs, model, final commit |
-| Transfer gain g at typ without mismatch, own row (g_typ) | 0.98 to 1.02 | 0.9996 | typ only | block runs, model, final commit |
-| Sequencer testbench failures (logic_bench) | 0 | 0 of 7,948,908 checks | no corner | Icarus, logic |
+| Op-amp DC gain (opamp_gain) | ≥ 66 dB | 81.1 | 75.1 (slow_hot) | extracted, opamp |
+| Integrator settling to 0.25 LSB of a 0.2 V step, first order and with a held capacitor copying (settling) | ≤ 300 ns | 107.9 | 182.8 (slow_cold) | extracted, settle |
+| Settling after a held capacitor's transfer of a 6-code step, own row (transfer_settling) | ≤ 1465 ns | 76.8 | 164.9 (slow_cold) | extracted, settle |
+| DM phase margin, worst of integration, hold, reset, copy and transfer networks (dm_stability) | ≥ 60° | 71.4 | 64.7 (fast_hot, hold) | extracted, opamp |
+| CM phase margin, worst of the five networks (cm_stability) | ≥ 45° | 65.1 | 60.2 (fast_cold) | extracted, opamp |
+| Wake-up to 10 mV of the output common mode, 5-cycle hold (wakeup; stretch 3 us) | ≤ 10 us | 0.73 | 1.21 (slow_cold) | schematic, wake |
+| Bias start-up to 95% of its current (startup) | ≤ 5 us | 0.10 | 0.14 (slow_hot) | schematic, startup |
+| Loop gain k at typ without mismatch, own row (k_typ) | ≤ 1 | 0.899 | typ only | block runs, model |
+| Loop gain k, ten seeds a corner, own row (k) | 0.75 to 1 | 0.889 to 0.919 | 0.875 to 0.930 (all corners) | block runs, model |
+| Transfer gain g at typ without mismatch, own row (g_typ) | 0.98 to 1.02 | 0.9996 | typ only | block runs, model |
+| Transfer gain g, ten seeds a corner, own row (g) | 0.98 to 1.02 | 0.9985 to 1.0006 | 0.9981 (slow_hot, seed 2) to 1.0007 | block runs, model |
+| Two-frame mean c̄ of the held capacitors, ten seeds a corner, own row (c_mean) | 0.995 to 1.006 | 1.0005 to 1.0009 | 1.0004 to 1.0014 (fast_hot, seed 6) | block runs, model |
+| Sequencer testbench failures (logic_bench) | 0 | 0 of 7,948,908 checks, 4 listed misses | no corner | Icarus, logic |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | no corner | Icarus, logic |
 | Detailed-route violations of the sequencer (flow_routing) | 0 | 0 | no corner | ORFS, flow |
-| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | ≥ 0 ns | | 59.57 (slow) | ORFS, flow |
-| Worst hold slack, slow and fast Liberty, 5% derate (flow_hold) | ≥ 0 ns | | 0.132 (fast) | ORFS, flow |
+| Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | ≥ 0 ns | | 59.44 (slow) | ORFS, flow |
+| Worst hold slack, slow and fast Liberty, 5% derate (flow_hold) | ≥ 0 ns | | 0.119 (fast) | ORFS, flow |
 
-The rows k, g and c_mean over ten seeds at every corner, the bias start-up,
-and opamp and settle at fast_cold are not repeated in this table: their runs
-at the final commit are those of the next `.ci/run`. The converter runs of the
-CI gave codes 637 and 638 from the third conversion on at every corner, and
-600, 600, 601, 601, 599, 601, 600, 601, 600, 600 in the second-order run at
-typ, whose model gives the same mean (600.375).
+The converter runs gave codes 637 and 638 from the third conversion on at
+every corner, and 600, 600, 601, 601, 599, 601, 600, 601, 600, 600 in the
+second-order run at typ, whose model gives the same mean (600.375).
 
 The drawn op-amp alone (`signoff run signoff/opamp.toml`, same CI run,
 SIGNOFF PASS) has no DRC error, its LVS matches 53 devices and 9 ports, and
 its DC gain is 81.1 dB at typ and 74.6 dB at worst (slow_hot), extracted.
 
 Active power depends strongly on the corner, because the constant-gm bias moves
-every current. The dc runs of the same CI run give the figures below.
+every current. The runs of the same CI run give the figures below.
 
 | Corner | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | Active power from vdda (uW) | 203 | 105 | 196 | 214 | 380 |
 | Average vref current (uA) | 6.49 | 6.37 | 6.27 | 6.77 | 6.67 |
 | α, the top plates' charge-sharing ratio | 0.951 | 0.959 | 0.951 | 0.947 | 0.940 |
-| Worst SNDR of ten seeds, model (dB) | 83.4 | 83.7 | 83.2 | 83.1 | 82.7 |
-| Input offset over ten seeds, model (LSB) | −0.84 to 1.64 | −0.80 to 1.66 | −0.88 to 1.67 | −0.83 to 1.64 | −0.92 to 1.66 |
+| Worst SNDR of ten seeds, model (dB) | 83.0 | 83.0 | 82.5 | 82.9 | 82.3 |
+| Worst SNDR of ten seeds, second order, model (dB) | 82.6 | 82.8 | 81.9 | 82.9 | 81.9 |
+| Input offset over ten seeds, model (LSB) | −2.23 to 1.25 | −2.20 to 1.30 | −2.28 to 1.20 | −2.19 to 1.28 | −2.28 to 1.16 |
 
 The dc runs give only codes 637 and 638 from the third conversion on, at
 every corner, as the loop shapes the residue of an input at code 637.5.
@@ -109,14 +109,14 @@ Power at fast_hot is above 300 uW; the specification states the power row at
 typ only. The input offset comes from the op-amp, whose offset the loop does
 not remove (Vos/α, design review R8).
 
-Five planted faults are patches applied to a copy: the integrator reset made
-as a switch across C3 (wakeup), C3 built from two of its four units (k_typ),
-an overload counter that an in-range code does not clear (logic_bench), the
-held capacitor built from one of its two units (g_typ; g reads 0.333 at typ
-in a model run of the patched tree), and the mode input taken at every
-conversion (logic_bench; 182 failures in a logic run of the patched tree). A
-sixth, a cross-quad finger of the op-amp joined to the other side, fails LVS
-in `opamp.toml`.
+Five planted faults are patches applied to a copy, and the same CI run
+caught each: the integrator reset made as a switch across C3 (wakeup reads
+the whole 13.8 us window at every corner), C3 built from two of its four units
+(k_typ reads 1.795), an overload counter that an in-range code does not clear
+(7,752 logic_bench failures), the held capacitor built from one of its two
+units (g_typ reads 0.333), and the mode input taken at every conversion (182
+logic_bench failures). A sixth, a cross-quad finger of the op-amp joined to
+the other side, fails LVS in `opamp.toml`.
 
 ## 3. Interface
 
@@ -247,31 +247,32 @@ the machine image provides all of them.
 
 ## 7. Run time
 
-CI is budgeted by wall time on 8 cores. The table below gives the phases that
-the second-order mode's runs are planned to give, beside the phases measured
-at commit 995a263 before the mode.
+CI is budgeted by wall time on 8 cores. The table gives the phases planned
+for the second-order mode before the work, the phases measured at commit
+995a263 before the mode, and those of the clean-clone `.ci/run` at commit
+136f4f0 (empty HOME, 8 cores), which ended green.
 
-| Phase | Content | Planned | Measured before the mode |
-|---|---|---|---|
-| Set-up | packages, netlists, layout, sequencer image, pytest | 60 s | 41 s |
-| `ns_sar.toml` spec | span twice and dc at five corners started first (the second-order converter run inside dc at typ, beside the first-order one), model 51 runs with both loops, block benches with the copy and transfer networks, logic, flow | 1450 s | 1853 s |
-| `ns_sar.toml` faults | wake at five corners, model at typ twice, logic twice | 250 s | 213 s |
-| `opamp.toml` | DRC, LVS, extraction, gain at five corners, cross-quad fault | 25 s | 23 s |
-| Whole `.ci/run` | | 1785 s (29.8 min) | 2131 s (35.5 min) |
+| Phase | Content | Planned | Before the mode | Measured at 136f4f0 |
+|---|---|---|---|---|
+| Set-up | packages, netlists, layout, merged extraction, sequencer image, pytest | 60 s | 41 s | 52 s |
+| `ns_sar.toml` spec | span twice and dc at five corners started first (the second-order converter run inside dc at typ, beside the first-order one), model 51 runs with both loops, block benches with the copy and transfer networks, logic, flow | 1450 s | 1853 s | 1450 s |
+| `ns_sar.toml` faults | wake at five corners, model at typ twice, logic twice | 250 s | 213 s | 87 s |
+| `opamp.toml` | DRC, LVS, extraction, gain at five corners, cross-quad fault | 25 s | 23 s | 17 s |
+| Whole `.ci/run` | | 1785 s (29.8 min) | 2131 s (35.5 min) | 1606 s (26.8 min) |
 
-The measured phases come from the `.ci/run` at commit f97151f, which was
-stopped in its spec phase: set-up took 79 s, and the seven converter runs
-with the second-order run took about 17.5 minutes of wall time, as planned.
-The model runs after them stalled in their operating points, so the phase
-did not end in time to be measured; the final commits mend them (design note
-38) and the whole run at the final commit is the next CI's.
+Inside the spec phase of that run, read from the run folders' times: the
+seven converter runs (the dc run at typ holding the second-order run too)
+started at once and ended at 815 to 832 s, each dc run taking 666 to 720 s
+of ngspice CPU; the 51 model runs ran beside them on the free core and then
+on all cores until 1369 s; wake, op-amp, settle, power-down and start-up ran
+from 1079 to 1373 s; logic and flow ended the phase at 1447 s.
 
-The spec phase is set by the converter runs. The locked rows list span and dc
-first, so the seven converter runs and the second-order run start together,
-each on one core, and take about 900 s; the model's runs and the block
-benches then fill the cores. The second-order converter run shares the dc run
-at typ, because a project row's runs start only after every locked row's
-runs have started, and a run of its own would end about 15 minutes later.
+Two earlier whole runs of the mode missed the aim. The first took 2714 s and
+failed on the fault of C3 (design note 39); the next, on a clean clone at
+commit 0b502cf after the settle, wake and op-amp benches were made lighter,
+took 1997 s (design note 40). Simulating the op-amp's extraction with its
+parallel fingers merged (design note 41) took the converter runs from about
+1180 s to 830 s of wall time in the same phase.
 
 ## 8. Open items
 
@@ -280,14 +281,13 @@ caught. Known limits outside the rows are listed below.
 
 | Item | State |
 |---|---|
-| CI wall time | 35.5 min against 30 aimed at (section 7) |
-| Model run CPU | up to 94 s on the loaded CI machine against one minute aimed at |
+| Model run CPU | 32 to 149 s of CPU a run in the CI run of section 2, against one minute aimed at; the array deck's operating points take most of it |
 | Output common mode with mismatch | the op-amp's CMFB leaves 0.57 to 0.67 V at balanced output over 20 seeds (scratch decks), and the wake bench, which compares it with vcm, reads over 10 us in ten typ samples; the wake row is held at the corners without mismatch |
 | Op-amp layout | 5.6° of differential margin lost to wiring at fast_hot (64.4° extracted) |
-| SNDR at small signals | 71.9 dB at −10 dBFS in the worst run, on an in-band floor of about −90 dBFS set mostly by the integrator's unshaped noise (datasheet section 9) |
+| SNDR at small signals | 71.1 dB at −10 dBFS in the worst run (70.8 dB in second order), on an in-band floor of about −90 dBFS set mostly by the op-amp's unshaped 1/f noise (datasheet section 9) |
 | Overload run | the 32-code run covers an input 0.3 LSB inside an end with a 6 LSB offset down to k = 0.73; the k row holds k at 0.75 or more |
 | Second-order overload from a wake | the logic bench keeps four listed misses: an input 0.3 LSB inside an end with a 6 LSB comparator offset away from that end, entered from a wake, at k = 0.85 and 1.0, stays at the end and raises ovr every 33 conversions (design note 37) |
-| Large transfer swing | a transfer that asks for 0.4 V differential at the output with the array off the summing nodes drives both op-amp outputs to 0 V at typ and the slow corners, because the CMFB's sense range is too narrow; the loop's largest pair-2 swing at −1 dBFS is about 30 to 50 mV, and the settle bench transfers a 6-code step (design note 36) |
+| Large transfer swing | a transfer that asks for 0.4 V differential at the output with the array off the summing nodes drives both op-amp outputs to 0 V at typ and the slow corners, because the CMFB's sense range is too narrow; the loop's largest pair-2 input over a −1 dBFS tone run, offsets included, is 9.7 to 61.1 mV in first order and 21.2 to 90.5 mV in second order over the fifty seeds (model, CI run of section 2), and the settle bench transfers a 6-code step (design note 36) |
 | Op-amp 1/f noise | it enters the loop where the op-amp offset does and is not shaped, so it sets the in-band floor at OSR 32 and the second-order mode gains only at OSR 16 and 8 (model) |
 
 The datasheet, the design review and the design notes are in
