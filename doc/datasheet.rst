@@ -1029,7 +1029,8 @@ The following limits are known and are not rows of the specification.
 
 - The op-amp's 1/f noise enters the loop where its offset does and is not
   shaped. It sets the in-band floor at OSR 32, so the second-order mode gains
-  nothing there and 2 to 4 dB at OSR 16 and 8 (model).
+  nothing there, up to 0.6 dB at OSR 16 and about 2 dB at OSR 8 (worst seeds,
+  model, section 5).
 - A transfer that asks for about 0.4 V differential at the op-amp output
   with the array off the summing nodes takes the op-amp out of its CMFB's
   sense range at typ and the slow corners, and both outputs fall to 0 V
@@ -1044,7 +1045,8 @@ The following limits are known and are not rows of the specification.
   states at typ only.
 - The input offset, set by the op-amp, reaches about 2.3 LSB in first order
   and 2.8 LSB in second order over ten seeds, and is not trimmed.
-- SNDR falls below 72 dB for tones under −10 dBFS.
+- SNDR falls below 72 dB for tones of −10 dBFS and less (71.1 dB at −10 dBFS
+  in the worst run, section 9).
 - With mismatch, the op-amp's CMFB leaves its output common mode 0.57 to
   0.67 V at balanced output, so the wake-up row, which compares it with vcm,
   is held at the corners without mismatch.
