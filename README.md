@@ -267,6 +267,10 @@ of ngspice CPU; the 51 model runs ran beside them on the free core and then
 on all cores until 1369 s; wake, op-amp, settle, power-down and start-up ran
 from 1079 to 1373 s; logic and flow ended the phase at 1447 s.
 
+A second clean-clone run at commit f35c16b, whose changes from 136f4f0 are
+in the documents and a plot caption only, gave the same figures of every row
+and took 1535 s (set-up 49 s, spec 1370 s, faults 96 s, `opamp.toml` 19 s).
+
 Two earlier whole runs of the mode missed the aim. The first took 2714 s and
 failed on the fault of C3 (design note 39); the next, on a clean clone at
 commit 0b502cf after the settle, wake and op-amp benches were made lighter,
