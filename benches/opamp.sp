@@ -153,6 +153,7 @@ set input_ties   = ( 1k           1k    1k    1k        1e12  )
 set dm_worst = 999
 set cm_worst = 999
 set dm_missing = 0
+set cm_missing = 0
 set operating_failed = 0
 foreach index 1 2 3 4 5
   set network = $networks[$index]
@@ -163,6 +164,7 @@ foreach index 1 2 3 4 5
   alterparam input_tie=$input_ties[$index]
   reset
 
+  set plot_before = $curplot
   alter @vbreak_p[acmag]=0.5
   alter @vbreak_n[acmag]=0.5
   ac dec 20 100k 2g
@@ -189,7 +191,19 @@ foreach index 1 2 3 4 5
   alter @iinject_n[acmag]=0
   alter @vcm_inject[acmag]=1
   ac dec 20 100k 2g
+  set cm_plot = $curplot
   alter @vcm_inject[acmag]=0
+
+  * An AC analysis that fails makes no plot and leaves the one before it
+  * current, so its figures would be read from another run: each of the three
+  * must have made its own, or both worst margins are withheld.
+  strcmp stale_voltage $voltage_plot $plot_before
+  strcmp stale_current $current_plot $voltage_plot
+  strcmp stale_cm $cm_plot $current_plot
+  if $stale_voltage = 0 or $stale_current = 0 or $stale_cm = 0
+    echo "opamp: an AC analysis failed in the $network network"
+    set operating_failed = 1
+  end
 
   * differential loop
   let tv = -({$voltage_plot}.v(amp_p) - {$voltage_plot}.v(amp_n))
@@ -215,6 +229,8 @@ foreach index 1 2 3 4 5
   let loop_cm_db = db(loop_cm)
   let loop_cm_pm = 180 + cph(loop_cm) * 180 / pi
   let loop_cm_pm = loop_cm_pm - 360 * floor((loop_cm_pm + 180) / 360)
+  * A measure that fails leaves the -999 mark, and the CM figure is withheld.
+  let cm_pm = -999
   meas ac cm_pm find loop_cm_pm when loop_cm_db=0 fall=last > /dev/null
 
   * figures and worst margins
@@ -238,8 +254,13 @@ foreach index 1 2 3 4 5
       set dm_missing = 1
     end
   end
-  echo "{$network}_cm_pm_deg = $&cm_pm"
-  if cm_pm < $cm_worst
+  if cm_pm = -999
+    echo "opamp: no common-mode crossover in the $network network"
+    set cm_missing = 1
+  else
+    echo "{$network}_cm_pm_deg = $&cm_pm"
+  end
+  if cm_pm < $cm_worst and cm_pm > -999
     set cm_worst = "$&cm_pm"
   end
 end
@@ -257,7 +278,9 @@ if $operating_failed = 0
   if $dm_missing = 0
     echo "dm_phase_margin_deg = $dm_worst"
   end
-  echo "cm_phase_margin_deg = $cm_worst"
+  if $cm_missing = 0
+    echo "cm_phase_margin_deg = $cm_worst"
+  end
 end
 .endc
 

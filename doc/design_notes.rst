@@ -614,10 +614,28 @@ that share all four nets and their sizes merged into one device of m fingers
 (scratch runs of the dc deck). The kit's model multiplies a device by m and
 draws its threshold and mobility mismatch with a deviation scaled by
 1/sqrt(m W L), as for m separate fingers, so the merged netlist is the same
-circuit with the same statistics, and every wiring capacitance is kept.
+circuit with the same threshold and mobility statistics, and every wiring
+capacitance is kept. The width and length offsets (4 nm and 2 nm sigma) are
+drawn once for a merged device and not averaged over its fingers, a small
+term at these sizes that the merge overstates (design note 19).
 ``make extracted`` writes it from Magic's extraction (``signoff extract
 signoff/opamp.toml``, 51 transistors), and ``ns_sar.toml`` simulates it.
 The op-amp bench gave the same margins and gain to five digits at typ, and
 settle the same times within 0.01 ns at typ and slow_cold. The seeds' draws
 are new, so the op-amp offsets of the model bench differ seed by seed (typ:
 −2.30 to 4.16 mV, against −3.11 to 1.48 mV before).
+
+42. A CM margin printed after its measure failed
+================================================
+
+Reading the op-amp bench again, a network whose common-mode loop had no
+0 dB crossing left its measure without a value, and the worst CM margin kept
+its start value of 999, which the cm_stability row would have passed. A copy
+of the deck whose CM analysis swept from 2 GHz down to 100 kHz printed
+``cm_phase_margin_deg = 999``. Each CM measure now starts from a −999 mark; a
+network that keeps it prints that it has no crossover, and the CM figure is
+withheld, so the row fails (the same copy now prints no CM figure). An AC
+analysis that fails makes no plot, and the figures would then be read from
+the plot before it, so each of the three AC analyses of a network must make
+its own plot or both worst margins are withheld. The figures at typ and
+slow_cold are unchanged.

@@ -8,7 +8,10 @@ drawn op-amp simulates 172 transistors where its schematic has 53 instances.
 Fingers that share all four nets and have the same model, width and length are
 one device of m fingers: the kit's model multiplies every current, charge and
 junction by m, and draws its threshold and mobility mismatch with a deviation
-scaled by 1/sqrt(m W L), as for m separate fingers. Source and drain are
+scaled by 1/sqrt(m W L), as for m separate fingers. Its width and length
+offsets (4 nm and 2 nm sigma on sg13_lv) are drawn once for the merged device
+and not scaled by m, so that small term is not averaged over the fingers as
+it would be for separate ones (design note 19). Source and drain are
 interchangeable, so a finger drawn the other way round joins its pair with
 its junction areas and perimeters swapped. Junction areas and perimeters are
 averaged over the fingers, which keeps their sums. Every other line, the

@@ -18,31 +18,34 @@ def params(fields):
     return dict(field.split("=") for field in fields[6:])
 
 
-def test_two_fingers_become_one_device_of_two():
-    text = (HEADER
-            + "X0 a g b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u\n"
-            + "X1 a g b vss sg13_lv_nmos ad=3p pd=8u as=1p ps=4u w=2u l=0.5u\n"
-            + "C0 a b 1f\n" + FOOTER)
-    result, merged = netlist.merge(text)
+def merged_pair(first, second):
+    """The one device that two parallel lines become, and its parameters."""
+    result, merged = netlist.merge(HEADER + first + "\n" + second + "\n" + FOOTER)
     assert merged == 1
     (device,) = devices(result)
-    values = params(device)
+    return device, params(device)
+
+
+def test_two_fingers_become_one_device_of_two():
+    _, values = merged_pair("X0 a g b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u",
+                            "X1 a g b vss sg13_lv_nmos ad=3p pd=8u as=1p ps=4u w=2u l=0.5u")
     assert values["m"] == "2"
     # averages that keep the sums: ad 1p + 3p over two fingers
     assert float(values["ad"]) == pytest.approx(2e-12)
     assert float(values["pd"]) == pytest.approx(6e-6)
     assert float(values["as"]) == pytest.approx(1e-12)
+
+
+def test_wiring_capacitance_is_kept():
+    result, _ = netlist.merge(HEADER + "X0 a g b vss sg13_lv_nmos w=2u l=0.5u\n"
+                              + "C0 a b 1f\n" + FOOTER)
     assert "C0 a b 1f" in result
 
 
 def test_a_finger_drawn_the_other_way_round_swaps_its_junctions():
-    text = (HEADER
-            + "X0 a g b vss sg13_lv_nmos ad=1p pd=4u as=5p ps=9u w=2u l=0.5u\n"
-            + "X1 b g a vss sg13_lv_nmos ad=5p pd=9u as=1p ps=4u w=2u l=0.5u\n" + FOOTER)
-    result, merged = netlist.merge(text)
-    assert merged == 1
-    (device,) = devices(result)
-    values = params(device)
+    device, values = merged_pair(
+        "X0 a g b vss sg13_lv_nmos ad=1p pd=4u as=5p ps=9u w=2u l=0.5u",
+        "X1 b g a vss sg13_lv_nmos ad=5p pd=9u as=1p ps=4u w=2u l=0.5u")
     assert device[1:5] == ["a", "g", "b", "vss"]
     # both fingers have 1p on net a and 5p on net b
     assert float(values["ad"]) == pytest.approx(1e-12)
