@@ -272,6 +272,13 @@ A second clean-clone run at commit f35c16b, whose changes from 136f4f0 are
 in the documents and a plot caption only, gave the same figures of every row
 and took 1535 s (set-up 49 s, spec 1370 s, faults 96 s, `opamp.toml` 19 s).
 
+A third, at commit 3f6c5ab (the op-amp bench withholds a margin whose
+measure failed, design note 42), gave the same figures again and took 1766 s
+(29.4 min: set-up 88 s, spec 1562 s, faults 98 s, `opamp.toml` 16 s), its
+converter runs ending at 927 to 952 s. Every phase was slower than at
+136f4f0 on the same job, so the wall time varies by about 10% from run to
+run, and the 30-minute aim holds with little margin.
+
 Two earlier whole runs of the mode missed the aim. The first took 2714 s and
 failed on the fault of C3 (design note 39); the next, on a clean clone at
 commit 0b502cf after the settle, wake and op-amp benches were made lighter,
