@@ -279,6 +279,21 @@ converter runs ending at 927 to 952 s. Every phase was slower than at
 136f4f0 on the same job, so the wall time varies by about 10% from run to
 run, and the 30-minute aim holds with little margin.
 
+The table below was written before the op-amp's redesign (the chopped cell,
+its restored CMFB and 0.6 times its current), from the run times above and
+the per-run costs of design notes 40 and 41. CPU is the sum over all cores.
+
+| Phase | Content added by the redesign | Planned wall | Planned CPU |
+|---|---|---|---|
+| Set-up | the redrawn op-amp's layout and merged extraction, new tests | 70 s | 200 CPU-s |
+| `ns_sar.toml` spec | converter runs with 24 more MOS in the op-amp (+5%), the first-order run off the half code; op-amp bench in both chopper phases (+500 CPU-s); CM bench, ten seeds at five corners (+250); wake with ten seeds at typ (+400); model's offset read in both phases (+250) | 1500 s | 9,000 CPU-s |
+| `ns_sar.toml` faults | two more: the CMFB's cancelling load (CM bench at five corners) and the inner chopper wired straight (op-amp bench at five corners) | 200 s | 900 CPU-s |
+| `opamp.toml` | DRC, LVS, extraction, gain at five corners, cross-quad fault | 25 s | 60 CPU-s |
+| Whole `.ci/run` | | 1795 s (29.9 min) | 10,160 CPU-s |
+
+The plan is over the 10,000 CPU-s aim by about 2%, so the op-amp bench's AC
+sweeps and the CM bench are kept as short as their figures allow.
+
 Two earlier whole runs of the mode missed the aim. The first took 2714 s and
 failed on the fault of C3 (design note 39); the next, on a clean clone at
 commit 0b502cf after the settle, wake and op-amp benches were made lighter,
