@@ -14,6 +14,7 @@ rdda      vdd_src   vdd  0.5
 vref      vref_src  0  {vref}
 rref      vref_src  vref  2
 rpd       0  pd     2k
+rchop     0  chop_phase  2k
 rreset    0  reset  2k
 
 xbias     vref  pd  reset  ibias  ibias_preamp  vcm  vdd  0  bias
@@ -26,7 +27,7 @@ xpreamp   ibias_preamp  ibias_preamp  0  0  sg13_lv_nmos  w=4u  l=2u  ng=4
 * sets the operating point at the output common mode, and an open far below
 * the dominant pole, where its 6 GOhm at 1 Hz does not load an output
 * resistance of megohms. The drive enters through 1 F, a short at 1 Hz.
-xdut      inp  inn  outp  outn  vcm  ibias  pd  vdd  0  opamp
+xdut      inp  inn  outp  outn  vcm  ibias  pd  chop_phase  vdd  0  opamp
 
 lfb_p     outp  inn  1g
 lfb_n     outn  inp  1g

@@ -24,7 +24,7 @@ xbias     vref  pd  int_reset  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
 * Code 637 held on the array, tracking and top-plate reset off. The levels of
 * integrate, int_reset, copy_a and transfer_a are set per network by the
 * control section. The b capacitors stay off.
-.param integrate_level=0 reset_level=0 copy_level=0 transfer_level=0
+.param integrate_level=0 reset_level=0 copy_level=0 transfer_level=0 chop_level=0
 vhigh     high  0  {vdd}
 vintegr   integrate_src  0  {integrate_level*vdd}
 vreset    reset_src      0  {reset_level*vdd}
@@ -40,6 +40,8 @@ rpd       0  pd         2k
 rtrack    0  track      2k
 rtrst     0  top_reset  2k
 rclk      0  cmp_clk    2k
+vchop     chop_src  0  {chop_level*vdd}
+rchop     chop_src  chop_phase  2k
 rd9       high  d9  2k
 rd8       0     d8  2k
 rd7       0     d7  2k
@@ -58,7 +60,7 @@ xnetwork  topn  topp  sump  sumn  outp  outn  integrate  int_reset
 +         copy_a  copy_b  transfer_a  transfer_b  vcm  vdd  0  integrator_network
 xcmp      topn  topp  outp  outn  cmp_clk  cmp  ibias_preamp  pd  vdd  0
 +         comparator
-xamp      sump  sumn  amp_p  amp_n  vcm_amp  ibias_opamp  pd  vdd  0  opamp
+xamp      sump  sumn  amp_p  amp_n  vcm_amp  ibias_opamp  pd  chop_phase  vdd  0  opamp
 
 * Estimated wire loads
 cw_topp   topp  0  40f
@@ -115,7 +117,8 @@ vol_p     vcm_ol  in_ol_p  dc 0 ac 0
 vol_n     vcm_ol  in_ol_n  dc 0 ac 0 180
 rol_p     in_ol_p  sum_ol_p  100
 rol_n     in_ol_n  sum_ol_n  100
-xamp_ol   sum_ol_p  sum_ol_n  out_ol_p  out_ol_n  vcm_ol  ibias_ol  pd  vdd  0  opamp
+xamp_ol   sum_ol_p  sum_ol_n  out_ol_p  out_ol_n  vcm_ol  ibias_ol  pd  chop_phase  vdd  0
++         opamp
 xcmp_ol   vcm_ol  vcm_ol  out_ol_p  out_ol_n  0  cmp_ol  ibias_preamp_ol  pd  vdd  0
 +         comparator
 cw_ol_p   out_ol_p  0  20f
@@ -155,8 +158,15 @@ set cm_worst = 999
 set dm_missing = 0
 set cm_missing = 0
 set operating_failed = 0
+foreach phase 0 1
+if $phase = 0
+  set suffix = ""
+else
+  set suffix = "_crossed"
+end
+alterparam chop_level=$phase
 foreach index 1 2 3 4 5
-  set network = $networks[$index]
+  set network = $networks[$index]$suffix
   alterparam integrate_level=$integrating[$index]
   alterparam reset_level=$resetting[$index]
   alterparam copy_level=$copying[$index]
@@ -245,7 +255,7 @@ foreach index 1 2 3 4 5
       set dm_worst = "$&pm"
     end
   else
-    strcmp other $network reset
+    strcmp other $networks[$index] reset
     if $other = 0
       let gain_margin = -peak
       echo "{$network}_gain_margin_db = $&gain_margin"
@@ -264,8 +274,11 @@ foreach index 1 2 3 4 5
     set cm_worst = "$&cm_pm"
   end
 end
+end
 
 *---- Open-loop gain -----------------------------------------------------------
+alterparam chop_level=0
+reset
 alter @vol_p[acmag]=0.5
 alter @vol_n[acmag]=0.5
 ac dec 5 1 1k

@@ -55,6 +55,7 @@ rtrans_a  0  transfer_a  2k
 rpd       0  pd         2k
 rtrack    0  track      2k
 rclk      0  cmp_clk    2k
+rchop     0  chop_phase  2k
 rd9       high      d9  2k
 rd8       0         d8  2k
 rd7       0         d7  2k
@@ -70,7 +71,7 @@ rd0       big_src    d0  2k
 xdac      d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
 +         topp  topn  vdd  0  cdac
 xint      topn  topp  outp  outn  integrate  int_reset  copy_a  copy_b  transfer_a
-+         transfer_b  vcm  ibias_opamp  pd  vdd  0  integrator
++         transfer_b  vcm  ibias_opamp  pd  chop_phase  vdd  0  integrator
 xcmp      topn  topp  outp  outn  cmp_clk  cmp  ibias_preamp  pd  vdd  0
 +         comparator
 

@@ -27,7 +27,7 @@ xbias  vref  pd  reset  ibias_opamp  ibias_preamp  vcm  vdd  0  bias
 
 * Diodes of the op-amp and the preamp, each behind an ammeter
 vopamp   ibias_opamp   opamp_diode   0
-xopamp   opamp_diode   opamp_diode   0  0  sg13_lv_nmos  w=4u  l=2u  ng=1  m=4
+xopamp   opamp_diode   opamp_diode   0  0  sg13_lv_nmos  w=4u  l=2u  ng=1  m=2
 vpreamp  ibias_preamp  preamp_diode  0
 xpreamp  preamp_diode  preamp_diode  0  0  sg13_lv_nmos  w=4u  l=2u  ng=4
 

@@ -39,11 +39,12 @@ rcopy_b   0  copy_b      2k
 rtrans_a  0  transfer_a  2k
 rtrans_b  0  transfer_b  2k
 rclk      0  cmp_clk     2k
+rchop     0  chop_phase  2k
 
 *---- Integrator and comparator ------------------------------------------------
 * The top plates are at vcm while integrate is off
 xint      vcm  vcm  outp  outn  integrate  int_reset  copy_a  copy_b  transfer_a
-+         transfer_b  vcm  ibias_opamp  pd  vdd  0  integrator
++         transfer_b  vcm  ibias_opamp  pd  chop_phase  vdd  0  integrator
 xcmp      vcm  vcm  outp  outn  cmp_clk  cmp  ibias_preamp  pd  vdd  0
 +         comparator
 

@@ -41,12 +41,12 @@ C {lab_pin.sym} 320 -170 0 1 {name=l16 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 280 -200 0 0 {name=l17 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 320 -200 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {Outputs} 560 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M5 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M5 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -170 0 1 {name=l20 sig_type=std_logic lab=ibias_opamp}
 C {lab_pin.sym} 580 -200 0 0 {name=l21 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 -200 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {10 uA} 660 -220 0 0 0.2 0.2 {}
+T {2.5 uA, half the core branch} 660 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -170 0 1 {name=l24 sig_type=std_logic lab=ibias_preamp}

@@ -109,8 +109,8 @@ xkn  outn  vss  cap_cmim  w=20u  l=20u
 
 *---- Integrator ---------------------------------------------------------------
 .subckt integrator inp inn outp outn integrate int_reset copy_a copy_b transfer_a
-+ transfer_b vcm ibias pd vdd vss
-xamp  sump  sumn  outp  outn  vcm  ibias  pd  vdd  vss  opamp
++ transfer_b vcm ibias pd chop_phase vdd vss
+xamp  sump  sumn  outp  outn  vcm  ibias  pd  chop_phase  vdd  vss  opamp
 xnet  inp  inn  sump  sumn  outp  outn  integrate  int_reset
 + copy_a  copy_b  transfer_a  transfer_b  vcm  vdd  vss  integrator_network
 .ends integrator

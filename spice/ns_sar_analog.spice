@@ -21,7 +21,7 @@ xdac   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
 * Loop polarity: topn is the positive input of both the integrator and pair 1,
 * so a positive residue raises outp - outn and favours keeping the trial bit.
 xint   topn  topp  outp  outn  integrate  int_reset  copy_a  copy_b  transfer_a
-+      transfer_b  vcm  ibias_opamp  pd  vdd  vss  integrator
++      transfer_b  vcm  ibias_opamp  pd  vss  vdd  vss  integrator
 xcmp   topn  topp  outp  outn  cmp_clk  cmp  ibias_preamp  pd  vdd  vss  comparator
 
 *---- Estimated wire loads ------------------------------------------------------

@@ -1,0 +1,53 @@
+cm: op-amp output common mode, offset and power
+*------------------------------------------------------------------------------
+* cm.sp                    Op-amp static output CM and offset
+*------------------------------------------------------------------------------
+
+.include $ROOT/build/xschem/bias.spice
+
+*---- Supplies and bias --------------------------------------------------------
+* Source impedances: supply 0.5 Ohm, reference 2 Ohm, logic 2 kOhm
+vdda      vdd_src   0  {vdd}
+rdda      vdd_src   vdd  0.5
+vref      vref_src  0  {vref}
+rref      vref_src  vref  2
+rpd       0  pd     2k
+rreset    0  reset  2k
+
+xbias     vref  pd  reset  ibias  ibias_preamp  vcm  vdd  0  bias
+xpreamp   ibias_preamp  ibias_preamp  0  0  sg13_lv_nmos  w=4u  l=2u  ng=4
+
+* Straight chopper phase, as the converter ties it
+rchop     0  chop_phase  2k
+
+*---- Op-amp with DC feedback --------------------------------------------------
+* Each input returns to vcm less half the differential output, through 1 TH, a
+* short at DC. The inputs so stay at vcm in common mode, which rules out the
+* second operating point at 0 V, while the outputs settle at the common mode
+* that the CMFB holds and the differential output carries the offset. The
+* op-amp's own supply current is read through vamp. Measurement fixtures, not
+* part of the converter.
+vamp      vdd  vdd_amp  0
+xdut      inp  inn  outp  outn  vcm  ibias  pd  chop_phase  vdd_amp  0  opamp
+efb_p     fb_p  vcm  outn  outp  0.5
+efb_n     fb_n  vcm  outp  outn  0.5
+lfb_p     fb_p  inp  1e12
+lfb_n     fb_n  inn  1e12
+
+* Each output loaded as in the hold network, pair 2 and the shunt
+cload_p   outp  0  0.7p
+cload_n   outn  0  0.7p
+
+.control
+set num_threads=1
+
+op
+let cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let offset_mv = 1000 * (v(inp) - v(inn))
+let power_uw = 1e6 * i(vamp) * v(vdd)
+echo "cm_error_mv = $&cm_error_mv"
+echo "offset_mv = $&offset_mv"
+echo "power_uw = $&power_uw"
+.endc
+
+.end
