@@ -56,6 +56,29 @@ flow:
 	@mkdir -p $(BUILD)/flow
 	SIGNOFF_DIR=$(abspath $(BUILD)/flow) python3 benches/flow.py
 
+#---- Overload and back ----------------------------------------------------------
+# The converter through four conversions at 1.1 V differential and back to code
+# 600.30 at three corners in both modes, beside the model's codes for the same
+# burst from block runs without mismatch (build/overload/summary.txt). Outside
+# CI: each converter run takes 10 to 20 CPU-minutes, two at a time.
+# OVERLOAD_VIEW=--schematic simulates the op-amp's schematic in place of its
+# extraction.
+OVERLOAD_VIEW    ?=
+OVERLOAD_CORNERS := typ slow_cold fast_hot
+OVERLOAD_JOBS    ?= 2
+
+.PHONY: overload
+overload: netlists rtl $(if $(OVERLOAD_VIEW),,extracted)
+	@mkdir -p $(BUILD)/overload
+	@for corner in $(OVERLOAD_CORNERS); do \
+	    rm -rf $(BUILD)/overload/model_$$corner; \
+	    signoff sim signoff/ns_sar.toml model $(OVERLOAD_VIEW) --corner $$corner --samples 0 \
+	        --out $(BUILD)/overload/model_$$corner > $(BUILD)/overload/model_$$corner.log 2>&1 \
+	        || { tail -5 $(BUILD)/overload/model_$$corner.log; exit 1; }; \
+	done
+	python3 benches/overload.py --out $(BUILD)/overload --corners $(OVERLOAD_CORNERS) \
+	    --jobs $(OVERLOAD_JOBS)
+
 #---- Datasheet plots ----------------------------------------------------------
 # Reads the model runs of the last `make signoff` and runs the wake and opamp
 # benches itself

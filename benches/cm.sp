@@ -41,6 +41,10 @@ cload_n   outn  0  0.7p
 .control
 set num_threads=1
 
+* Dynamic gmin stepping is left out: at slow_cold it fails on some samples and
+* leaves a transient operating point that also fails, while plain gmin and
+* source stepping find the point.
+optran 0 1 1 100n 10u 0
 op
 let cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 let offset_mv = 1000 * (v(inp) - v(inn))

@@ -22,8 +22,9 @@ from ns_sar.waveform import WaveformError, column, read_table  # noqa: E402
 
 DECK = ROOT / "benches" / "span.sp"
 
-# Code 637.5: both outcomes of the final step occur
-VDIFF = 0.24512
+# Code 637.30: off the half code, so that the mean of eight codes shows a wrong
+# k or offset, and both outcomes of the final step still occur
+VDIFF = 0.24473
 
 # Second-order run: code 600.30, off the half code so that the mean of eight
 # codes can tell a wrong loop from the model's, woken from a settled power-down

@@ -33,6 +33,8 @@ FIGURES = (
     ("alpha", "alpha", 1), ("alpha_p", "alpha_p", 1), ("alpha_n", "alpha_n", 1),
     ("gain_g", "gain_g", 1), ("gm_ratio", "gm_ratio", 1),
     ("opamp_gain_db", "opamp_gain_db", 1), ("opamp_offset_mv", "opamp_offset", 1e3),
+    ("opamp_offset_crossed_mv", "opamp_offset_crossed", 1e3),
+    ("offset_residual_lsb", "offset_residual", 1), ("opamp_swing_v", "opamp_swing", 1),
     ("comparator_offset_mv", "comparator_offset", 1e3),
     ("pair2_cancel_mv", "pair2_cancel", 1e3),
     ("k", "k", 1),
@@ -93,6 +95,8 @@ def main():
                 for order, run in ((1, record), (2, record2)) for ratio, band in WIDE_BANDS}
         offset = model.dc_mean(loop, OFFSET_INPUT, seed, *OFFSET_WINDOW) - OFFSET_INPUT
         offset2 = model.dc_mean(loop, OFFSET_INPUT, seed, *OFFSET_WINDOW, order=2) - OFFSET_INPUT
+        recovery = {order: model.burst_recovery(loop, result["vref"], seed, order)
+                    for order in model.ORDERS}
         step = model.lsb(result["vref"])
         noise = {(order, band): model.input_noise(loop, *band, order=order) * step * 1e6
                  for order in model.ORDERS for band in (LOW_BAND, SIGNAL_BAND)}
@@ -101,6 +105,8 @@ def main():
         return 1
     model.write_codes(record.codes, folder / "codes.txt")
     model.write_codes(record2.codes, folder / "codes2.txt")
+    model.write_codes(recovery[1][1].codes, folder / "burst_codes.txt")
+    model.write_codes(recovery[2][1].codes, folder / "burst_codes2.txt")
 
     print(f"sndr_db = {sndr:.3f}")
     print(f"sndr2_db = {sndr2:.3f}")
@@ -111,6 +117,8 @@ def main():
     print(f"offset2_lsb = {offset2:.4f}")
     print(f"loop_clears = {record.clears}")
     print(f"loop_clears2 = {record2.clears}")
+    print(f"recovery = {recovery[1][0]}")
+    print(f"recovery2 = {recovery[2][0]}")
     print(f"pair2_peak_mv = {peak_mv(record, result):.2f}")
     print(f"pair2_peak2_mv = {peak_mv(record2, result):.2f}")
     for order, prefix in ((1, "noise"), (2, "noise2")):

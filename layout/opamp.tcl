@@ -9,87 +9,106 @@
 # series, because the generator's snakes leave their end heads short of the
 # pSD and SalBlock enclosures.
 set units {
-    n6    sg13_lv_nmos  6     0.5       n5    sg13_lv_nmos  5     0.5
-    n4    sg13_lv_nmos  4     0.5       n15   sg13_lv_nmos  1.5   0.5
-    m4    sg13_lv_nmos  4     2         sw3   sg13_lv_nmos  0.3   0.13
-    sw5   sg13_lv_nmos  0.5   0.13      pl    sg13_lv_pmos  1.25  1
-    p5    sg13_lv_pmos  5     0.5       p25   sg13_lv_pmos  2.5   1
-    psw6  sg13_lv_pmos  0.6   0.13      psw5  sg13_lv_pmos  0.5   0.13
-    r86   rppd          0.5   21.5      r115  rppd          0.5   23
-    r19   rppd          0.5   19        r19w  rppd          1     19
-    cap   cap_cmim      26    26
+    n4     sg13_lv_nmos  4     0.5       n42    sg13_lv_nmos  4     2
+    m8     sg13_lv_nmos  8     4         n15    sg13_lv_nmos  1.5   0.5
+    sw3    sg13_lv_nmos  0.3   0.13      sw5    sg13_lv_nmos  0.5   0.13
+    sw10   sg13_lv_nmos  1     0.13      sw20   sg13_lv_nmos  2     0.13
+    pl     sg13_lv_pmos  1.25  1         p25    sg13_lv_pmos  2.5   2
+    p4     sg13_lv_pmos  4     0.5       psw5   sg13_lv_pmos  0.5   0.13
+    psw6   sg13_lv_pmos  0.6   0.13      psw10  sg13_lv_pmos  1     0.13
+    psw12  sg13_lv_pmos  1.2   0.13      psw20  sg13_lv_pmos  2     0.13
+    psw40  sg13_lv_pmos  4     0.13      r215   rppd          0.5   21.5
+    r23    rppd          0.5   23        r165w  rppd          1     16.5      r19    rppd          0.5   19
+    cap    cap_cmim      26    26        cap50  cap_cmim      50    50
 }
 
 #---- Devices -----------------------------------------------------------------
 # Name, unit and nets: a MOS's drain, gate and source, a MIM's top and bottom
-# plate, or a resistor's two ends with the first at its R2 head
+# plate, or a resistor's two ends with the first at its R2 head. XR3 is listed
+# from its g2n end, so that its segments mirror those of XR2.
 set devices {
-    XM1  m4    ibias ibias vss     XM2  m4    tail  ibias vss     XM3  m4    pc    ibias vss
-    XM4  p25   pb    pb    vdd     XM5  p25   vc    pb    vdd     XM6  n4    vc    vc    ls
-    XM7  n6    ap    inp   tail    XM8  n6    an    inn   tail    XM9  n5    o1p   vc    ap
-    XM10 n5    o1n   vc    an      XM11 pl    o1p   cm    vdd     XM12 pl    o1n   cm    vdd
-    XM13 pl    o1p   cr    vdd     XM14 pl    o1n   cr    vdd     XM15 p5    outp  o1p   vdd
-    XM16 p5    outn  o1n   vdd     XM17 m4    sp    ibias vss     XM18 m4    sn    ibias vss
-    XM19 n4    cm    outp  ct1     XM20 n4    cr    vcm   ct1     XM21 n4    cm    outn  ct2
-    XM22 n4    cr    vcm   ct2     XM23 m4    ct1   ibias vss     XM24 m4    ct2   ibias vss
-    XM25 pl    dcm   cm    vdd     XM26 pl    dcr   cr    vdd     XM27 psw6  pdb   pd    vdd
-    XM28 sw3   pdb   pd    vss     XM29 psw6  pdx   pdb   vdd     XM30 sw3   pdx   pdb   vss
-    XM31 sw5   ibias pdx   vss     XM32 sw5   vc    pdx   vss     XM33 psw5  pb    pdb   vdd
-    XM34 psw5  cm    pdb   vdd     XM35 psw5  cr    pdb   vdd     XM36 psw5  o1p   pdb   vdd
-    XM37 psw5  o1n   pdb   vdd     XM38 sw5   outp  pdx   vss     XM39 sw5   outn  pdx   vss
-    XM40 n5    outp  vb    sp      XM41 n5    outn  vb    sn      XM42 p25   vb    pb    vdd
-    XM43 n15   vb    vb    lb      XM44 sw5   vb    pdx   vss     XM45 n4    pb    vcm   pc
-    XR1  r86   ls    tail  -       XR2  r19w  o1p   zp    -       XR3  r19w  o1n   zn    -
-    XR4  r115  lb    vss   -       XR5  r19   dcm   cm    -       XR6  r19   dcr   cr    -
-    XC1  cap   outp  zp    -       XC2  cap   outn  zn    -
+    XM1  m8    ibias ibias      vss     XM2  m8    tail  ibias      vss     XM3  m8    pc    ibias      vss
+    XM4  p25   pb    pb         vdd     XM5  p25   vc    pb         vdd     XM6  n4    vc    vc         ls
+    XM7  n4    ap    gp         tail    XM8  n4    an    gn         tail    XM9  n4    o1p   vc         ap
+    XM10 n4    o1n   vc         an      XM11 pl    o1p   cm         vdd     XM12 pl    o1n   cm         vdd
+    XM13 p25   o1p   cms        vdd     XM14 p25   o1n   cms        vdd     XM15 p4    outp  g2p        vdd
+    XM16 p4    outn  g2n        vdd     XM17 m8    sp    ibias      vss     XM18 m8    sn    ibias      vss
+    XM19 n42   cm    outp       ct1     XM20 n42   cr    vcm        ct1b    XM21 n42   cm    outn       ct2
+    XM22 n42   cr    vcm        ct2b    XM23 m8    ct1   ibias      vss     XM24 m8    ct2   ibias      vss
+    XM25 p25   cm    cm         vdd     XM26 p25   cr    cr         vdd     XM27 psw6  pdb   pd         vdd
+    XM28 sw3   pdb   pd         vss     XM29 psw6  pdx   pdb        vdd     XM30 sw3   pdx   pdb        vss
+    XM31 sw5   ibias pdx        vss     XM32 sw5   vc    pdx        vss     XM33 psw5  pb    pdb        vdd
+    XM34 psw5  cm    pdb        vdd     XM35 psw5  cr    pdb        vdd     XM36 psw5  g2p   pdb        vdd
+    XM37 psw5  g2n   pdb        vdd     XM38 sw5   outp  pdx        vss     XM39 sw5   outn  pdx        vss
+    XM40 n4    outp  vb         sp      XM41 n4    outn  vb         sn      XM42 p25   vb    pb         vdd
+    XM43 n15   vb    vb         lb      XM44 sw5   vb    pdx        vss     XM45 n4    pb    vcm        pc
+    XM46 psw6  cpb   chop_phase vdd     XM47 sw3   cpb   chop_phase vss     XM48 psw12 sn1   chop_phase vdd
+    XM49 psw12 sa    cad        sn1     XM50 sw3   sa    chop_phase vss     XM51 sw3   sa    cad        vss
+    XM52 psw12 cn1   cpb        vdd     XM53 psw12 ca    sad        cn1     XM54 sw3   ca    cpb        vss
+    XM55 sw3   ca    sad        vss     XM56 psw10 sab   sa         vdd     XM57 sw5   sab   sa         vss
+    XM58 psw20 sad   sab        vdd     XM59 sw10  sad   sab        vss     XM60 psw10 cab   ca         vdd
+    XM61 sw5   cab   ca         vss     XM62 psw20 cad   cab        vdd     XM63 sw10  cad   cab        vss
+    XM64 sw20  inp   sad        gp      XM65 psw40 gp    sab        inp     XM66 sw20  inn   sad        gn
+    XM67 psw40 gn    sab        inn     XM68 sw20  inp   cad        gn      XM69 psw40 gn    cab        inp
+    XM70 sw20  inn   cad        gp      XM71 psw40 gp    cab        inn     XM72 sw20  o1p   sad        g2p
+    XM73 psw40 g2p   sab        o1p     XM74 sw20  o1n   sad        g2n     XM75 psw40 g2n   sab        o1n
+    XM76 sw20  o1p   cad        g2n     XM77 psw40 g2n   cab        o1p     XM78 sw20  o1n   cad        g2p
+    XM79 psw40 g2p   cab        o1n     XM80 psw5  cms   pdb        vdd     XM82 m8    ct1b  ibias      vss
+    XM83 m8    ct2b  ibias      vss     XR8  r19   ct1   ct1b       -       XR9  r19   ct2   ct2b       -
+    XR1  r215  ls    tail       -       XR2  r165w zp    g2p        -       XR3  r165w g2n   zn         -
+    XR4  r23   lb    vss        -       XR7  r23   cm    cms        -
+    XC1  cap   outp  zp         -       XC2  cap   outn  zn         -       XC3  cap50 cms   pb         -
 }
 
 #---- Rows --------------------------------------------------------------------
 # Name, kind and items from the bottom up, each row centred on the input
 # pair's axis. An nmos or pmos row gets a guard ring, a res or cap row none.
-# A+B*3 draws A B three times, and R*4 cuts resistor R into four
-# segments in series. A dummy takes the unit of the row's first device and
-# the row's supply. The PMOS bias row sits between the cascodes and the loads,
-# so that the first-stage outputs run short.
+# A+B*3 draws A B three times, and R*4 cuts resistor R into four segments in
+# series. A dummy takes the unit of its neighbour and the row's supply. The
+# choppers and the CMFB sense row sit between the loads and the output stage,
+# so that the high-impedance nets run short. The CMFB lowpass goes on top.
 set rows {
-    mirror_tail   nmos  {dummy XM23 XM1 XM1 XM23 XM2*13 XM24 XM1 XM1 XM24 XM3 dummy}
-    mirror_sink   nmos  {dummy XM17+XM18*7 XM18+XM17*7 dummy}
-    nmos_misc     nmos  {XM38 XM43 XM28 XM30 XM31 XM32 XM44 XM39}
-    resistors     res   {XR1*4 XR4*5 XR5 XR6}
-    sense         nmos  {XM6 dummy XM19 XM20 XM22 XM21 dummy XM45}
-    sink_cascode  nmos  {dummy XM40+XM41+XM41+XM40 XM41+XM40+XM40+XM41 dummy}
+    mirror_tail   nmos  {dummy XM2*4 XM1 XM2*4 XM3 XM3 XM2*4 XM1 XM2*4 dummy}
+    sink_low      nmos  {dummy XM23 XM17+XM18*8 XM17 XM24 dummy}
+    sink_high     nmos  {dummy XM83 XM18+XM17*8 XM18 XM82 dummy}
+    nmos_misc     nmos  {XM43 XM28 XM30 XM31 XM32 XM44 XM47 XM50 XM51 XM54 XM55 XM57 XM59 XM61 XM63}
+    pmos_misc     pmos  {XM27 XM29 XM33 XM34 XM5+XM4+XM42*4 XM35 XM80 XM46 XM48 XM49 XM52
+                         XM53 XM56 XM58 XM60 XM62}
     pair_low      nmos  {dummy XM7 XM8 XM8 XM7 dummy}
     pair_high     nmos  {dummy XM8 XM7 XM7 XM8 dummy}
-    cascode       nmos  {dummy XM9+XM10+XM10+XM9*2 XM10+XM9+XM9+XM10*2 dummy}
-    pmos_misc     pmos  {XM36 XM4 XM5 XM42 XM27 XM29 XM33 XM34 XM35 XM37}
-    loads         pmos  {dummy XM25+XM26*2 XM11+XM12+XM13+XM14*2 XM11+XM12*2
-                         XM12+XM11+XM14+XM13*3 XM26+XM25*2 dummy}
-    output        pmos  {dummy XM15+XM16+XM16+XM15*2 XM16+XM15+XM15+XM16*2 dummy}
-    compensation  cap   {XC1 XR2 XR3 XC2}
+    cascode       nmos  {dummy XM9+XM10+XM10+XM9 XM10+XM9+XM9+XM10 dummy}
+    loads         pmos  {dummy XM25+XM26*2 XM13+XM11+XM14+XM13+XM12+XM14*2 XM13 XM11
+                         XM12+XM14+XM13+XM11+XM14+XM13*2 XM12 XM14 XM25+XM26*2 dummy}
+    chopper_n     nmos  {XM72 XM78 XM64 XM70 XM68 XM66 XM76 XM74}
+    chopper_p     pmos  {XM36 XM73 XM79 XM65*2 XM71*2 XM69*2 XM67*2 XM77 XM75 XM37}
+    sense         nmos  {XM38 XM6 dummy XM19 XM20 XM22 XM21 dummy XM45 XM39}
+    sink_cascode  nmos  {dummy XM40+XM41+XM41+XM40+XM40+XM41 dummy}
+    output        pmos  {dummy XM15+XM16+XM16+XM15+XM15+XM16*2 dummy}
+    compensation  cap   {XC1 XR2*2 XR3*2 XC2}
+    passives      res   {XR1*4 XR4*5 XR8*3 XR9*3 XR7*25 XC3}
 }
 
 #---- Nets --------------------------------------------------------------------
 # Mirrored pairs, most sensitive first
-set pairs {{o1p o1n} {outp outn} {ap an} {sp sn} {inp inn} {zp zn} {ct1 ct2} {dcm dcr}}
+set pairs {{gp gn} {o1p o1n} {g2p g2n} {outp outn} {ap an} {sp sn} {inp inn} {zp zn} {ct1 ct2}}
 
 # Trunk x in nm, with tail (a virtual ground for differential signals) on the
-# axis, o1 over the pull-ups at the ends of the PMOS bias row and the outputs
-# just outside the Miller caps' top-plate taps
+# axis. The outputs stay near the axis, because tracks that run out to the
+# trunks on the right would otherwise cross outn alone.
 set fixed_trunks {
     tail  0
-    ap    -1000    an    1000
-    inp   -3000    inn   3000
-    sp    -5000    sn    5000
-    o1p   -10000   o1n   10000
-    outp  -31600   outn  31600
+    ap    -1000    an    1000     gp    -3000    gn    3000
+    sp    -5000    sn    5000     inp   -7000    inn   7000
+    g2p   -9000    g2n   9000     o1p   -11000   o1n   11000
+    outp  -2000    outn  2000
 }
 
 # Rows whose pairs put the n side nearest, so that the stubs even out
-set n_first {loads {{o1p o1n}} output {{outp outn}} pair_high {{ap an}}}
+set n_first {loads {{o1p o1n}} output {{outp outn}} pair_high {{ap an}} chopper_n {{o1p o1n}} chopper_p {{o1p o1n}}}
 
 # Ports in the schematic's order, and nets whose trunks keep three pitches apart
-set ports     {inp inn outp outn vcm ibias pd vdd vss}
-set sensitive {ap an o1p o1n outp outn inp inn tail cm cr}
+set ports     {inp inn outp outn vcm ibias pd chop_phase vdd vss}
+set sensitive {ap an gp gn o1p o1n g2p g2n outp outn inp inn tail cm cms cr}
 
 #==== Drawing =================================================================
 
@@ -150,16 +169,17 @@ proc via {cut lower upper x y} {
 }
 
 #---- Units -------------------------------------------------------------------
-# Generator parameters and terminals by device
+# Generator parameters and terminals by device. A MIM's limits are raised
+# from the generator's 30 um to the deck's 5625 um2 (MIM.g).
 set generators {
     rppd      {{nx 1 guard 0 bar 0} {R2 R1}}
-    cap_cmim  {{} {top bottom}}
+    cap_cmim  {{wmax 75 lmax 75} {top bottom}}
     mos       {{nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0} {D G S}}
 }
 
 # A pin is {terminal x y channel style}. A MIM's top plate leaves on the outer
-# side, 1.8 um clear of the 27.2 um bottom plate, and its bottom plate leaves
-# upwards from its edge on the inner side.
+# side, 1.8 um clear of the bottom plate, and its bottom plate leaves upwards
+# from its edge on the inner side.
 foreach {key device w l} $units {
     set kind [expr {[dict exists $generators $device] ? $device : "mos"}]
     lassign [dict get $generators $kind] extra unit_terminals($key)
@@ -174,8 +194,9 @@ foreach {key device w l} $units {
     set unit_box($key) [lmap value [box values] {nm $value}]
     set unit_pins($key) {}
     if {$kind eq "cap_cmim"} {
-        set unit_pins($key) [list {top 15400 11800 up captop} \
-            [list bottom -6000 [expr {[lindex $unit_box($key) 3] - 300}] up plate]]
+        lassign $unit_box($key) x1 y1 x2 y2
+        set unit_pins($key) [list [list top [expr {$x2 + 1800}] [expr {$y2 - 1800}] up captop] \
+            [list bottom -6000 [expr {$y2 - 300}] up plate]]
         continue
     }
     foreach terminal $unit_terminals($key) {
@@ -197,13 +218,14 @@ foreach {name key a b c} $devices {set netlist($name) [list $key $a $b $c]}
 proc place_row {kind tokens} {
     global netlist unit_box unit_pins unit_terminals unit_device
     set tie [expr {$kind eq "pmos" ? "vdd" : "vss"}]
-    set dummy [lindex $netlist([lindex [split [lsearch -inline -not $tokens dummy] +*] 0]) 0]
     set items {}
     foreach token $tokens {
         lassign [split $token *] body count
         set names [lrepeat [expr {$count eq "" ? 1 : $count}] {*}[split $body +]]
         if {$token eq "dummy"} {
-            lappend items [list $dummy $tie $tie $tie]
+            set near [lindex $items end 0]
+            if {$near eq ""} {set near [lindex $netlist([lindex [split [lindex $tokens 1] +*] 0]) 0]}
+            lappend items [list $near $tie $tie $tie]
             continue
         }
         lassign $netlist([lindex $names 0]) key net last
@@ -291,11 +313,25 @@ proc channel {pins direction swapped edge sign} {
         if {[lindex $a end] + 1000 > [lindex $b 0] && [lindex $b end] + 1000 > [lindex $a 0]} {
             continue
         }
-        set keep [lsearch -index 0 $slots $first]
-        set drop [lsearch -index 0 $slots $second]
+        set heads [lmap slot $slots {lindex $slot 0}]
+        set keep [lsearch -exact $heads $first]
+        set drop [lsearch -exact $heads $second]
         lset slots $keep [concat [lindex $slots $keep] [lindex $slots $drop]]
         set slots [lreplace $slots $drop $drop]
     }
+
+    # Links between the segments of a cut resistor share heights a micron apart
+    set links [lmap net [lsearch -all -inline -regexp $order {^x\w+_\d+$}] {
+        list [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)] $net}]
+    set slots [lsearch -all -inline -not -regexp $slots {^x\w+_\d+$}]
+    set lanes {}
+    foreach link [lsort -integer -index 0 $links] {
+        lassign $link low high net
+        set lane [lsearch -exact [lmap lane $lanes {expr {[lindex $lane 0] + 1000 < $low}}] 1]
+        if {$lane < 0} {set lane [llength $lanes]}
+        lset lanes $lane [list $high {*}[lrange [lindex $lanes $lane] 1 end] $net]
+    }
+    lappend slots {*}[lmap lane $lanes {lrange $lane 1 end}]
 
     set tracks {}
     set height [expr {$edge + $sign * $::channel_edge}]
@@ -377,10 +413,8 @@ foreach {name kind tokens} $rows {
         lassign $ring_box x1 y1 x2 y2
         guard $name $kind $x1 [incr y1 $origin] $x2 [incr y2 $origin]
         set grow [expr {($kind eq "pmos") * ($ring_band / 2 + $nwell_over)}]
-        if {$grow} {
-            rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] \
-                [expr {$y2 + $grow}]
-        }
+        if {$grow} {rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] \
+            [expr {$y2 + $grow}]}
     }
 
     # Stubs from each pin to its net's track

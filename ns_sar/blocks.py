@@ -189,6 +189,25 @@ wrdata pair2.dat y
 .endc
 """
 
+# Pair-2 inputs of the large-signal transfer as (start, stop, step), volts
+# outp - outn: 10 mV steps over the loop's normal range, then 100 mV steps
+# to beyond the op-amp's swing, where the pair is steered through.
+TRANSFER_SWEEPS = ((-60e-3, 60e-3, 10e-3), (-0.6, 0.6, 0.1))
+BALANCE_GAIN = 1e4
+
+TRANSFER = """
+.control
+set wr_singlescale
+set wr_vecnames
+SIGNATURE
+{sweeps}
+.endc
+"""
+
+TRANSFER_SWEEP = """dc vpair2 {start!r} {stop!r} {step!r}
+let y = v(xcmp.prep) - v(xcmp.pren)
+wrdata transfer_{index}.dat v(pair1) y"""
+
 RAMP = """
 .control
 set wr_singlescale
@@ -248,6 +267,8 @@ def comparator(session, vdd):
         raise BlockError(f"comparator trip {trip * 1e3:.2f} mV lies outside the pair-1 sweep")
     cancel = p.crossing(v2, y2, level)
 
+    levels, transfer = pair2_transfer(session, level, y1[-1] > y1[0])
+
     point = session.run("comparator_point", "comparator.sp", {"v1": 0.0, "v2": cancel}, POINT)
     gain1 = p.figure(point, "pair1_gain")
     gain2 = p.figure(point, "pair2_gain")
@@ -263,7 +284,32 @@ def comparator(session, vdd):
         "gm_ratio": gain2 / gain1,
         "comparator_noise": p.referred_noise(noise, gain1),
         "preamp_output_noise": noise,
+        "pair2_levels": levels,
+        "pair2_transfer": transfer,
     }
+
+
+def pair2_transfer(session, level, rising):
+    """Pair-1 voltage that each pair-2 input is worth at the trip level.
+
+    A loop of gain BALANCE_GAIN, signed by pair 1's own gain, moves pair 1
+    until the preamp output sits at the trip level, so that each DC point of
+    a pair-2 sweep is a balance. The two sweeps share the point at 0.
+    """
+    sweeps = "\n".join(TRANSFER_SWEEP.format(start=start, stop=stop, step=step, index=index)
+                       for index, (start, stop, step) in enumerate(TRANSFER_SWEEPS))
+    params = {"balance": BALANCE_GAIN if rising else -BALANCE_GAIN, "level": level}
+    session.run("comparator_transfer", "comparator.sp", params, TRANSFER.format(sweeps=sweeps))
+    points = {}
+    for index in range(len(TRANSFER_SWEEPS)):
+        table = session.table(f"transfer_{index}.dat")
+        for v2, v1, y in zip(column(table, "v-sweep"), column(table, "pair1"),
+                             column(table, "y")):
+            points[round(v2, 6)] = (v1, y)
+    levels = sorted(points)
+    transfer = p.balance_transfer(levels, [points[v2][0] for v2 in levels], level,
+                                  [points[v2][1] for v2 in levels])
+    return [float(v2) for v2 in levels], transfer
 
 
 def comparator_ramp(session, centre, span):
@@ -357,6 +403,18 @@ let loop_transfer = real(v(xint.sump) - v(xint.sumn))
 print loop_transfer
 alter @vloop[acmag] = 0
 
+* The offset with the choppers crossed, in the state of the first operating
+* point. Gmin stepping is skipped for this point alone: at slow_cold and in
+* some samples it failed after 20 s of CPU, and source stepping then found
+* the point in about 2 s.
+alter @vchop[dc] = {vdd}
+optran 1 0 1 100n 10u 0
+op
+optran 1 1 1 100n 10u 0
+let opamp_input_crossed = v(xint.sump) - v(xint.sumn)
+print opamp_input_crossed
+alter @vchop[dc] = 0
+
 * The transient starts from the DC levels, so they are set to its start. With
 * 1 TH or 1 kH in the DC feedback its time step collapses at an edge, so the
 * inductors drop to 1 H, whose 41 kHz resonance on the op-amp inputs leaves
@@ -413,6 +471,7 @@ def array(session, vref, vdd):
 
     gain = p.opamp_gain(p.figure(figures, "loop_transfer"))
     offset = p.opamp_offset(p.figure(figures, "opamp_input"), gain)
+    crossed = p.opamp_offset(p.figure(figures, "opamp_input_crossed"), gain)
     integrator = p.integrator_gain(p.figure(figures, "g_out_real"),
                                    p.figure(figures, "g_out_imag"), p.figure(figures, "g_in"))
     noise = p.figure(figures, "onoise_total")
@@ -438,6 +497,7 @@ def array(session, vref, vdd):
         "opamp_gain": gain,
         "opamp_gain_db": p.decibel(gain),
         "opamp_offset": offset,
+        "opamp_offset_crossed": crossed,
         "opamp_noise": p.referred_noise(noise, integrator),
         "opamp_flicker": flicker,
         "opamp_white_density": white,
@@ -499,6 +559,40 @@ def hold(session, opamp_gain):
     return found
 
 
+#---- Op-amp swing ----------------------------------------------------------------
+# Differential input of the op-amp that is driven to either limit
+SWING_DRIVE = 0.2
+
+SWING = """
+.control
+SIGNATURE
+alter @vdrive[dc] = {drive}
+op
+let swing_high = v(amp_outp) - v(amp_outn)
+let swing_high_input = v(amp_inp) - v(amp_inn)
+print swing_high swing_high_input
+alter @vdrive[dc] = {drive_down}
+op
+let swing_low = v(amp_outp) - v(amp_outn)
+let swing_low_input = v(amp_inp) - v(amp_inn)
+print swing_low swing_low_input
+.endc
+"""
+
+
+def swing(session):
+    """Largest differential output of the op-amp, the smaller of its two sides.
+
+    The op-amp of the hold deck is not the array deck's, so its mismatch is
+    its own; the swing moves by millivolts with it.
+    """
+    figures = session.run("swing", "hold.sp", {"swing": 1},
+                          SWING.format(drive=SWING_DRIVE, drive_down=-SWING_DRIVE))
+    return {"opamp_swing": p.opamp_swing(
+        p.figure(figures, "swing_high"), p.figure(figures, "swing_high_input"),
+        p.figure(figures, "swing_low"), p.figure(figures, "swing_low_input"))}
+
+
 #---- Parameters -------------------------------------------------------------------
 def block_parameters(header, netlist, folder):
     """Every model parameter of one corner and sample, from its own block runs."""
@@ -510,6 +604,7 @@ def block_parameters(header, netlist, folder):
         found = comparator(session, vdd)
         found.update(array(session, vref, vdd))
         found.update(hold(session, found["opamp_gain"]))
+        found.update(swing(session))
     except (p.ParameterError, WaveformError) as error:
         raise BlockError(str(error)) from None
 
@@ -531,6 +626,12 @@ def block_parameters(header, netlist, folder):
     result["dnl_lsb"] = p.worse(result["dnl_p_lsb"], result["dnl_n_lsb"])
     result.update(found)
     result["k"] = p.loop_gain(found["gm_ratio"], found["gain_g"], found["alpha"])
+    try:
+        result["offset_residual"] = p.offset_residual(found["opamp_offset"],
+                                                      found["opamp_offset_crossed"],
+                                                      found["alpha"], vref)
+    except p.ParameterError as error:
+        raise BlockError(str(error)) from None
     result["cpu_s"] = session.cpu
     result["run_cpu_s"] = session.runs
     return result
@@ -545,6 +646,13 @@ def write_parameters(result, path):
                                                         "outp - outn",
         "comparator_noise": "V rms at pair 1 (topn - topp)",
         "opamp_offset": "V at the op-amp input, sump - sumn",
+        "opamp_offset_crossed": "V as opamp_offset, chop_phase high",
+        "offset_residual": "LSB at the converter's input, |opamp_offset + "
+                           "opamp_offset_crossed| / 2 / alpha",
+        "opamp_swing": "V, the smaller of the largest outp - outn to either side",
+        "pair2_levels": "V, outp - outn at pair 2",
+        "pair2_transfer": "V at pair 1 (topn - topp) that each pair-2 level is worth at the "
+                          "trip level, zero at zero",
         "opamp_noise": "V rms referred to the differential input through G",
         "opamp_flicker": "V^2, the 1/f density times frequency, referred as opamp_noise",
         "opamp_white_density": "V^2/Hz, referred as opamp_noise",

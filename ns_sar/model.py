@@ -2,6 +2,7 @@
 # model.py                 Behavioural loop of the converter
 # -----------------------------------------------------------------------------
 
+import bisect
 import math
 import re
 from dataclasses import dataclass
@@ -27,14 +28,25 @@ SETTLE = 256              # conversions before the record starts
 MAIN_LOBE = 4             # bins each side of a tone in the Blackman-Harris window
 DC_BINS = 5
 
-#---- Integrator swing ------------------------------------------------------------
-VCM = 0.65
-SWING_MARGIN = 0.15       # each op-amp output stays this far inside its rails
+#---- Overload burst --------------------------------------------------------------
+BURST = 1.1               # V differential, above full scale
+BURST_LENGTH = 4
+RECOVERY_INPUT = 600.30   # code, off the half code
+RECOVERY_BEFORE = 64      # conversions at the input before the burst
+RECOVERY_AFTER = 256
+RECOVERY_STEADY = 128     # conversions after the burst before the steady mean is taken
+RECOVERY_RUN = 8
+RECOVERY_BAND = 1.0       # LSB about the steady mean
+# The second-order loop's steady codes at 600.30 span 599 to 602, about 30% of
+# them outside 1 LSB of the mean, so its run is judged within 2 LSB
+RECOVERY_BANDS = {1: RECOVERY_BAND, 2: 2.0}
 
 REQUIRED = ("vref", "vdd", "weights_p", "weights_n", "ctot_p", "ctot_n", "alpha", "gain_g",
-            "opamp_gain", "opamp_offset", "comparator_offset", "keep_above", "k",
-            "opamp_noise", "opamp_flicker", "comparator_noise", "g_a", "g_b", "c_a", "c_b")
+            "opamp_gain", "opamp_offset", "opamp_swing", "comparator_offset", "keep_above", "k",
+            "pair2_levels", "pair2_transfer", "opamp_noise", "opamp_flicker",
+            "comparator_noise", "g_a", "g_b", "c_a", "c_b")
 ORDERS = (1, 2)
+TRANSFER_POINTS = 3       # fewest points of the pair-2 table
 
 
 class ModelError(ValueError):
@@ -46,7 +58,7 @@ class Loop:
     """The loop in LSB at the converter's input; the held residue I is in LSB too."""
 
     weights: tuple                 # bit 0 first, mean of the P and N arrays
-    k: float                       # decision on U - DAC + k I, signed as wired
+    k: float                       # small-signal decision on U - DAC + k I, signed as wired
     pole: float                    # integrator leak per conversion
     opamp_offset: float            # charge left on the top plates each integration
     comparator_offset: float       # added to the decision input
@@ -60,6 +72,7 @@ class Loop:
     decays: tuple = (1.0, 1.0)     # c of held capacitors a and b
     transfer_ratio: float = 0.0    # offset of a transfer per g, over an integration's
     flicker: float = 0.0           # op-amp 1/f density times frequency, LSB^2
+    pair2: tuple = ()              # (I, pair-2 term) points in LSB, in place of k I
 
 
 #---- Parameters ------------------------------------------------------------------
@@ -81,6 +94,31 @@ def _weights(params, name):
     if any(weight <= 0 for weight in weights):
         raise ModelError(f"parameter {name} holds a weight that is not positive")
     return weights
+
+
+def _table(params, name):
+    values = params.get(name)
+    if not isinstance(values, (list, tuple)) or len(values) < TRANSFER_POINTS:
+        raise ModelError(f"parameter {name} must hold {TRANSFER_POINTS} or more values")
+    return [_number({name: value}, name) for value in values]
+
+
+def pair2_transfer(levels, worth, gain, alpha, step):
+    """The pair-2 term of a decision against I, both in LSB at the input.
+
+    levels are pair-2 inputs (outp - outn) and worth the pair-1 voltage that
+    each is worth, so I = level / (G step) and the term is worth / (alpha step),
+    as k I is G / alpha times gm2 / gm1 times I.
+    """
+    if len(levels) != len(worth):
+        raise ModelError(f"{len(levels)} pair-2 levels against {len(worth)} transfer values")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise ModelError("the pair-2 levels of the transfer do not rise")
+    if gain == 0 or alpha <= 0 or step <= 0:
+        raise ModelError("the transfer needs a G, alpha and LSB that refer it")
+    points = sorted((level / (gain * step), value / (alpha * step))
+                    for level, value in zip(levels, worth))
+    return tuple(point for point, _ in points), tuple(value for _, value in points)
 
 
 def overload_run(path=SEQUENCER):
@@ -138,8 +176,11 @@ def loop_from_parameters(params, temperature, run=None):
     ctot_p, ctot_n = _number(params, "ctot_p"), _number(params, "ctot_n")
     if not 0.5 < alpha <= 1:
         raise ModelError(f"alpha {alpha} is not a plausible charge-sharing ratio")
-    if vref <= 0 or vdd <= VCM + SWING_MARGIN:
+    if vref <= 0 or vdd <= 0:
         raise ModelError(f"vref {vref} V or vdd {vdd} V leaves the loop no range")
+    swing = _number(params, "opamp_swing")
+    if not 0 < swing <= 2 * vdd:
+        raise ModelError(f"op-amp swing {swing} V is not an output between the supplies")
     if opamp_gain <= 1 or gain == 0 or ctot_p <= 0 or ctot_n <= 0:
         raise ModelError("op-amp gain, G and the array capacitances must be positive")
     for name in ("opamp_noise", "opamp_flicker", "comparator_noise"):
@@ -159,7 +200,8 @@ def loop_from_parameters(params, temperature, run=None):
     weights_p, weights_n = _weights(params, "weights_p"), _weights(params, "weights_n")
     kt_c = thermal_noise(ctot_p, ctot_n, temperature) / step
     opamp_noise = _number(params, "opamp_noise") / step
-    swing = 2 * min(VCM - SWING_MARGIN, vdd - SWING_MARGIN - VCM)
+    pair2 = pair2_transfer(_table(params, "pair2_levels"), _table(params, "pair2_transfer"),
+                           gain, alpha, step)
 
     return Loop(
         weights=tuple((p + n) / 2 for p, n in zip(weights_p, weights_n)),
@@ -177,6 +219,7 @@ def loop_from_parameters(params, temperature, run=None):
         decays=decays,
         transfer_ratio=alpha / (gain * (1 - 1 / opamp_gain)),
         flicker=_number(params, "opamp_flicker") / step ** 2,
+        pair2=pair2,
     )
 
 
@@ -217,6 +260,23 @@ def flicker_noise(coefficient, count, rng, rate=RATE):
     return np.fft.irfft(spectrum, count)
 
 
+def pair2_term(loop, state):
+    """The decision's pair-2 term at integrator output state, both in LSB.
+
+    Beyond the table the term holds its end value, as a pair steered through does.
+    """
+    if not loop.pair2:
+        return loop.k * state
+    points, worth = loop.pair2
+    if state <= points[0]:
+        return worth[0]
+    if state >= points[-1]:
+        return worth[-1]
+    index = bisect.bisect_right(points, state)
+    share = (state - points[index - 1]) / (points[index] - points[index - 1])
+    return worth[index - 1] + share * (worth[index] - worth[index - 1])
+
+
 def clip(value, limit):
     return min(max(value, -limit), limit)
 
@@ -225,7 +285,8 @@ def convert(loop, inputs, seed, order=1):
     """Codes of a sequence of inputs (LSB, ideal mean code equal to the input).
 
     Each conversion samples the input, searches with the comparator deciding on
-    U - DAC + k F, and integrates the residue U - DAC less the op-amp offset,
+    U - DAC + k F (the tabulated pair-2 term in place of k F where the loop
+    has one), and integrates the residue U - DAC less the op-amp offset,
     S = F + residue. In first order F is the last S. In second order the held
     capacitor of the turn (a in the first conversion, then b, a, ...) first
     gives F = S + g (S - c S'), S' being the S that it copied two conversions
@@ -259,7 +320,7 @@ def convert(loop, inputs, seed, order=1):
     end_run = 0
     clears = 0
     for n in range(count):
-        feedback = loop.k * state + loop.comparator_offset
+        feedback = pair2_term(loop, state) + loop.comparator_offset
         decided[n] = state
 
         # search
@@ -397,6 +458,50 @@ def dc_mean(loop, value, seed, first=3, last=10, order=1):
     """Mean code of conversions first..last after a reset, counted from 1."""
     record = convert(loop, np.full(last, float(value)), seed, order)
     return float(record.codes[first - 1:last].mean())
+
+
+#---- Overload recovery -----------------------------------------------------------
+def burst_inputs(vref, before=RECOVERY_BEFORE, after=RECOVERY_AFTER, level=RECOVERY_INPUT):
+    """Inputs in LSB: level, BURST_LENGTH conversions at BURST, then level again."""
+    if vref <= 0 or before < 1 or after < 1:
+        raise ModelError("a burst needs a positive vref and conversions on either side")
+    high = CODES / 2 + BURST / lsb(vref)
+    return np.concatenate([np.full(before, float(level)), np.full(BURST_LENGTH, high),
+                           np.full(after, float(level))])
+
+
+def recovery(codes, steady, run=RECOVERY_RUN, band=RECOVERY_BAND):
+    """Conversions before the first run of codes in a row that lie within band of steady.
+
+    codes start with the first conversion after the burst. A record that
+    never holds such a run gives its own length, which no limit below it meets.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < run or not np.all(np.isfinite(codes)):
+        raise ModelError(f"a recovery needs one finite sequence of {run} or more codes")
+    if not math.isfinite(steady):
+        raise ModelError(f"steady mean {steady} is not a number")
+    inside = np.abs(codes - steady) <= band
+    for start in range(len(codes) - run + 1):
+        if inside[start:start + run].all():
+            return start
+    return len(codes)
+
+
+def burst_recovery(loop, vref, seed, order=1):
+    """Recovery from the over-range burst, and the run's record.
+
+    The steady mean is that of the conversions from RECOVERY_STEADY after the
+    burst on. A loop whose steady mean lies more than RECOVERY_BAND from its
+    mean before the burst did not come back, and gets the whole record.
+    """
+    record = convert(loop, burst_inputs(vref), seed, order)
+    after = record.codes[RECOVERY_BEFORE + BURST_LENGTH:]
+    steady = float(after[RECOVERY_STEADY:].mean())
+    before = float(record.codes[RECOVERY_BEFORE // 2:RECOVERY_BEFORE].mean())
+    if abs(steady - before) > RECOVERY_BAND:
+        return len(after), record
+    return recovery(after, steady, band=RECOVERY_BANDS[order]), record
 
 
 def write_codes(codes, path):

@@ -211,6 +211,46 @@ def decibel(gain):
     return 20 * math.log10(gain)
 
 
+def offset_residual(offset, crossed, alpha, vref):
+    """Offset that chopping leaves, |(Vos0 + Vos1) / 2| at the converter's input in LSB.
+
+    offset and crossed are the op-amp offsets read with chop_phase low and
+    high; a working chopper flips the sign of the second.
+    """
+    for name, value in (("offset", offset), ("crossed offset", crossed), ("alpha", alpha),
+                        ("vref", vref)):
+        if not math.isfinite(value):
+            raise ParameterError(f"{name} = {value}")
+    if alpha <= 0 or vref <= 0:
+        raise ParameterError("alpha and vref must be positive")
+    return abs(offset + crossed) / 2 / (alpha * 2 * vref / UNITS)
+
+
+# An op-amp driven into its swing is left with this much input or more
+SWING_INPUT = 0.1
+
+
+def opamp_swing(high, high_input, low, low_input):
+    """Smaller of the largest differential outputs to either side, in V.
+
+    high and low are outp - outn with the op-amp driven up and down, and
+    high_input and low_input its input difference at each; a small input
+    means that the drive never took the output to its limit.
+    """
+    for name, value in (("high", high), ("high_input", high_input), ("low", low),
+                        ("low_input", low_input)):
+        if not math.isfinite(value):
+            raise ParameterError(f"swing {name} = {value}")
+    if not high > 0 > low:
+        raise ParameterError(f"the op-amp driven up gave {high:.4g} V and driven down "
+                             f"{low:.4g} V: not one output to each side")
+    for side, value in (("up", high_input), ("down", low_input)):
+        if abs(value) < SWING_INPUT:
+            raise ParameterError(f"driven {side}, the op-amp's input was left at "
+                                 f"{value * 1e3:.3g} mV, so its output never reached its limit")
+    return min(high, -low)
+
+
 #---- Comparator ----------------------------------------------------------------
 def decisions(time, inputs, outputs, edges, settle, threshold):
     """Input at each clock edge and the decision read settle seconds later."""
@@ -259,6 +299,34 @@ def crossing(xs, ys, level):
     if len(found) != 1:
         raise ParameterError(f"{len(found)} crossings of {level:.4g} in the sweep, expected one")
     return found[0]
+
+
+def balance_transfer(pair2, pair1, level, outputs, tolerance=1e-3):
+    """Pair-1 voltage that each pair-2 input is worth, from balanced DC points.
+
+    pair1 holds the pair-1 voltages that put the preamp output (outputs) at
+    the trip level for each pair-2 input in pair2, which must include 0 and
+    rise. The transfer is b(0) - b(v2): zero at zero and, near it, gm2 / gm1
+    times the pair-2 input. A point whose output missed the level by more
+    than tolerance was not balanced.
+    """
+    if not len(pair2) == len(pair1) == len(outputs) or len(pair2) < 3:
+        raise ParameterError("a pair-2 transfer needs three or more points in equal columns")
+    values = [float(value) for value in list(pair2) + list(pair1) + list(outputs)]
+    if not all(math.isfinite(value) for value in values + [level]):
+        raise ParameterError("the pair-2 transfer holds a value that is not finite")
+    if any(later <= earlier for earlier, later in zip(pair2, pair2[1:])):
+        raise ParameterError("the pair-2 inputs of the transfer do not rise")
+    for v2, output in zip(pair2, outputs):
+        if abs(output - level) > tolerance:
+            raise ParameterError(f"at {v2 * 1e3:.4g} mV on pair 2 the preamp output stays "
+                                 f"{(output - level) * 1e3:.3g} mV from the trip level: pair 1 "
+                                 "could not balance it")
+    zeros = [index for index, value in enumerate(pair2) if abs(value) < 1e-9]
+    if len(zeros) != 1:
+        raise ParameterError("the pair-2 transfer must hold the input 0 exactly once")
+    centre = pair1[zeros[0]]
+    return [float(centre - value) for value in pair1]
 
 
 def loop_gain(gm_ratio, gain, alpha):

@@ -2,6 +2,7 @@
 # test_model.py            Behavioural loop and its spectrum
 #-------------------------------------------------------------------------------
 
+import dataclasses
 import math
 
 import numpy as np
@@ -10,6 +11,10 @@ import pytest
 from ns_sar import model
 
 AMPLITUDE = model.CODES / 2 * 10 ** (model.AMPLITUDE_DBFS / 20)
+
+# A linear pair 2 whose gm2 / gm1 gives k = 0.9 at alpha = 0.95 and G = 4
+LEVELS = (-0.6, -0.1, -0.06, 0.0, 0.06, 0.1, 0.6)
+RATIO = 0.9 * 0.95 / 4.0
 
 
 def parameters(**changes):
@@ -22,7 +27,8 @@ def parameters(**changes):
         "alpha": 0.95, "gain_g": 4.0, "opamp_gain": 10 ** (75 / 20),
         "opamp_offset": 0.0, "comparator_offset": 0.0, "keep_above": True, "k": 0.9,
         "opamp_noise": 0.0, "opamp_flicker": 0.0, "comparator_noise": 0.0,
-        "g_a": 1.0, "g_b": 1.0, "c_a": 1.0, "c_b": 1.0,
+        "g_a": 1.0, "g_b": 1.0, "c_a": 1.0, "c_b": 1.0, "opamp_swing": 1.1,
+        "pair2_levels": list(LEVELS), "pair2_transfer": [RATIO * level for level in LEVELS],
     }
     values.update(changes)
     return values
@@ -358,3 +364,145 @@ def test_codes_round_trip(tmp_path):
     path.write_text("0\nx\n")
     with pytest.raises(model.ModelError):
         model.read_codes(path)
+
+
+#---- Pair 2 at large signals ---------------------------------------------------
+def test_pair2_transfer_is_referred_through_g_and_alpha():
+    step = model.lsb(1.0)
+    points, worth = model.pair2_transfer([-0.6, 0.0, 0.06, 0.6], [-0.05, 0.0, 0.0128, 0.05],
+                                         4.0, 0.95, step)
+    # 60 mV at pair 2 is I = 7.68 LSB; 12.8 mV at pair 1 is 6.90 LSB at the input
+    assert points == pytest.approx((-76.8, 0.0, 7.68, 76.8))
+    assert worth == pytest.approx((-26.947, 0.0, 6.8985, 26.947), abs=1e-3)
+    # A G of the other sign turns the table round, each point keeping its value
+    points, worth = model.pair2_transfer([-0.6, 0.0, 0.6], [-0.05, 0.0, 0.05], -4.0, 0.95, step)
+    assert points == pytest.approx((-76.8, 0.0, 76.8))
+    assert worth[0] == pytest.approx(26.947, abs=1e-3)
+
+
+@pytest.mark.parametrize("levels, worth", [
+    ([0.0, -0.1, 0.1], [0.0, 0.0, 0.0]), ([-0.1, 0.0, 0.1], [0.0, 0.0])])
+def test_garbled_pair2_transfer_fails(levels, worth):
+    with pytest.raises(model.ModelError):
+        model.pair2_transfer(levels, worth, 4.0, 0.95, model.lsb(1.0))
+
+
+def test_pair2_term_interpolates_and_holds_its_ends():
+    loop = model.ideal_loop(0.9, pair2=((-10.0, 0.0, 10.0), (-4.0, 0.0, 8.0)))
+    assert model.pair2_term(loop, 5.0) == pytest.approx(4.0)
+    assert model.pair2_term(loop, -5.0) == pytest.approx(-2.0)
+    assert model.pair2_term(loop, 25.0) == pytest.approx(8.0)
+    assert model.pair2_term(loop, -25.0) == pytest.approx(-4.0)
+    assert model.pair2_term(model.ideal_loop(0.9), 5.0) == pytest.approx(4.5)
+
+
+def test_linear_table_gives_the_loop_of_k():
+    loop = model.loop_from_parameters(parameters(), 27, run=16)
+    assert model.pair2_term(loop, 10.0) == pytest.approx(9.0)
+    assert model.pair2_term(loop, -10.0) == pytest.approx(-9.0)
+    linear = dataclasses.replace(loop, pair2=())
+    for order in model.ORDERS:
+        assert model.tone_sndr(loop, 1, order=order)[0] == pytest.approx(
+            model.tone_sndr(linear, 1, order=order)[0], abs=0.05)
+
+
+def saturating(limit_lsb, alpha=0.95, gain=4.0, k=0.9):
+    """Parameters of a pair 2 of slope k that saturates at limit_lsb at the input."""
+    step = model.lsb(1.0)
+    ratio = k * alpha / gain
+    limit = limit_lsb * alpha * step
+    levels = [-0.6, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2, 0.6]
+    return parameters(pair2_levels=levels,
+                      pair2_transfer=[limit * math.tanh(ratio * level / limit)
+                                      for level in levels])
+
+
+def test_saturated_pair2_unwinds_the_integrator_slowly():
+    # From the 1.1 V swing (140.8 LSB of I) a pair 2 held to 5 LSB takes
+    # about 28 conversions to unwind; a linear one about 2
+    slow = model.loop_from_parameters(saturating(5.0), 27, run=32)
+    assert slow.swing == pytest.approx(1.1 / (4.0 * model.lsb(1.0)))
+    assert model.pair2_term(slow, 1000.0) == pytest.approx(5.0, rel=1e-3)
+    assert model.pair2_term(slow, -1000.0) == pytest.approx(-5.0, rel=1e-3)
+    found, record = model.burst_recovery(slow, 1.0, seed=1)
+    assert 24 <= found <= 33
+    assert record.clears == 0
+    fast = model.loop_from_parameters(parameters(), 27, run=32)
+    assert model.burst_recovery(fast, 1.0, seed=1)[0] <= 3
+    # Held to 10 LSB, it unwinds about twice as fast
+    assert model.burst_recovery(model.loop_from_parameters(saturating(10.0), 27, run=32),
+                                1.0, seed=1)[0] <= 18
+
+
+@pytest.mark.parametrize("change", [
+    {"opamp_swing": None}, {"opamp_swing": 0.0}, {"opamp_swing": -1.1}, {"opamp_swing": 2.5},
+    {"opamp_swing": "1.1"}, {"opamp_swing": float("nan")},
+    {"pair2_levels": None}, {"pair2_transfer": None}, {"pair2_levels": 0.6},
+    {"pair2_levels": [-0.6, 0.6]}, {"pair2_transfer": [0.0] * 6},
+    {"pair2_levels": list(LEVELS[::-1])},
+    {"pair2_transfer": [0.0, 0.0, float("nan"), 0.0, 0.0, 0.0, 0.0]},
+])
+def test_garbled_swing_or_transfer_fails(change):
+    values = parameters()
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(model.ModelError):
+        model.loop_from_parameters(values, 27, run=16)
+
+
+#---- Overload recovery ---------------------------------------------------------
+def test_burst_inputs():
+    inputs = model.burst_inputs(1.0)
+    assert len(inputs) == model.RECOVERY_BEFORE + model.BURST_LENGTH + model.RECOVERY_AFTER
+    burst = slice(model.RECOVERY_BEFORE, model.RECOVERY_BEFORE + model.BURST_LENGTH)
+    assert inputs[burst] == pytest.approx([1075.2] * 4)
+    assert inputs[model.RECOVERY_BEFORE - 1] == pytest.approx(600.3)
+    assert inputs[model.RECOVERY_BEFORE + model.BURST_LENGTH] == pytest.approx(600.3)
+    with pytest.raises(model.ModelError):
+        model.burst_inputs(0.0)
+
+
+def test_recovery_counts_conversions_before_eight_in_band():
+    settled = [601, 600, 601, 600, 600, 601, 600, 601, 600, 600]
+    assert model.recovery([650, 620, 605, 602] + settled, 600.3) == 4
+    # A code 1.3 LSB away breaks a run of seven, so the count starts after it
+    codes = [640, 601, 600, 601, 600, 601, 600, 601, 599] + settled
+    assert model.recovery(codes, 600.3) == 9
+    assert model.recovery(settled, 600.3) == 0
+    # The band is about the steady mean, not the code
+    assert model.recovery([602] * 10, 600.3) == 10
+    assert model.recovery([602] * 10, 601.5) == 0
+
+
+@pytest.mark.parametrize("codes, steady", [
+    ([600] * 7, 600.3), ([600.0, float("nan")] * 8, 600.3), (np.zeros((2, 8)), 0.0),
+    ([600] * 10, float("nan"))])
+def test_garbled_recovery_fails(codes, steady):
+    with pytest.raises(model.ModelError):
+        model.recovery(codes, steady)
+
+
+def test_loop_that_settles_elsewhere_gets_the_whole_record(monkeypatch):
+    before = model.RECOVERY_BEFORE + model.BURST_LENGTH
+    codes = np.array([600, 601] * (before // 2) + [610] * model.RECOVERY_AFTER)
+    record = model.Record(codes, np.zeros(len(codes)), np.zeros(len(codes)), 0)
+    monkeypatch.setattr(model, "convert", lambda *arguments: record)
+    found, _ = model.burst_recovery(model.ideal_loop(0.9), 1.0, seed=1)
+    assert found == model.RECOVERY_AFTER
+    # Back within the band of its mean before the burst, it counts as usual
+    codes[before:before + 5] = 700
+    codes[before + 5:] = 601
+    assert model.burst_recovery(model.ideal_loop(0.9), 1.0, seed=1)[0] == 5
+
+
+@pytest.mark.parametrize("order, most", [(1, 3), (2, 10)])
+def test_noise_free_linear_loop_recovers_at_once(order, most):
+    # In second order a steady code 1.3 LSB from the mean (599 at 600.3)
+    # occurs every few conversions and can break the first runs
+    loop = model.ideal_loop(0.9, swing=140.8)
+    found, record = model.burst_recovery(loop, 1.0, seed=1, order=order)
+    assert record.codes[model.RECOVERY_BEFORE] == model.CODES - 1
+    assert found <= most

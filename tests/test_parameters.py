@@ -190,6 +190,41 @@ def test_opamp_offset_from_the_feedback_point():
         p.opamp_offset(1e-3, -5)
 
 
+def test_offset_residual_is_half_the_sum_in_lsb():
+    # 1 mV and -0.8 mV leave 0.1 mV, 0.0539 LSB at alpha 0.95
+    step = 2 * 1.0 / 1024
+    assert p.offset_residual(1e-3, -0.8e-3, 0.95, 1.0) == pytest.approx(0.1e-3 / (0.95 * step))
+    assert p.offset_residual(1e-3, -0.8e-3, 0.95, 1.0) == pytest.approx(0.05390, abs=1e-5)
+    # Either order, and a negative sum as its magnitude
+    assert p.offset_residual(-0.8e-3, 1e-3, 0.95, 1.0) == pytest.approx(0.05390, abs=1e-5)
+    assert p.offset_residual(-1e-3, 0.8e-3, 0.95, 1.0) == pytest.approx(0.05390, abs=1e-5)
+    # A chopper that does not flip the sign leaves the whole offset
+    assert p.offset_residual(1e-3, 0.8e-3, 0.95, 1.0) == pytest.approx(0.9e-3 / (0.95 * step))
+    assert p.offset_residual(0.5e-3, -0.5e-3, 0.95, 1.0) == 0
+
+
+@pytest.mark.parametrize("offset, crossed, alpha, vref", [
+    (float("nan"), 0.0, 0.95, 1.0), (0.0, float("inf"), 0.95, 1.0), (1e-3, 0.0, 0.0, 1.0),
+    (1e-3, 0.0, 0.95, -1.0)])
+def test_garbled_offset_residual_fails(offset, crossed, alpha, vref):
+    with pytest.raises(p.ParameterError):
+        p.offset_residual(offset, crossed, alpha, vref)
+
+
+def test_opamp_swing_is_the_smaller_side():
+    assert p.opamp_swing(1.19, 0.2, -1.15, -0.2) == pytest.approx(1.15)
+    assert p.opamp_swing(1.15, 0.2, -1.19, -0.2) == pytest.approx(1.15)
+
+
+@pytest.mark.parametrize("high, high_input, low, low_input", [
+    (1.19, 0.2, 1.15, -0.2), (-1.19, 0.2, -1.15, -0.2),
+    (1.19, 0.02, -1.15, -0.2), (1.19, 0.2, -1.15, 0.05),
+    (float("nan"), 0.2, -1.15, -0.2)])
+def test_swing_not_driven_to_both_sides_fails(high, high_input, low, low_input):
+    with pytest.raises(p.ParameterError):
+        p.opamp_swing(high, high_input, low, low_input)
+
+
 #---- Comparator ------------------------------------------------------------------
 def ramp(start, stop, count, trip, keep_above=True):
     values = [start + (stop - start) * index / (count - 1) for index in range(count)]
@@ -232,6 +267,88 @@ def test_crossing_needs_exactly_one():
         p.crossing([0, 1, 2], [1, 2, 3], 0)
     with pytest.raises(p.ParameterError):
         p.crossing([0, 1, 2, 3], [-1, 1, -1, 1], 0)
+
+
+#---- Pair 2 at large signals ----------------------------------------------------
+LEVELS = [-0.6, -0.1, -0.06, 0.0, 0.06, 0.1, 0.6]
+
+
+def test_balance_transfer_is_the_pair1_worth_of_pair2():
+    # gm2 / gm1 = 0.2 and a trip point at 0.4 mV: pair 1 balances 0.4 mV - 0.2 v2
+    level = 0.5e-3
+    transfer = p.balance_transfer(LEVELS, [0.4e-3 - 0.2 * v2 for v2 in LEVELS], level,
+                                  [level] * len(LEVELS))
+    assert transfer == pytest.approx([0.2 * v2 for v2 in LEVELS], abs=1e-12)
+    assert transfer[-1] == pytest.approx(0.12)
+    # Pair 2 wired the other way round gives the opposite sign
+    swapped = p.balance_transfer(LEVELS, [0.4e-3 + 0.2 * v2 for v2 in LEVELS], level,
+                                 [level] * len(LEVELS))
+    assert swapped[-1] == pytest.approx(-0.12)
+
+
+def test_balance_transfer_keeps_a_saturating_pair():
+    pair1 = [0.4e-3 - 0.05 * math.tanh(v2 / 0.2) for v2 in LEVELS]
+    transfer = p.balance_transfer(LEVELS, pair1, 0.0, [0.0] * len(LEVELS))
+    assert transfer[-1] == pytest.approx(0.05 * math.tanh(3.0))
+    assert transfer[0] == pytest.approx(-0.05 * math.tanh(3.0))
+
+
+@pytest.mark.parametrize("levels, pair1, outputs", [
+    (LEVELS[:2], [0.0, 0.0], [0.0, 0.0]),
+    (LEVELS, [0.0] * 6, [0.0] * 7),
+    (LEVELS[::-1], [0.0] * 7, [0.0] * 7),
+    ([-0.6, -0.1, 0.1, 0.6], [0.0] * 4, [0.0] * 4),
+    (LEVELS, [0.0, 0.0, float("nan"), 0.0, 0.0, 0.0, 0.0], [0.0] * 7),
+    (LEVELS, [0.0] * 7, [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2e-3]),
+])
+def test_garbled_balance_transfer_fails(levels, pair1, outputs):
+    with pytest.raises(p.ParameterError):
+        p.balance_transfer(levels, pair1, 0.0, outputs)
+
+
+class BalanceSession:
+    """Stands for blocks.Session: writes each sweep of a known preamp."""
+
+    def __init__(self, folder, ratio, trip):
+        self.folder, self.ratio, self.trip = folder, ratio, trip
+        self.calls = []
+
+    def run(self, name, deck, params, control, prints=()):
+        self.calls.append((name, deck, params, control))
+        sweeps = re.findall(r"^dc vpair2 (\S+) (\S+) (\S+)$", control, re.MULTILINE)
+        for index, (start, stop, step) in enumerate(sweeps):
+            count = round((float(stop) - float(start)) / float(step)) + 1
+            rows = [" v-sweep v(pair1) y"]
+            for point in range(count):
+                v2 = float(start) + point * float(step)
+                rows.append(f" {v2:.10e} {self.trip - self.ratio * v2:.10e} "
+                            f"{params['level']:.10e}")
+            (self.folder / f"transfer_{index}.dat").write_text("\n".join(rows) + "\n")
+        return {}
+
+    table = blocks.Session.table
+
+
+@pytest.mark.parametrize("rising, gain", [(True, blocks.BALANCE_GAIN),
+                                          (False, -blocks.BALANCE_GAIN)])
+def test_pair2_sweeps_merge_into_one_transfer(tmp_path, rising, gain):
+    session = BalanceSession(tmp_path, 0.2, 0.4e-3)
+    levels, transfer = blocks.pair2_transfer(session, 0.5e-3, rising)
+    name, deck, params, control = session.calls[0]
+    assert deck == "comparator.sp"
+    assert params == {"balance": gain, "level": 0.5e-3}
+    # 13 points at 10 mV and 13 at 100 mV share the one at 0
+    assert len(levels) == 25 and levels.count(0.0) == 1
+    assert levels[0] == pytest.approx(-0.6) and levels[-1] == pytest.approx(0.6)
+    assert 0.06 in levels and 0.1 in levels
+    assert transfer == pytest.approx([0.2 * v2 for v2 in levels], abs=1e-12)
+
+
+def test_missing_pair2_sweep_fails(tmp_path):
+    session = BalanceSession(tmp_path, 0.2, 0.4e-3)
+    session.run = lambda *arguments, **keywords: {}
+    with pytest.raises(blocks.BlockError):
+        blocks.pair2_transfer(session, 0.5e-3, True)
 
 
 def test_loop_gain_keeps_sign_and_scale():
@@ -461,6 +578,10 @@ def test_fixtures_wire_the_blocks_as_the_converter_does(tmp_path):
     expected = instances(converter)
     fixtures = {**instances(ROOT / "benches" / "model" / "blocks.spice"),
                 **instances(ROOT / "benches" / "model" / "array.sp")}
+    # The array deck drives chop_phase for its crossed offset, where the
+    # converter may tie it low
+    fixtures["xint"] = ["0" if node == "chop_phase" and expected["xint"][index] == "0" else node
+                        for index, node in enumerate(fixtures["xint"])]
     for name in ("xcmp", "xint", "xdac", "xbias"):
         assert fixtures[name] == expected[name], name
 

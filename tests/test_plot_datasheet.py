@@ -30,7 +30,8 @@ def run_params(seed=3):
             "opamp_gain": 1e4, "opamp_offset": -0.9e-3, "comparator_offset": 0.4e-3,
             "keep_above": True, "k": 0.9, "opamp_noise": 67e-6, "opamp_flicker": 9.6e-11,
             "comparator_noise": 500e-6, "g_a": 0.9997, "g_b": 0.9994, "c_a": 1.0008,
-            "c_b": 1.0011}
+            "c_b": 1.0011, "opamp_swing": 1.19, "pair2_levels": [-0.6, 0.0, 0.6],
+            "pair2_transfer": [-0.12825, 0.0, 0.12825]}
 
 
 def model_log(first, second=None):

@@ -31,13 +31,15 @@ rinn      vinn_src  vinn  100
 * them between these. In the transient the array holds code 512, the top
 * plates are reset until 40 ns, and bit 5 is set at t_first and cleared one
 * slot later, a step that leaves the top plates near vcm. The held
-* capacitors stay idle, as in first order.
+* capacitors stay idle, as in first order. chop_phase is low except for one
+* operating point that reads the op-amp's offset in the crossed phase.
 .param t_first=100n slot=150n
 vtrack    track_src      0  dc 0
 vtop      top_src        0  dc {vdd}  pwl(0 {vdd} 40n {vdd} 41n 0)
 vinteg    integrate_src  0  dc 0
 vreset    reset_src      0  dc 0
 vrequest  request_src    0  dc {vdd}  pwl(0 {vdd} 40n {vdd} 41n 0)
+vchop     chop_src       0  dc 0
 vhigh     high           0  {vdd}
 vstep     step_src       0  dc 0  pwl(0 0 {t_first} 0 {t_first+1n} {vdd}
 +         {t_first+slot} {vdd} {t_first+slot+1n} 0)
@@ -48,6 +50,7 @@ rirst     reset_src      int_reset  2k
 rrequest  request_src    reset      2k
 rpd       0         pd       2k
 rclk      0         cmp_clk  2k
+rchop     chop_src  chop_phase  2k
 rcopya    0         copy_a      2k
 rcopyb    0         copy_b      2k
 rtrana    0         transfer_a  2k
@@ -69,7 +72,7 @@ rd0       0         d0  2k
 * Wired exactly as in ns_sar_analog: topn is the positive input of the
 * integrator, and the P array holds the code
 xint   topn  topp  outp  outn  integrate  int_reset  copy_a  copy_b  transfer_a
-+      transfer_b  vcm  ibias_opamp  pd  vdd  0  integrator
++      transfer_b  vcm  ibias_opamp  pd  chop_phase  vdd  0  integrator
 xdac   d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  track  top_reset  vinp  vinn  vref  vcm
 +      topp  topn  vdd  0  cdac
 

@@ -28,7 +28,8 @@ rreset    0  reset  2k
 * the run serves the offset search; v1 is the level elsewhere. Each top plate
 * stands as 14.3 pF behind 1 kOhm. The bench resistors are kept out of .noise.
 .param v1=0 v1_start=0 v1_stop=0 t_ramp=1u
-vpair1    pair1  0  dc {v1} ac 1 pwl(0 {v1_start} {t_clock} {v1_start} {t_clock+t_ramp} {v1_stop})
+vpair1    pair1_set  0  dc {v1} ac 1 pwl(0 {v1_start} {t_clock} {v1_start} {t_clock+t_ramp}
++         {v1_stop})
 etopn     topn_src  vcm  pair1  0   0.5
 etopp     topp_src  vcm  pair1  0  -0.5
 rtopn     topn_src  topn  1k  noisy=0
@@ -44,3 +45,14 @@ eoutp     outp_src  vcm  pair2  0   0.5
 eoutn     outn_src  vcm  pair2  0  -0.5
 routp     outp_src  outp  100  noisy=0
 routn     outn_src  outn  100  noisy=0
+
+*---- Balance ------------------------------------------------------------------
+* With balance set, pair 1 follows the preamp output through a loop of that
+* gain, which holds the output at the trip level (level), so that each point
+* of a DC sweep of pair 2 reads the pair-1 voltage that balances it. The sign
+* of balance is that of pair 1's gain. At 0 the loop is open and vpair1 alone
+* sets pair 1. The loop's output is bounded to +-reach by a tanh, because
+* with a plain gain the solver found a false balance with pair 1 at 24 V.
+.param balance=0 level=0 reach=0.25
+vlevel    target  xcmp.pren  {level}
+bbalance  pair1  pair1_set  v = reach * tanh(balance * (v(target) - v(xcmp.prep)) / reach)

@@ -66,3 +66,17 @@ xhap  sum_ap  outp  copy_a  transfer_a  int_reset  bench  vdd  0  integrator_hel
 xhan  sum_an  outn  copy_a  transfer_a  int_reset  bench  vdd  0  integrator_held
 xhbp  sum_bp  outp  copy_b  transfer_b  int_reset  bench  vdd  0  integrator_held
 xhbn  sum_bn  outn  copy_b  transfer_b  int_reset  bench  vdd  0  integrator_held
+
+*---- Op-amp swing -------------------------------------------------------------
+* With swing = 1 the deck also holds the op-amp alone and open loop, its
+* inputs drive apart about vcm, so that its outputs go to their limits. Only
+* the swing's operating points need it: in the transient it tripled the CPU
+* time. It comes after the held capacitors, so that their mismatch draws are
+* those of the deck without it.
+.param swing=0 drive=0
+.if (swing == 1)
+vdrive    drive    0    dc {drive}
+edrivep   amp_inp  vcm  drive  0   0.5
+edriven   amp_inn  vcm  drive  0  -0.5
+xamp      amp_inp  amp_inn  amp_outp  amp_outn  vcm  ibias_opamp  pd  0  vdd  0  opamp
+.endif
