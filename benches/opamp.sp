@@ -89,11 +89,17 @@ vcm_inject  vcm  vcm_amp  dc 0 ac 0
 * In the reset network the reset switches hold the inputs and the input tie is
 * opened (1 TOhm): any tie beside them, with the switch across the outputs,
 * stops the DC solver at slow_cold.
+* The ties return to vcm less half the differential output, which gives the
+* networks without DC feedback a defined differential operating point: open
+* loop, a few tens of uV of leakage difference at fast_hot put the outputs
+* 0.27 V apart.
 .param input_tie=1k
+ehold_p   tie_p    vcm      outn  outp  0.5
+ehold_n   tie_n    vcm      outp  outn  0.5
 lhold_sp  sump     hold_sp  1k
 lhold_sn  sumn     hold_sn  1k
-rhold_sp  hold_sp  vcm      {input_tie}
-rhold_sn  hold_sn  vcm      {input_tie}
+rhold_sp  hold_sp  tie_p    {input_tie}
+rhold_sn  hold_sn  tie_n    {input_tie}
 rhold_tp  topp     vcm      10meg
 rhold_tn  topn     vcm      10meg
 
@@ -123,6 +129,22 @@ xcmp_ol   vcm_ol  vcm_ol  out_ol_p  out_ol_n  0  cmp_ol  ibias_preamp_ol  pd  vd
 +         comparator
 cw_ol_p   out_ol_p  0  20f
 cw_ol_n   out_ol_n  0  20f
+
+* Starting point of each operating point. Without it the solver falls through
+* gmin and source stepping to a transient operating point, 30 to 70 s of CPU
+* each, because the chopper switches are off while the supply is stepped.
+.param straight={1 - chop_level} crossed={chop_level}
+.nodeset v(sump)=0.65 v(sumn)=0.65 v(outp)=0.65 v(outn)=0.65
+.nodeset v(xamp.sad)={vdd*straight} v(xamp.sab)={vdd*crossed} v(xamp.cad)={vdd*crossed}
++        v(xamp.cab)={vdd*straight} v(xamp.sa)={vdd*straight} v(xamp.ca)={vdd*crossed}
++        v(xamp.tail)=0.33 v(xamp.ap)=0.46 v(xamp.an)=0.46 v(xamp.vc)=0.79 v(xamp.gp)=0.65
++        v(xamp.gn)=0.65 v(xamp.o1p)={vdd-0.45} v(xamp.o1n)={vdd-0.45} v(xamp.g2p)={vdd-0.45}
++        v(xamp.g2n)={vdd-0.45} v(xamp.cm)={vdd-0.45} v(xamp.cms)={vdd-0.45} v(xamp.cr)={vdd-0.45}
++        v(xamp.pb)={vdd-0.45} v(xamp.sp)=0.2 v(xamp.sn)=0.2 v(xamp.vb)=0.54
+.nodeset v(xamp_ol.sad)={vdd*straight} v(xamp_ol.sab)={vdd*crossed}
++        v(xamp_ol.cad)={vdd*crossed} v(xamp_ol.cab)={vdd*straight} v(xamp_ol.sa)={vdd*straight}
++        v(xamp_ol.ca)={vdd*crossed} v(out_ol_p)=0.65 v(out_ol_n)=0.65
++        v(xamp_ol.o1p)={vdd-0.45} v(xamp_ol.o1n)={vdd-0.45} v(xamp_ol.cm)={vdd-0.45}
 
 * Each AC analysis solves its own operating point; keepopinfo keeps it as the
 * plot opN beside acN, so no separate op analysis is run for the check below.
