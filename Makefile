@@ -79,6 +79,25 @@ overload: netlists rtl $(if $(OVERLOAD_VIEW),,extracted)
 	python3 benches/overload.py --out $(BUILD)/overload --corners $(OVERLOAD_CORNERS) \
 	    --jobs $(OVERLOAD_JOBS)
 
+#---- Op-amp statistics -----------------------------------------------------------
+# The op-amp's short deck (static output common mode, offset in both chopper
+# phases, gain) over 100 mismatch samples at every corner, outside CI; the
+# summary lines that signoff prints go to build/statistics/summary.txt
+STATISTICS_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
+STATISTICS_JOBS    ?= 4
+
+.PHONY: statistics
+statistics: all
+	@mkdir -p $(BUILD)/statistics
+	@rm -f $(BUILD)/statistics/summary.txt
+	@for corner in $(STATISTICS_CORNERS); do \
+	    signoff sim signoff/ns_sar.toml cm --corner $$corner --samples 100 -j $(STATISTICS_JOBS) \
+	        --out $(BUILD)/statistics/$$corner > $(BUILD)/statistics/$$corner.log 2>&1; \
+	    grep '^cm \|^row ' $(BUILD)/statistics/$$corner.log >> $(BUILD)/statistics/summary.txt \
+	        || { tail -5 $(BUILD)/statistics/$$corner.log; exit 1; }; \
+	done
+	@cat $(BUILD)/statistics/summary.txt
+
 #---- Datasheet plots ----------------------------------------------------------
 # Reads the model runs of the last `make signoff` and runs the wake and opamp
 # benches itself
