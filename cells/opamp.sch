@@ -171,7 +171,7 @@ C {lab_pin.sym} -780 140 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -350 0 0 {name=M15 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 390 -250 1 0 {name=R2 w=1u l=33u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 520 -250 1 0 {name=C1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -250 1 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 430 -250 0 1 {name=l59 sig_type=std_logic lab=zp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -150 0 0 {name=M40 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -150 0 0 {name=l60 sig_type=std_logic lab=vb}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 580 30 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -350 0 1 {name=M16 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -400 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 1050 -250 3 1 {name=R3 w=1u l=33u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 920 -250 3 1 {name=C2 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -250 3 1 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -250 0 1 {name=l66 sig_type=std_logic lab=zn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -150 0 1 {name=M41 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -150 0 1 {name=l67 sig_type=std_logic lab=vb}

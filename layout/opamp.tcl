@@ -19,7 +19,7 @@ set units {
     psw12  sg13_lv_pmos  1.2   0.13      psw20  sg13_lv_pmos  2     0.13
     psw40  sg13_lv_pmos  4     0.13      r215   rppd          0.5   21.5
     r23    rppd          0.5   23        r165w  rppd          1     16.5      r19    rppd          0.5   19
-    cap    cap_cmim      22    22        cap50  cap_cmim      50    50
+    cap    cap_cmim      26    26        cap50  cap_cmim      50    50
 }
 
 #---- Devices -----------------------------------------------------------------

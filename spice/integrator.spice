@@ -51,8 +51,8 @@ xor   copy  transfer  join  vdd  vss  integrator_or2
 xbc   copy      cp    vdd  vss  integrator_buffer  wp=1u  wn=0.5u
 xbt   transfer  tr    vdd  vss  integrator_buffer  wp=1u  wn=0.5u
 
-xsa   plate_a  out      join  vdd  vss  tgate  m=2
-xsb   plate_b  vcm      cp    vdd  vss  tgate  m=2
+xsa   plate_a  out      join  vdd  vss  tgate
+xsb   plate_b  vcm      cp    vdd  vss  tgate
 xsc   plate_b  sum      tr    vdd  vss  tgate
 xsr   plate_a  plate_b  rst   vdd  vss  tgate
 
