@@ -136,7 +136,7 @@ $(BUILD)/layout/opamp.gds: layout/opamp.tcl
 	@grep -q '^opamp: wrote' $(@D)/magic.log || { tail -20 $(@D)/magic.log; rm -f $@; exit 1; }
 
 # The op-amp's extraction with its parallel fingers merged, which every bench
-# of ns_sar.toml simulates (51 transistors in place of 172, the same circuit)
+# of ns_sar.toml simulates (87 transistors in place of 220, the same circuit)
 .PHONY: extracted
 all: extracted
 

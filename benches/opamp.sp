@@ -156,13 +156,18 @@ set num_threads=1
 *---- Networks -----------------------------------------------------------------
 * Copy is the integration network with held capacitor a on the outputs. Transfer
 * is the hold network with its plate b on the summing nodes, so it keeps the
-* 1 kOhm input tie. Reset runs last, and the open-loop gain is read in its state.
-set networks     = ( integration  hold  copy  transfer  reset )
-set integrating  = ( 1            0     1     0         0     )
-set resetting    = ( 0            0     0     0         1     )
-set copying      = ( 0            0     1     0         0     )
-set transferring = ( 0            0     0     1         0     )
-set input_ties   = ( 1k           1k    1k    1k        1e12  )
+* 1 kOhm input tie. The open-loop gain is read last, in the straight phase.
+* The crossed chopper phase swaps the first stage's halves, which differ only
+* by the array code's asymmetry, so it is run in the network with the highest
+* crossover (hold) and in the one whose phases differed most in a run of all
+* ten at five corners (copy, design note 49).
+set networks     = ( integration  hold  copy  transfer  reset  hold  copy )
+set integrating  = ( 1            0     1     0         0      0     1    )
+set resetting    = ( 0            0     0     0         1      0     0    )
+set copying      = ( 0            0     1     0         0      0     1    )
+set transferring = ( 0            0     0     1         0      0     0    )
+set input_ties   = ( 1k           1k    1k    1k        1e12   1k    1k   )
+set phases       = ( 0            0     0     0         0      1     1    )
 
 *---- Loop gains and margins ---------------------------------------------------
 * Per network: differential voltage and current injection (Tian), then the
@@ -180,15 +185,14 @@ set cm_worst = 999
 set dm_missing = 0
 set cm_missing = 0
 set operating_failed = 0
-foreach phase 0 1
-if $phase = 0
-  set suffix = ""
-else
-  set suffix = "_crossed"
-end
-alterparam chop_level=$phase
-foreach index 1 2 3 4 5
+foreach index 1 2 3 4 5 6 7
+  if $phases[$index] = 0
+    set suffix = ""
+  else
+    set suffix = "_crossed"
+  end
   set network = $networks[$index]$suffix
+  alterparam chop_level=$phases[$index]
   alterparam integrate_level=$integrating[$index]
   alterparam reset_level=$resetting[$index]
   alterparam copy_level=$copying[$index]
@@ -295,7 +299,6 @@ foreach index 1 2 3 4 5
   if cm_pm < $cm_worst and cm_pm > -999
     set cm_worst = "$&cm_pm"
   end
-end
 end
 
 *---- Open-loop gain -----------------------------------------------------------

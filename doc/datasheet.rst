@@ -45,6 +45,23 @@ whose poles have |p|² = (1 − k) g c, so the loop is stable for k from about
 0.6 to 1. Finite op-amp gain A makes c = 1 / (1 − 1/A), and the copy's charge
 injection and a frame of leakage move it by about 0.1%.
 
+The integrator's op-amp carries its own choppers. An input chopper of four
+transmission gates sits between the input pins and the pair's gates, and an
+inner chopper between the first stage's outputs and the second stage's
+gates, both straight while ``chop_phase`` is low and crossed while it is
+high, with break-before-make phases made inside the cell. The signal keeps
+its polarity in both phases, and the Miller network stays across the second
+stage, behind the inner chopper. The converter of this release ties
+``chop_phase`` low; the chopped mode of the sequencer and the model follows.
+The whole first-stage load is under common-mode control: a fast part on the
+sense diode and a slow part whose gate follows it through a 0.1 MHz lowpass,
+which gives the CMFB its DC loop gain without lowering its margin. The sense
+pairs compare each output with vcm and are source-degenerated, so the output
+common mode stays within 10 mV of vcm over a differential output swing of
+±0.24 V at slow_cold and more at the other corners; that is the op-amp's
+stated linear swing. Beyond it an output may reach a rail in an overload, and
+the op-amp returns from there (section 5).
+
 .. code-block:: text
 
     vinp ─┐    ┌──────── cdac (2 × 1024 Cu) ───────┐ topp/topn    ┌────────┐ pair 1 ┌────────┐
@@ -79,7 +96,9 @@ The blocks are listed below with their form.
    * - opamp
      - xschem, drawn
      - two-stage Miller op-amp with nulling resistors and continuous-time
-       CMFB, NMOS cross-quad input pair, about 115 uA
+       CMFB, NMOS cross-quad input pair, input and inner choppers driven
+       by ``chop_phase`` (tied low in this release), about 70 uA from a
+       2.5 uA reference
    * - preamp
      - xschem
      - two NMOS pairs on one load, pair 2 at about 0.21 of pair 1's gain

@@ -639,3 +639,112 @@ analysis that fails makes no plot, and the figures would then be read from
 the plot before it, so each of the three AC analyses of a network must make
 its own plot or both worst margins are withheld. The figures at typ and
 slow_cold are unchanged.
+
+43. Static common mode of the restored CMFB
+===========================================
+
+The first attempt kept half of each first-stage load fixed, mirrored from the
+PMOS reference diode, and put the other half on the sense diode. Its loop gain
+was higher, but over ten samples at typ the output common mode spread with
+σ = 4.7 mV, because the fixed half's mirror chain (one reference unit and a
+small PMOS diode) carried a 2 to 3% current error that the CM loop had to
+absorb. Putting the whole load under CM control took σ to 3.4 mV, and larger
+mirror units (8u/4u NMOS, 2.5u/2u PMOS) and sense devices took it to 1.2 mV,
+with a mean of −3.4 mV left over. That mean is a current ratio, the same at
+every corner within ±1 mV, and was taken out by the level-shift current (the
+cascode bias branch returns 2.5 uA to the tail, which sets how much of the
+tail the pair gets). All figures are from ``signoff sim ... cm --samples 10``
+on copies of the schematic.
+
+44. CM margin with large load devices
+=====================================
+
+With the whole load on the sense diode in 2.5u/2u units, the CM margin fell
+to 2° at fast_hot: the load gates put about 0.6 pF on the node cm and its pole
+fell near the crossover. The load is therefore split. A fast part of small
+1.25u/1u units (5 of 14) stays on cm, and a slow part of long units (9 of 14)
+takes its gate from cms, behind 300 kΩ and 3.75 pF. The slow part gives the
+DC loop gain, the fast part the crossover. With the lowpass at 0.8 MHz the CM
+margin was still 20° at fast_hot, because the slow part's lag sat near the
+5 MHz crossover; at 0.1 MHz it is 47 to 50° without degeneration. The
+CM loop gain at DC, read as H / (1 − H) with H = vout_cm / vcm at the op-amp's
+vcm pin in the DC-feedback deck, is 22 dB at typ as built (26 dB before the
+degeneration of note 45) against 9 dB for the first cut.
+
+45. Sense range against static error
+====================================
+
+Undegenerated, the sense pairs held the output CM within 10 mV of vcm over
+±0.2 V differential at slow_cold and ±0.32 V at fast_hot (DC sweeps of a
+differential offset in the CM deck, schematic). Source degeneration widens
+that range, and the static CM error grows with it, because a mirror error ε
+moves the CM by about ε times the sense pair's linear range. Over ten samples
+at typ, 30 kΩ gave ±0.24 V at slow_cold with a 3σ band of −4.5 to 3.2 mV,
+45 kΩ ±0.27 V with −5.9 to 3.1 mV at fast_cold, and 100 kΩ ±0.3 V with
+−8.0 to 7.1 mV, outside the ±6 mV row. 30 kΩ is built, so the stated linear
+swing is ±0.24 V differential, short of the ±150 mV a side of the plan.
+Degeneration also lowers the CM crossover: the worst CM margin rose from 47
+to 54° or more.
+
+46. A wake that ended at 0 V
+============================
+
+With the slow load's lowpass, the wake bench from a supply ramp read the whole
+13.8 us window at typ and slow_cold. In power-down cms was parked at vdd, so
+after the release only the fast part of the load was on: the outputs went to
+1.19 V and stayed there through the 2.44 us of int_reset, and when int_reset
+fell they dropped to 0 V, taking the floating summing nodes down through C3
+until the input pair was off. That is the cold-start state of review finding
+R1, reached through the CM loop's slow part. Parking cms at vss instead left
+a CM error of 20 mV at the end of the window at slow_cold. The lowpass
+capacitor now goes from cms to pb, the PMOS reference diode, instead of to
+vdd: pb falls to its level within about 0.3 us of the release and takes cms
+with it, so the slow load starts near its operating point. The wake then
+takes 1.2 to 2.8 us over the corners (schematic), and the lowpass is unchanged
+for small signals, because pb is a diode node.
+
+47. Settling of the copy network
+================================
+
+At 0.6 times its current the op-amp settles the first-order step in 116 to
+206 ns, but the copy network, which adds a held capacitor to each output,
+takes 164 ns at typ and 266 ns at slow_cold (extracted). Three attempts were
+made against the 200 ns aim. With the Miller caps at 0.73 pF in place of
+1 pF the first-order step took 170 ns at slow_cold, but the copy network rang
+(12% overshoot, a 90 ns period at typ) and took 269 ns. Two units for each of
+the held capacitor's copy switches changed the copy time by 2 ns at typ, so
+the switches are not what sets it. The 1 pF caps are kept, and the aim stands
+in signoff/pending with 266 ns. At slow_cold the first cut's bias gives the
+op-amp about half its typical current (power 46 against 97 uW in the CM deck),
+so the bias redesign of the comparator-and-bias work is the next step for it.
+
+49. Operating points of the op-amp benches
+==========================================
+
+Three failures of the new op-amp's benches were operating points, not the
+circuit. In the integration network, which has no DC feedback, the outputs
+sat 0.27 V apart at fast_hot, set by a few tens of uV of leakage difference at
+the inputs, so the bench withheld its margins; its input ties now return to
+vcm less half the differential output, which closes the loop at DC and is
+open above 1 kHz. Every operating point of that bench fell through gmin and
+source stepping to a transient operating point, 30 to 70 s of CPU each,
+because the chopper switches are off while the supply is stepped; a nodeset of
+the chopper phases and the op-amp's main nodes cuts that to about 14 s, which
+is still the bench's main cost (30 operating points a corner). The CM deck
+failed on two to three slow_cold samples in dynamic gmin stepping, and on
+those samples the crossed phase as well; ``optran 0 1 1`` leaves dynamic gmin
+stepping out, after which every sample converged. The settle deck with the
+op-amp's schematic did not converge at slow_cold (the old op-amp neither);
+with the extracted op-amp, which every bench of ns_sar.toml simulates, it
+does.
+
+50. Recovery band in the second-order mode
+==========================================
+
+The recovery counts the conversions after an over-range burst until eight
+codes in a row lie within 1 LSB of their steady mean. In the second-order mode
+the steady codes at code 600.30 run from 599 to 602, and about 30% of them
+lie outside 1 LSB of the mean, so the count read the spread, not the recovery
+(24 to 73 conversions, up to 256, over 30 noise seeds of six parameter sets).
+The second-order count uses a 2 LSB band, which gives 6 to 24 on the same runs;
+the first-order count keeps 1 LSB (5 to 29). Both rows are held at 40.

@@ -242,13 +242,17 @@ that covers it.
        error between the first stage's current sources moves the output
        common mode by about 6 mV: 0.57 to 0.67 V over 20 seeds, and the wake
        row with ten seeds at typ never reaches 10 mV.
-     - CMFB loop gain restored, long tails, ±150 mV sense range; static CM
-       error within ±6 mV as 3σ and release kicks within 3.5 mV. This is
-       the op-amp redesign that follows the second-order mode.
-     - Op-amp CM bench with ten seeds at every corner and the wake row with
-       ten seeds at typ, both with the redesign.
-     - none yet (the op-amp's redesign); ``wakeup`` is held at the five
-       corners without mismatch
+     - The whole first-stage load is under CM control, a fast part on the
+       sense diode and a slow part behind a 0.1 MHz lowpass, long 8u/4u and
+       2.5u/2u mirror units, degenerated sense pairs. The CM is held within
+       10 mV over ±0.24 V differential at slow_cold, not the ±150 mV a side
+       aimed at, because a wider sense range raises the static error in
+       proportion (design note 45).
+     - ``cm`` bench with ten seeds at every corner; ``wake`` with ten seeds
+       at typ; the release kick in ``wake``; 100 seeds by ``make
+       statistics``.
+     - ``cm_error``, ``wakeup_samples`` and ``release_kick`` rows; fault
+       ``cmfb_cancelling_load``
    * - M2
      - major
      - Preamp pair-1 gain of about 3 and a 2 um² latch pair leave 9.3 mV of
@@ -271,10 +275,13 @@ that covers it.
      - minor
      - The op-amp takes 141 of the 203 uW for a settling of 127 ns against
        300 ns.
-     - Both stages at about 0.6 times their current, with the op-amp
-       redesign.
-     - ``settle`` row; a project row on power at typ with the redesign.
-     - ``settling`` row; power row not yet
+     - Both stages at about 0.6 times their current from a 2.5 uA reference
+       (op-amp about 95 uW at typ). Settling stays above 200 ns at the slow
+       corners, where the first cut's bias gives the op-amp half its
+       typical current (design note 47).
+     - ``settle`` at every corner; ``dc`` power at typ.
+     - ``settling`` and ``power_aim`` rows; ``settling_aim`` in
+       signoff/pending
    * - M5
      - minor
      - The model drew the op-amp's sampled noise as white, so its 1/f part,
@@ -287,10 +294,11 @@ that covers it.
    * - M6
      - minor
      - Every σ figure comes from ten seeds, whose worst is about 1.6σ.
-     - 100-seed runs of short block decks by a make target outside CI, with
-       the op-amp redesign.
-     - make target and its recorded run.
-     - none yet (the op-amp's redesign)
+     - 100-seed runs of the op-amp's short deck (output CM, offset in both
+       chopper phases, gain) by ``make statistics`` outside CI; the
+       comparator's deck follows with its redesign.
+     - ``make statistics`` and its recorded run (datasheet section 8).
+     - ten seeds a corner in ``cm_error``; 100 seeds outside CI
    * - M7
      - minor
      - CI took 35.5 min because the span runs started 16 minutes into the
@@ -336,9 +344,11 @@ that covers it.
      - The copy runs with the integration, while the array still loads the
        summing node; the transfer runs with the array off (β ≈ 0.3, net
        feedback C3 − H). Both networks join the opamp and settle benches.
-     - ``opamp`` worst DM margin of five networks; ``settle`` with the copy
-       load and the transfer.
-     - ``dm_stability`` and ``settling`` rows
+     - ``opamp`` worst DM and CM margin of five networks, hold and copy
+       also in the crossed chopper phase, with the redesigned op-amp
+       extracted; ``settle`` with the copy load and the transfer.
+     - ``dm_stability``, ``cm_stability``, ``settling`` and
+       ``transfer_settling`` rows
    * - N3
      - major
      - Pair 2 must hold 4.67 times both offsets plus the second-order swing,
@@ -351,8 +361,9 @@ that covers it.
      - A static CM error of ±10 mV as 3σ fills the wake row's 10 mV band.
      - Static CM error within ±6 mV as 3σ and release kicks within 3.5 mV,
        with the op-amp redesign.
-     - Op-amp CM bench; wake row with seeds.
-     - none yet (the op-amp's redesign)
+     - ``cm`` bench with ten seeds at every corner; ``wake`` with ten seeds
+       at typ and its release kick.
+     - ``cm_error``, ``wakeup_samples`` and ``release_kick`` rows
    * - N5
      - major
      - The mode, the seeds and three more drawn leaves would add about
@@ -363,3 +374,78 @@ that covers it.
        simulated with its parallel fingers merged (design notes 40, 41).
      - CI phase table in the README, measured: 26.8 min at 136f4f0.
      - CI wall time, README section 7
+   * - P1
+     - major
+     - Overload on transistors: after four conversions at 1.1 V the CMFB
+       was lost, the outputs sat at the rails and the loop took about 11
+       conversions with errors up to 26 LSB, where the model said 3.
+     - The CM is held over the stated linear swing (±0.24 V differential
+       at slow_cold); beyond it no state that the op-amp cannot leave. The
+       model takes pair 2's large-signal transfer and the op-amp's swing
+       from block runs and predicts the recovery.
+     - ``model`` prints the recovery of each mode; ``make overload`` runs
+       the converter at typ, slow_cold and fast_hot in both modes beside
+       the model's codes (design note 48).
+     - ``recovery`` and ``recovery2`` rows; ``make overload`` outside CI
+   * - P2
+     - minor
+     - The first-order agreement row ran at code 637.5, where any stable
+       loop gives 637 and 638 in turn.
+     - The first-order converter run moves to code 637.30.
+     - ``dc`` at every corner, the model at typ.
+     - ``agreement``, ``residue`` and ``conversion`` rows
+   * - P3
+     - minor
+     - CI is bound by CPU, about 8,100 CPU-s a run, and each added run or
+       leaf raises it.
+     - The CI phase table gets a CPU column, written before each issue's
+       work and measured after it.
+     - CI phase table, README section 7.
+     - CI wall and CPU time printed by ``.ci/run``
+   * - C1
+     - major
+     - Two switch poles at 10 times the crossover would take the hold
+       network at fast_hot from 64.7° to 53°.
+     - Input switches of two 8u PMOS fingers and 2u NMOS, inner switches of
+       4u and 2u, sized at slow_cold; every network keeps 60° or more with
+       the switches in.
+     - ``opamp`` with hold and copy in the crossed phase, extracted; all
+       ten networks in both phases at five corners in a recorded run
+       (design note 49). No run with the switches shorted was made.
+     - ``dm_stability`` and ``cm_stability`` rows over both phases; fault
+       ``inner_chopper_crossed_straight`` on ``chopper_gain_crossed``
+   * - C2
+     - minor
+     - 2.7 fC of injection difference is 0.10 LSB, above the 0.1 LSB
+       residual row alone, and a sample's INL and the search window add
+       0.27 LSB against the chopped run's 0.25.
+     - Static residual at most 0.03 LSB and injection at most 1.9 fC; the
+       chopped converter run is held against the same sample's model.
+     - ``model`` reads the op-amp offset in both phases; the injection and
+       the chopped converter run come with the chopped mode.
+     - ``offset_residual`` row; injection and the chopped run not yet (the
+       chopped mode's work)
+   * - C3
+     - major
+     - Chopped and unchopped converter runs, injection transients at 50
+       samples, the flip in settle and the op-amp bench in two phases add
+       2,700 to 4,600 CPU-s.
+     - The CI table is written first; the crossed phase of the op-amp bench
+       and deck is measured here, the rest with the chopped mode.
+     - CI phase table, README section 7.
+     - CI wall and CPU time printed by ``.ci/run``
+   * - C4
+     - major
+     - A ten-conversion run of the whole extracted macro takes about an
+       hour.
+     - The macro's CI row co-simulates the sequencer's RTL; the whole run is
+       a make target.
+     - The IP macro's work.
+     - not yet (the IP macro)
+   * - C5
+     - major
+     - The sequencer's pins move with its logic, and the SPICE levels hold
+       ideal wire loads that LVS refuses.
+     - Fixed die, core and pins; wire loads in a bench-only include.
+     - The IP macro's work.
+     - not yet (the IP macro)

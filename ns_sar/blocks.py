@@ -403,18 +403,6 @@ let loop_transfer = real(v(xint.sump) - v(xint.sumn))
 print loop_transfer
 alter @vloop[acmag] = 0
 
-* The offset with the choppers crossed, in the state of the first operating
-* point. Gmin stepping is skipped for this point alone: at slow_cold and in
-* some samples it failed after 20 s of CPU, and source stepping then found
-* the point in about 2 s.
-alter @vchop[dc] = {vdd}
-optran 1 0 1 100n 10u 0
-op
-optran 1 1 1 100n 10u 0
-let opamp_input_crossed = v(xint.sump) - v(xint.sumn)
-print opamp_input_crossed
-alter @vchop[dc] = 0
-
 * The transient starts from the DC levels, so they are set to its start. With
 * 1 TH or 1 kH in the DC feedback its time step collapses at an edge, so the
 * inductors drop to 1 H, whose 41 kHz resonance on the op-amp inputs leaves
@@ -471,7 +459,6 @@ def array(session, vref, vdd):
 
     gain = p.opamp_gain(p.figure(figures, "loop_transfer"))
     offset = p.opamp_offset(p.figure(figures, "opamp_input"), gain)
-    crossed = p.opamp_offset(p.figure(figures, "opamp_input_crossed"), gain)
     integrator = p.integrator_gain(p.figure(figures, "g_out_real"),
                                    p.figure(figures, "g_out_imag"), p.figure(figures, "g_in"))
     noise = p.figure(figures, "onoise_total")
@@ -497,7 +484,6 @@ def array(session, vref, vdd):
         "opamp_gain": gain,
         "opamp_gain_db": p.decibel(gain),
         "opamp_offset": offset,
-        "opamp_offset_crossed": crossed,
         "opamp_noise": p.referred_noise(noise, integrator),
         "opamp_flicker": flicker,
         "opamp_white_density": white,
@@ -580,6 +566,35 @@ print swing_low swing_low_input
 """
 
 
+#---- Op-amp offset in both chopper phases ------------------------------------------
+# Dynamic gmin stepping is left out: with the extracted op-amp it wanders for
+# minutes on some samples, while plain gmin and source stepping find the point.
+CHOP = """
+.control
+SIGNATURE
+optran 0 1 1 100n 10u 0
+op
+let chop_input = v(fb_inp) - v(fb_inn)
+print chop_input
+alter @vchop[dc] = {vdd}
+op
+let chop_input_crossed = v(fb_inp) - v(fb_inn)
+print chop_input_crossed
+.endc
+"""
+
+
+def chopper_offsets(session, vdd):
+    """The op-amp's input offset with the choppers straight and crossed, one draw.
+
+    The op-amp of this run is not the array deck's, so the pair of offsets is
+    its own sample; the residual is taken from this pair alone.
+    """
+    figures = session.run("chop", "hold.sp", {"chop": 1}, CHOP.format(vdd=vdd))
+    return {"chop_offset": p.figure(figures, "chop_input"),
+            "opamp_offset_crossed": p.figure(figures, "chop_input_crossed")}
+
+
 def swing(session):
     """Largest differential output of the op-amp, the smaller of its two sides.
 
@@ -605,6 +620,7 @@ def block_parameters(header, netlist, folder):
         found.update(array(session, vref, vdd))
         found.update(hold(session, found["opamp_gain"]))
         found.update(swing(session))
+        found.update(chopper_offsets(session, vdd))
     except (p.ParameterError, WaveformError) as error:
         raise BlockError(str(error)) from None
 
@@ -627,7 +643,7 @@ def block_parameters(header, netlist, folder):
     result.update(found)
     result["k"] = p.loop_gain(found["gm_ratio"], found["gain_g"], found["alpha"])
     try:
-        result["offset_residual"] = p.offset_residual(found["opamp_offset"],
+        result["offset_residual"] = p.offset_residual(found["chop_offset"],
                                                       found["opamp_offset_crossed"],
                                                       found["alpha"], vref)
     except p.ParameterError as error:
@@ -646,8 +662,9 @@ def write_parameters(result, path):
                                                         "outp - outn",
         "comparator_noise": "V rms at pair 1 (topn - topp)",
         "opamp_offset": "V at the op-amp input, sump - sumn",
-        "opamp_offset_crossed": "V as opamp_offset, chop_phase high",
-        "offset_residual": "LSB at the converter's input, |opamp_offset + "
+        "chop_offset": "V, input offset of the op-amp alone in DC feedback, chop_phase low",
+        "opamp_offset_crossed": "V as chop_offset, chop_phase high",
+        "offset_residual": "LSB at the converter's input, |chop_offset + "
                            "opamp_offset_crossed| / 2 / alpha",
         "opamp_swing": "V, the smaller of the largest outp - outn to either side",
         "pair2_levels": "V, outp - outn at pair 2",

@@ -80,3 +80,21 @@ edrivep   amp_inp  vcm  drive  0   0.5
 edriven   amp_inn  vcm  drive  0  -0.5
 xamp      amp_inp  amp_inn  amp_outp  amp_outn  vcm  ibias_opamp  pd  0  vdd  0  opamp
 .endif
+
+*---- Op-amp offset in both chopper phases --------------------------------------
+* With chop = 1 the op-amp alone sits in DC feedback instead: each input
+* returns to vcm less half the differential output through 1 TH, so its
+* differential input is its offset. Its mismatch draw is its own, as the
+* swing op-amp's is, and both chopper phases are read from this one draw.
+.param chop=0
+.if (chop == 1)
+vchop     chop_src  0  dc 0
+rchop     chop_src  chop_fb  2k
+efb_p     fb_p  vcm  fb_outn  fb_outp  0.5
+efb_n     fb_n  vcm  fb_outp  fb_outn  0.5
+lfb_p     fb_p  fb_inp  1e12
+lfb_n     fb_n  fb_inn  1e12
+xfb       fb_inp  fb_inn  fb_outp  fb_outn  vcm  ibias_opamp  pd  chop_fb  vdd  0  opamp
+cfb_p     fb_outp  0  0.7p
+cfb_n     fb_outn  0  0.7p
+.endif

@@ -174,12 +174,13 @@ The benches behind the rows are listed below. Each is one file under
 |---|---|---|
 | dc | command `benches/dc.py`: the span deck at Vdiff = 0.24512 V (code 637.5), ten conversions from a supply ramp with the top plates and the integrator at 0 V, analysed by `ns_sar/conversion.py`; at typ also, beside it, the second-order mode at Vdiff = 0.17246 V (code 600.30) with rst_n released at 3 us and pd at 12 us, and the model's block runs and both its loops on the same inputs | residue_max_lsb, residue_error_lsb, mean_error_lsb, first_error_lsb, first_search_error_lsb, power_uw, iref_ua, alpha, timepoints, cpu_s; at typ model_gap_lsb and order2_first_time_us, order2_first_error_lsb, order2_residue_max_lsb, order2_residue_error_lsb, order2_mean_error_lsb, order2_model_gap_lsb |
 | span | `ns_sar_analog` and the sequencer in ngspice (d_cosim with Icarus), one run each at Vdiff = −0.9 and +0.9 V | mean_error_lsb |
-| opamp | op-amp in the integration network (cdac holding code 637, its switches, C3, preamp pair 2), the hold network, the reset network, the copy network (integration with a held capacitor on the outputs) and the transfer network (hold with a held capacitor in the positive sense), Tian injection | dc_gain_db, dm_phase_margin_deg and cm_phase_margin_deg (worst of the five networks), each network's margin |
+| opamp | op-amp in the integration network (cdac holding code 637, its switches, C3, preamp pair 2), the hold network, the reset network, the copy network (integration with a held capacitor on the outputs) and the transfer network (hold with a held capacitor in the positive sense), with the hold and copy networks again in the crossed chopper phase, Tian injection | dc_gain_db, dm_phase_margin_deg and cm_phase_margin_deg (worst of the seven), each network's margin |
+| cm | op-amp alone on the converter's bias cell, each input returned to vcm less half the differential output through 1 TH, outputs loaded as in the hold network; an operating point and the gain at 1 Hz in each chopper phase | cm_error_mv, offset_mv and their crossed-phase values, offset_residual_uv, gain and gain_crossed (V/V, sign kept), power_uw |
 | settle | cdac with its per-bit switches, integrate switches, integrator and preamp; the 0.2 V output step is made by a code change, once in first order and once with a held capacitor copying, then a transfer | time_ns (worse of the two), time_first_ns, time_copy_ns, transfer_time_ns |
-| wake | bias, integrator and preamp, from a vdda ramp with pd held and from op-amp nodes at vdda | time_us |
+| wake | bias, integrator and preamp, from a vdda ramp with pd held and from op-amp nodes at vdda | time_us, kick_mv (largest move of the output CM in the 1 us after int_reset falls) |
 | startup | bias generator with diode loads, slow supply ramp and pd release | time_us |
 | pd | `ns_sar_analog` powered up with pd and `int_reset` held, currents of vdda and vref from a transient | current_ua |
-| model | command `benches/model.py`: capacitor DAC, integrator and comparator wired as in `ns_sar_analog`, in three decks with the same device order, so that one mismatch draw holds for all; parameters extracted by `ns_sar/parameters.py` and written to params.json; a fourth deck holds both sides' held capacitors for 17 cycles to measure their droop; then the behavioural loop `ns_sar/model.py` converts 2^14 samples of a −1 dBFS tone at 601.6 Hz (bin 77) and 64 of a DC input in each mode | inl, dnl, alpha, gain_g, opamp_gain_db, opamp_offset_mv, comparator_offset_mv, k, g, c_mean, noise estimates with the op-amp's 1/f corner, sndr_db, sndr2_db and both at OSR 16 and 8, pair2_peak_mv, pair2_peak2_mv, offset_lsb, cpu_s |
+| model | command `benches/model.py`: capacitor DAC, integrator and comparator wired as in `ns_sar_analog`, in three decks with the same device order, so that one mismatch draw holds for all; parameters extracted by `ns_sar/parameters.py` and written to params.json; a fourth deck holds both sides' held capacitors for 17 cycles to measure their droop; then the behavioural loop `ns_sar/model.py` converts 2^14 samples of a −1 dBFS tone at 601.6 Hz (bin 77) and 64 of a DC input in each mode | inl, dnl, alpha, gain_g, opamp_gain_db, opamp_offset_mv, comparator_offset_mv, k, g, c_mean, noise estimates with the op-amp's 1/f corner, sndr_db, sndr2_db and both at OSR 16 and 8, pair2_peak_mv, pair2_peak2_mv, offset_lsb, opamp_offset_crossed_mv, offset_residual_lsb, opamp_swing_v, recovery, recovery2, cpu_s |
 | logic | command `benches/logic.py`: the sequencer in Icarus around a behavioural loop (`benches/logic/sequencer_tb.sv`), every output checked each half cycle in both modes, both wake waits, a change of order2 while converting, R2's 160 overload cases in each mode, second-order DC inputs, and a reset test that counts every unknown output bit | failures, unknown_outputs, checks, listed_misses |
 | flow | command `benches/flow.py`: the sequencer through the stock ORFS flow on ihp-sg13g2 (`benches/flow/config.mk`, `constraint.sdc`), then OpenROAD timing of the routed block at the slow and the fast Liberty, one at a time, with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 | gain (`opamp.toml`) | the extracted op-amp alone, biased by the bias cell, each output fed to the opposite input through 1 GH, gain read at 1 Hz | dc_gain_db |
@@ -204,27 +205,30 @@ without mismatch (design note 28).
 
 ## 5. Layout
 
-The op-amp with its CMFB is drawn by one Magic Tcl script
-(`layout/opamp.tcl`, built by `make layout`) from the PDK's device
-generators. The input pair is a common-centroid cross-quad of unit fingers
-with dummies at both ends, the first-stage loads and the CMFB sense pairs are
-interdigitated, the mirrors are unit devices at one orientation, and the
-Miller capacitors and nulling resistors are mirrored about the pair's axis.
-The differential nets are routed as mirror images about the same axis. The
-cell measures about 35,300 um² and every port is labelled on Metal4.
+The op-amp with its CMFB and both choppers is drawn by one Magic Tcl script
+(`layout/opamp.tcl`, 600 lines, built by `make layout`) from the PDK's device
+generators. The script holds the floorplan as tables (units, devices with
+their nets, rows from the bottom up, mirrored net pairs and trunk positions)
+above the drawing code. The input pair is a common-centroid cross-quad of unit
+fingers with dummies at both ends, and the input chopper's switches are
+placed symmetrically about the pair's axis. The fast and slow first-stage
+loads and the sense diodes are interdigitated in one row, the CMFB sense pairs
+sit common-centroid between dummies, the mirrors are 8u/4u and 2.5u/2u units at
+one orientation, and the Miller capacitors and nulling resistors are mirrored
+about the axis. The CMFB's lowpass (a 575 um resistor in 25 segments and a
+3.75 pF MIM) is placed on the top row, where only common-mode nets reach it.
+The cell measures 78,185 um² and every port is labelled on Metal4.
 
 ![Op-amp layout](doc/opamp_layout.png)
 
 The picture is generated by `doc/plot_layout.py` (`make layout-png`). The
 benches of `ns_sar.toml` simulate Magic's extraction of this layout with each
 set of parallel fingers merged into one device of m fingers (`make extracted`,
-`ns_sar/netlist.py`): 51 transistors in place of 172, every wiring
+`ns_sar/netlist.py`): 87 transistors in place of 220, every wiring
 capacitance kept, and the kit's threshold and mobility mismatch scaled by m
 as for separate fingers; only the small width and length offsets are drawn
-once a device rather than once a finger (design note 41). `opamp.toml` judges the layout itself. The
-extracted wiring costs 5.6° of differential margin against the schematic at
-fast_hot (64.4° against 70.0°), most of it from the wiring capacitance of the
-first-stage outputs (design note 22). The datasheet's curves are generated by
+once a device rather than once a finger (design note 41). `opamp.toml` judges
+the layout itself. The datasheet's curves are generated by
 `doc/plot_datasheet.py` (`make plots`, after `make signoff`).
 
 ## 6. Sign-off
@@ -303,18 +307,21 @@ parallel fingers merged (design note 41) took the converter runs from about
 
 ## 8. Open items
 
-`signoff/pending` is empty: every row is met and every planted fault is
-caught. Known limits outside the rows are listed below.
+`signoff/pending` holds one row: the settling aim of 200 ns, missed at
+266 ns at slow_cold after three recorded attempts (design note 47). Every
+other row is met and every planted fault is caught. Known limits outside the
+rows are listed below.
 
 | Item | State |
 |---|---|
-| Model run CPU | 32 to 149 s of CPU a run in the CI run of section 2, against one minute aimed at; the array deck's operating points take most of it |
-| Output common mode with mismatch | the op-amp's CMFB leaves 0.57 to 0.67 V at balanced output over 20 seeds (scratch decks), and the wake bench, which compares it with vcm, reads over 10 us in ten typ samples; the wake row is held at the corners without mismatch |
-| Op-amp layout | 5.6° of differential margin lost to wiring at fast_hot (64.4° extracted) |
-| SNDR at small signals | 71.1 dB at −10 dBFS in the worst run (70.8 dB in second order), on an in-band floor of about −90 dBFS set mostly by the op-amp's unshaped 1/f noise (datasheet section 9) |
+| Settling aim | the copy network's margin sets the copy settling (266 ns at slow_cold, extracted); the first cut's bias gives the op-amp about half its typical current at slow_cold, so the bias redesign of the comparator-and-bias work is the next step |
+| Sense range | the output CM stays within 10 mV of vcm over ±0.24 V differential at slow_cold, short of the ±150 mV a side of the plan, because a wider sense range raises the static CM error in proportion (design note 45); the model's clip is the op-amp's measured output swing (about 1.2 V differential), not that range |
+| Chopped mode | `chop_phase` is tied low in `ns_sar_analog`; the sequencer's `chop` mode, the model's chopped loop, the flip in settle, the injection difference and the chopped converter run follow with the chopped integrator |
+| Op-amp bench | the crossed chopper phase is run in the hold and copy networks only; every operating point of the bench costs 10 to 40 s of CPU (design note 49) |
+| Model run CPU | about 60 s of CPU a run at typ; some samples' array deck operating points take several times that |
+| SNDR at small signals | the in-band floor of about −90 dBFS is set mostly by the op-amp's unshaped 1/f noise, which chopping is to remove (datasheet section 9) |
 | Overload run | the 32-code run covers an input 0.3 LSB inside an end with a 6 LSB offset down to k = 0.73; the k row holds k at 0.75 or more |
 | Second-order overload from a wake | the logic bench keeps four listed misses: an input 0.3 LSB inside an end with a 6 LSB comparator offset away from that end, entered from a wake, at k = 0.85 and 1.0, stays at the end and raises ovr every 33 conversions (design note 37) |
-| Large transfer swing | a transfer that asks for 0.4 V differential at the output with the array off the summing nodes drives both op-amp outputs to 0 V at typ and the slow corners, because the CMFB's sense range is too narrow; the loop's largest pair-2 input over a −1 dBFS tone run, offsets included, is 9.7 to 61.1 mV in first order and 21.2 to 90.5 mV in second order over the fifty seeds (model, CI run of section 2), and the settle bench transfers a 6-code step (design note 36) |
 | Op-amp 1/f noise | it enters the loop where the op-amp offset does and is not shaped, so it sets the in-band floor at OSR 32 and the second-order mode gains only at OSR 16 and 8 (model) |
 
 The datasheet, the design review and the design notes are in
