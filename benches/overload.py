@@ -6,6 +6,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -36,7 +37,7 @@ TSTEP = 20e-9
 
 VDIFF = 0.17246           # code 600.30
 BEFORE = 6
-AFTER = 14
+AFTER = 20
 FIRST_MEAN = 3            # first conversion of the mean before the burst, counted from 1
 MODES = {1: "first order", 2: "second order"}
 CORNERS = ("typ", "slow_cold", "fast_hot")
@@ -231,6 +232,22 @@ def start(folder, header, cells, settings, stop):
                             stderr=subprocess.STDOUT), log
 
 
+def finished(folder):
+    """True where a converter run's log shows that its transient ran to its end."""
+    log = folder / "overload.log"
+    return (folder / TABLE).is_file() and log.is_file() and \
+        "Transient analysis time" in log.read_text(errors="replace")
+
+
+def logged_cpu(folder):
+    """Analysis CPU seconds that a finished run's ngspice log gives."""
+    match = re.search(r"Transient analysis time\s*=\s*(\S+)",
+                      (folder / "overload.log").read_text(errors="replace"))
+    if not match:
+        raise OverloadError(f"{folder / 'overload.log'} gives no analysis time")
+    return float(match.group(1))
+
+
 def run_all(jobs, limit):
     """Every converter run, limit at a time; CPU seconds of each by its key."""
     waiting = list(jobs)
@@ -263,6 +280,8 @@ def main():
     parser.add_argument("--before", type=int, default=BEFORE)
     parser.add_argument("--after", type=int, default=AFTER)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep the converter runs whose log shows a finished transient")
     options = parser.parse_args()
     out = Path(options.out).resolve()
 
@@ -283,7 +302,8 @@ def main():
                         "t_back": back, "order2": order - 1}
             jobs.append(((corner, order), out / f"{corner}_order{order}",
                          (folder / "header.spice", folder / "cells.spice", settings, stop)))
-    cpu, failed = run_all(jobs, max(1, options.jobs))
+    pending = [job for job in jobs if not (options.reuse and finished(job[1]))]
+    cpu, failed = run_all(pending, max(1, options.jobs))
     for line in failed:
         print(f"overload: {line}", file=sys.stderr)
 
@@ -306,9 +326,10 @@ def main():
             print(f"overload: {corner}, {MODES[order]}: {error}", file=sys.stderr)
             broken = True
             continue
-        text.append(block + f"cpu_s: {cpu[key]:.0f}\n")
+        seconds = cpu[key] if key in cpu else logged_cpu(folder)
+        text.append(block + f"cpu_s: {seconds:.0f}\n")
         print(f"{corner} order{order}: recovery {circuit}, model {predicted}, "
-              f"cpu {cpu[key]:.0f} s")
+              f"cpu {seconds:.0f} s")
         broken = broken or circuit.startswith("not measured")
     (out / "summary.txt").write_text("\n".join(text))
     print(f"overload: summary in {out / 'summary.txt'}")

@@ -738,6 +738,21 @@ op-amp's schematic did not converge at slow_cold (the old op-amp neither);
 with the extracted op-amp, which every bench of ns_sar.toml simulates, it
 does.
 
+The redrawn op-amp's extraction holds 1108 wiring capacitors, 845 of them
+under 1 fF (145 fF of its 2341 fF), and with them an operating point of the
+op-amp bench took 25 s against 11 s without them. ``ns_sar/netlist.py`` now
+grounds each capacitor under 1 fF at both of its nets, so every net keeps its
+total wiring capacitance and only those couplings are given up. At typ the
+bench's margins moved by 0.1° or less (hold 70.05 to 70.15°, copy CM 57.13
+to 57.21°, reset CM 51.37 to 51.39°), and the whole bench took 344 s of CPU.
+The model's array deck read the op-amp offset with the choppers crossed from
+a second operating point of the same deck; with the extracted op-amp that
+point wandered for over five minutes in a typ sample, with or without the
+small capacitors, while the schematic's converged. The crossed offset is
+therefore read with the straight one from the op-amp alone in DC feedback
+(a run of the hold deck), which converged in every sample tried, and the
+residual is taken from that pair.
+
 50. Recovery band in the second-order mode
 ==========================================
 

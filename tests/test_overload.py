@@ -187,3 +187,22 @@ def test_incomplete_model_run_fails(tmp_path, log, missing):
 def test_model_codes_need_whole_parameters():
     with pytest.raises(overload.OverloadError):
         overload.model_codes({"vref": 1.0, "temperature": 27.0}, [600.3] * 8, 1)
+
+
+def test_finished_run_is_kept_and_its_cpu_read(tmp_path):
+    (tmp_path / "overload.dat").write_text("time code\n")
+    (tmp_path / "overload.log").write_text("Transient timepoints = 9\n"
+                                           "Transient analysis time = 1573.8\n")
+    assert overload.finished(tmp_path)
+    assert overload.logged_cpu(tmp_path) == pytest.approx(1573.8)
+
+
+def test_unfinished_run_is_not_kept_and_gives_no_cpu(tmp_path):
+    (tmp_path / "overload.dat").write_text("time code\n")
+    (tmp_path / "overload.log").write_text("Doing analysis at TEMP = 27\n")
+    assert not overload.finished(tmp_path)
+    with pytest.raises(overload.OverloadError, match="no analysis time"):
+        overload.logged_cpu(tmp_path)
+    (tmp_path / "overload.dat").unlink()
+    (tmp_path / "overload.log").write_text("Transient analysis time = 12\n")
+    assert not overload.finished(tmp_path)
