@@ -83,7 +83,7 @@ cw_outn   outn  0  20f
 ccmp      cmp   0  10f
 
 *---- Analysis -----------------------------------------------------------------
-.save v(outp) v(outn) v(integrate) v(transfer_b)
+.save v(outp) v(outn) v(vcm) v(integrate) v(transfer_b)
 
 .control
 set runs         = ( first          copy         )
@@ -108,6 +108,17 @@ foreach index 1 2
   * resolves the edge, and the times moved by under 0.5 ns at typ and slow_cold.
   tran 0.2n $stops[$index] 0 2n
   let out = v(outp) - v(outn)
+
+  * Release kick: int_reset falls at 200 ns from the settled reset state of
+  * the operating point, and the output common mode is followed until
+  * integrate rises
+  if $index = 1
+    let common = (v(outp) + v(outn)) / 2 - v(vcm)
+    meas tran common_before find common at=199n
+    let window = (time ge 200n) * (time le 495n)
+    let kick_mv = 1e3 * vecmax(abs(common - common_before) * window)
+    echo "kick_mv = $&kick_mv"
+  end
 
   meas tran start_out find out at=490n
   meas tran final_out find out at=1230n

@@ -81,15 +81,6 @@ meas tran error_1 find error at=28.8u
 set time_1 = "$&time_1"
 set error_1 = "$&error_1"
 
-* Release kick: the largest move of the output common mode in the 1 us after
-* int_reset falls, from its level just before
-let common = (v(outp) + v(outn)) / 2 - v(vcm)
-let release = 15u + 2.441u
-meas tran before_1 find common at=17.44u
-let window = (time ge release) * (time le release + 1u)
-let kick_1 = vecmax(abs(common - before_1) * window)
-set kick_1 = "$&kick_1"
-
 alterparam start=2
 reset
 tran 5n 13.8u 0 25n uic
@@ -100,12 +91,6 @@ let time_2 = vecmax(outside * (time - 10n))
 meas tran error_2 find error at=13.8u
 set time_2 = "$&time_2"
 set error_2 = "$&error_2"
-let common = (v(outp) + v(outn)) / 2 - v(vcm)
-let release = 10n + 2.441u
-meas tran before_2 find common at=2.45u
-let window = (time ge release) * (time le release + 1u)
-let kick_2 = vecmax(abs(common - before_2) * window)
-set kick_2 = "$&kick_2"
 
 if $error_1 > 10e-3 or $error_2 > 10e-3
   echo "wake: output common mode not within 10 mV at the end of a run"
@@ -117,11 +102,6 @@ end
 let time_ramp_us = $time_1 * 1e6
 let time_ic_us = $time_2 * 1e6
 let time_us = worst * 1e6
-let kick_mv = $kick_1 * 1e3
-if $kick_2 > $kick_1
-  let kick_mv = $kick_2 * 1e3
-end
-echo "kick_mv = $&kick_mv"
 echo "time_ramp_us = $&time_ramp_us"
 echo "time_ic_us = $&time_ic_us"
 echo "time_us = $&time_us"

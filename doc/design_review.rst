@@ -249,7 +249,7 @@ that covers it.
        aimed at, because a wider sense range raises the static error in
        proportion (design note 45).
      - ``cm`` bench with ten seeds at every corner; ``wake`` with ten seeds
-       at typ; the release kick in ``wake``; 100 seeds by ``make
+       at typ; the release kick in ``settle``; 100 seeds by ``make
        statistics``.
      - ``cm_error``, ``wakeup_samples`` and ``release_kick`` rows; fault
        ``cmfb_cancelling_load``
@@ -362,7 +362,7 @@ that covers it.
      - Static CM error within ±6 mV as 3σ and release kicks within 3.5 mV,
        with the op-amp redesign.
      - ``cm`` bench with ten seeds at every corner; ``wake`` with ten seeds
-       at typ and its release kick.
+       at typ; the release kick in ``settle``.
      - ``cm_error``, ``wakeup_samples`` and ``release_kick`` rows
    * - N5
      - major

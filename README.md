@@ -176,8 +176,8 @@ The benches behind the rows are listed below. Each is one file under
 | span | `ns_sar_analog` and the sequencer in ngspice (d_cosim with Icarus), one run each at Vdiff = −0.9 and +0.9 V | mean_error_lsb |
 | opamp | op-amp in the integration network (cdac holding code 637, its switches, C3, preamp pair 2), the hold network, the reset network, the copy network (integration with a held capacitor on the outputs) and the transfer network (hold with a held capacitor in the positive sense), with the hold and copy networks again in the crossed chopper phase, Tian injection | dc_gain_db, dm_phase_margin_deg and cm_phase_margin_deg (worst of the seven), each network's margin |
 | cm | op-amp alone on the converter's bias cell, each input returned to vcm less half the differential output through 1 TH, outputs loaded as in the hold network; an operating point and the gain at 1 Hz in each chopper phase | cm_error_mv, offset_mv and their crossed-phase values, offset_residual_uv, gain and gain_crossed (V/V, sign kept), power_uw |
-| settle | cdac with its per-bit switches, integrate switches, integrator and preamp; the 0.2 V output step is made by a code change, once in first order and once with a held capacitor copying, then a transfer | time_ns (worse of the two), time_first_ns, time_copy_ns, transfer_time_ns |
-| wake | bias, integrator and preamp, from a vdda ramp with pd held and from op-amp nodes at vdda | time_us, kick_mv (largest move of the output CM in the 1 us after int_reset falls) |
+| settle | cdac with its per-bit switches, integrate switches, integrator and preamp; the 0.2 V output step is made by a code change, once in first order and once with a held capacitor copying, then a transfer | time_ns (worse of the two), time_first_ns, time_copy_ns, transfer_time_ns, kick_mv (largest move of the output CM after int_reset falls from the settled reset, until integrate rises) |
+| wake | bias, integrator and preamp, from a vdda ramp with pd held and from op-amp nodes at vdda | time_us |
 | startup | bias generator with diode loads, slow supply ramp and pd release | time_us |
 | pd | `ns_sar_analog` powered up with pd and `int_reset` held, currents of vdda and vref from a transient | current_ua |
 | model | command `benches/model.py`: capacitor DAC, integrator and comparator wired as in `ns_sar_analog`, in three decks with the same device order, so that one mismatch draw holds for all; parameters extracted by `ns_sar/parameters.py` and written to params.json; a fourth deck holds both sides' held capacitors for 17 cycles to measure their droop; then the behavioural loop `ns_sar/model.py` converts 2^14 samples of a −1 dBFS tone at 601.6 Hz (bin 77) and 64 of a DC input in each mode | inl, dnl, alpha, gain_g, opamp_gain_db, opamp_offset_mv, comparator_offset_mv, k, g, c_mean, noise estimates with the op-amp's 1/f corner, sndr_db, sndr2_db and both at OSR 16 and 8, pair2_peak_mv, pair2_peak2_mv, offset_lsb, opamp_offset_crossed_mv, offset_residual_lsb, opamp_swing_v, recovery, recovery2, cpu_s |
@@ -307,10 +307,11 @@ parallel fingers merged (design note 41) took the converter runs from about
 
 ## 8. Open items
 
-`signoff/pending` holds one row: the settling aim of 200 ns, missed at
-266 ns at slow_cold after three recorded attempts (design note 47). Every
-other row is met and every planted fault is caught. Known limits outside the
-rows are listed below.
+`signoff/pending` holds two rows: the settling aim of 200 ns, missed at
+266 ns at slow_cold after three recorded attempts (design note 47), and the
+release kick of the output common mode, 4.4 to 6.4 mV against 3.5 mV, which
+no design change has been tried against yet. Every other row is met and every
+planted fault is caught. Known limits outside the rows are listed below.
 
 | Item | State |
 |---|---|
