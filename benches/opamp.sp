@@ -130,22 +130,6 @@ xcmp_ol   vcm_ol  vcm_ol  out_ol_p  out_ol_n  0  cmp_ol  ibias_preamp_ol  pd  vd
 cw_ol_p   out_ol_p  0  20f
 cw_ol_n   out_ol_n  0  20f
 
-* Starting point of each operating point. Without it the solver falls through
-* gmin and source stepping to a transient operating point, 30 to 70 s of CPU
-* each, because the chopper switches are off while the supply is stepped.
-.param straight={1 - chop_level} crossed={chop_level}
-.nodeset v(sump)=0.65 v(sumn)=0.65 v(outp)=0.65 v(outn)=0.65
-.nodeset v(xamp.sad)={vdd*straight} v(xamp.sab)={vdd*crossed} v(xamp.cad)={vdd*crossed}
-+        v(xamp.cab)={vdd*straight} v(xamp.sa)={vdd*straight} v(xamp.ca)={vdd*crossed}
-+        v(xamp.tail)=0.33 v(xamp.ap)=0.46 v(xamp.an)=0.46 v(xamp.vc)=0.79 v(xamp.gp)=0.65
-+        v(xamp.gn)=0.65 v(xamp.o1p)={vdd-0.45} v(xamp.o1n)={vdd-0.45} v(xamp.g2p)={vdd-0.45}
-+        v(xamp.g2n)={vdd-0.45} v(xamp.cm)={vdd-0.45} v(xamp.cms)={vdd-0.45} v(xamp.cr)={vdd-0.45}
-+        v(xamp.pb)={vdd-0.45} v(xamp.sp)=0.2 v(xamp.sn)=0.2 v(xamp.vb)=0.54
-.nodeset v(xamp_ol.sad)={vdd*straight} v(xamp_ol.sab)={vdd*crossed}
-+        v(xamp_ol.cad)={vdd*crossed} v(xamp_ol.cab)={vdd*straight} v(xamp_ol.sa)={vdd*straight}
-+        v(xamp_ol.ca)={vdd*crossed} v(out_ol_p)=0.65 v(out_ol_n)=0.65
-+        v(xamp_ol.o1p)={vdd-0.45} v(xamp_ol.o1n)={vdd-0.45} v(xamp_ol.cm)={vdd-0.45}
-
 * Each AC analysis solves its own operating point; keepopinfo keeps it as the
 * plot opN beside acN, so no separate op analysis is run for the check below.
 .option keepopinfo
@@ -159,8 +143,7 @@ set num_threads=1
 * 1 kOhm input tie. The open-loop gain is read last, in the straight phase.
 * The crossed chopper phase swaps the first stage's halves, which differ only
 * by the array code's asymmetry, so it is run in the network with the highest
-* crossover (hold) and in the one whose phases differed most in a run of all
-* ten at five corners (copy, design note 49).
+* crossover (hold) and in the copy network, the lowest DM margin at typ.
 set networks     = ( integration  hold  copy  transfer  reset  hold  copy )
 set integrating  = ( 1            0     1     0         0      0     1    )
 set resetting    = ( 0            0     0     0         1      0     0    )

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ns_sar import model  # noqa: E402
+from ns_sar import conversion, model  # noqa: E402
 from ns_sar.blocks import BlockError, inline, spiceinit  # noqa: E402
 from ns_sar.conversion import ideal_code, read_codes  # noqa: E402
 from ns_sar.parameters import ParameterError, figure, read_figures  # noqa: E402
@@ -139,10 +139,10 @@ def analyse(table, count, before):
 
 
 def last_before(edges, instant):
-    earlier = [edge for edge in edges if edge < instant]
-    if not earlier:
-        raise OverloadError(f"no edge before {instant:.4g} s")
-    return earlier[-1]
+    try:
+        return conversion._last_before(edges, instant)
+    except WaveformError as error:
+        raise OverloadError(str(error)) from None
 
 
 def next_after(edges, instant):

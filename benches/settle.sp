@@ -86,6 +86,10 @@ ccmp      cmp   0  10f
 .save v(outp) v(outn) v(vcm) v(integrate) v(transfer_b)
 
 .control
+* The operating point starts with gmin stepping, not a plain Newton
+* iteration, which at fast_cold ends in a point that no stepping leaves.
+optran 0 1 1 100n 10u 0
+
 set runs         = ( first          copy         )
 set copying      = ( 0              1            )
 set stops        = ( 1240n          1240n        )
@@ -103,6 +107,7 @@ foreach index 1 2
   set run = $runs[$index]
   alterparam copy=$copying[$index]
   reset
+  optran 0 1 1 100n 10u 0
   * Maximum step 2 ns: without it ngspice takes the 0.2 ns print step as the
   * largest, and the run makes over 6,000 points. The step control still
   * resolves the edge, and the times moved by under 0.5 ns at typ and slow_cold.
@@ -154,6 +159,7 @@ alterparam copy=1
 alterparam big=0
 alterparam transfer=1
 reset
+optran 0 1 1 100n 10u 0
 tran 0.5n 3200n 0 2n
 let out = v(outp) - v(outn)
 meas tran held_out find out at=1710n

@@ -1048,26 +1048,21 @@ The following limits are known and are not rows of the specification.
 
 - The op-amp's 1/f noise enters the loop where its offset does and is not
   shaped. It sets the in-band floor at OSR 32, so the second-order mode gains
-  nothing there, up to 0.6 dB at OSR 16 and about 2 dB at OSR 8 (worst seeds,
-  model, section 5).
-- A transfer that asks for about 0.4 V differential at the op-amp output
-  with the array off the summing nodes takes the op-amp out of its CMFB's
-  sense range at typ and the slow corners, and both outputs fall to 0 V
-  (design note 36). The loop's own input at pair 2, offsets included, stays
-  at 91 mV or less in the model's tone runs of both modes, and an overload
-  that reaches 0.4 V is cleared by the 32-code rule.
+  little there (model, section 5). The op-amp's choppers are built to move it
+  out of the band, and the converter of this release ties them straight.
+- The output common mode is held within 10 mV of vcm over a differential
+  output swing of ±0.24 V at slow_cold and more at the other corners. A
+  transfer or an overload that asks for more takes the CMFB out of its sense
+  range and an output may reach a rail; the op-amp returns from there within
+  the recovery that section 5 gives (design note 45).
+- The integrator settles the copy network's 0.2 V step in 266 ns at
+  slow_cold, within the specification's 300 ns but above the 200 ns aimed at
+  for the silicon-ready core (design note 47).
+- The output common mode moves by 4.4 to 6.4 mV when int_reset falls from a
+  settled reset, against the 3.5 mV aimed at; the wake row, which includes
+  that kick, is met at every corner and with ten samples at typ.
 - In the second-order mode, an input 0.3 LSB inside an end with a 6 LSB
   comparator offset away from that end, entered from a wake, stays at the end
   and raises ovr every 33 conversions (logic bench, four listed misses).
-
-- Power at fast_hot is 380 uW, above the 300 uW that the specification
-  states at typ only.
-- The input offset, set by the op-amp, reaches about 2.3 LSB in first order
-  and 2.8 LSB in second order over ten seeds, and is not trimmed.
-- SNDR falls below 72 dB for tones of −10 dBFS and less (71.1 dB at −10 dBFS
-  in the worst run, section 9).
-- With mismatch, the op-amp's CMFB leaves its output common mode 0.57 to
-  0.67 V at balanced output, so the wake-up row, which compares it with vcm,
-  is held at the corners without mismatch.
-- Model runs took 32 to 149 s of CPU in the CI run of section 5, against one
-  minute aimed at; the operating points of the array deck take most of it.
+- The input offset, set by the op-amp, is not trimmed (section 7).
+- SNDR falls below 72 dB for tones of −10 dBFS and less (section 9).

@@ -726,11 +726,18 @@ circuit. In the integration network, which has no DC feedback, the outputs
 sat 0.27 V apart at fast_hot, set by a few tens of uV of leakage difference at
 the inputs, so the bench withheld its margins; its input ties now return to
 vcm less half the differential output, which closes the loop at DC and is
-open above 1 kHz. Every operating point of that bench fell through gmin and
-source stepping to a transient operating point, 30 to 70 s of CPU each,
-because the chopper switches are off while the supply is stepped; a nodeset of
-the chopper phases and the op-amp's main nodes cuts that to about 14 s, which
-is still the bench's main cost (30 operating points a corner). The CM deck
+open above 1 kHz. Some operating points of that bench fell through gmin and
+source stepping to a transient operating point of 30 s to many minutes. A
+nodeset of the chopper phases and the op-amp's main nodes helped at typ and
+made slow_cold worse (a transient operating point of over 12 minutes in a
+clean-clone CI run), so it was removed; with the input ties of the paragraph
+above and the grounded small capacitors of the next, every network converges
+in 5 to 16 s at every corner without it. The settle deck's plain Newton
+iteration at fast_cold ended in a point that no stepping left (that CI run
+failed its settling row there), so it starts with gmin stepping instead
+(``optran 0 1 1``); at slow_cold it still needs its transient operating point,
+as before. Starting the op-amp bench the same way sent its slow_cold points
+to a transient operating point, so it keeps the default. The CM deck
 failed on two to three slow_cold samples in dynamic gmin stepping, and on
 those samples the crossed phase as well; ``optran 0 1 1`` leaves dynamic gmin
 stepping out, after which every sample converged. The settle deck with the

@@ -409,9 +409,9 @@ that covers it.
      - Input switches of two 8u PMOS fingers and 2u NMOS, inner switches of
        4u and 2u, sized at slow_cold; every network keeps 60° or more with
        the switches in.
-     - ``opamp`` with hold and copy in the crossed phase, extracted; all
-       ten networks in both phases at five corners in a recorded run
-       (design note 49). No run with the switches shorted was made.
+     - ``opamp`` with hold and copy in the crossed phase, extracted; the
+       integration, transfer and reset networks were not run in the crossed
+       phase in CI. No run with the switches shorted was made.
      - ``dm_stability`` and ``cm_stability`` rows over both phases; fault
        ``inner_chopper_crossed_straight`` on ``chopper_gain_crossed``
    * - C2

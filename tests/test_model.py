@@ -262,6 +262,17 @@ def test_integrator_pole():
     assert model.integrator_pole(1000.0, 4.0) == pytest.approx(1 - 4.0 / 1000, abs=2e-5)
 
 
+def changed_parameters(change):
+    """Sample parameters with the names of change set, or removed where None."""
+    values = parameters()
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    return values
+
+
 @pytest.mark.parametrize("change", [
     {"k": None}, {"k": float("nan")}, {"k": "0.9"}, {"alpha": 1.4},
     {"weights_p": [1.0] * 9}, {"weights_n": [1.0] * 9 + [-512.0]},
@@ -270,14 +281,8 @@ def test_integrator_pole():
     {"opamp_flicker": None}, {"opamp_flicker": -1e-12},
 ])
 def test_garbled_parameter_fails(change):
-    values = parameters()
-    for name, value in change.items():
-        if value is None:
-            del values[name]
-        else:
-            values[name] = value
     with pytest.raises(model.ModelError):
-        model.loop_from_parameters(values, 27, run=16)
+        model.loop_from_parameters(changed_parameters(change), 27, run=16)
 
 
 def test_held_gain_far_above_one_is_stepped_not_refused():
@@ -443,14 +448,8 @@ def test_saturated_pair2_unwinds_the_integrator_slowly():
     {"pair2_transfer": [0.0, 0.0, float("nan"), 0.0, 0.0, 0.0, 0.0]},
 ])
 def test_garbled_swing_or_transfer_fails(change):
-    values = parameters()
-    for name, value in change.items():
-        if value is None:
-            del values[name]
-        else:
-            values[name] = value
     with pytest.raises(model.ModelError):
-        model.loop_from_parameters(values, 27, run=16)
+        model.loop_from_parameters(changed_parameters(change), 27, run=16)
 
 
 #---- Overload recovery ---------------------------------------------------------
