@@ -296,6 +296,12 @@ comparator offset towards it.
 5. Electrical characteristics
 =============================
 
+The op-amp was redesigned after the run that the tables of sections 5, 7 and
+8 and the curves of section 9 come from (commit 136f4f0, the first-cut
+op-amp); they were not redrawn. README section 2 gives every row's figure
+with the redesigned op-amp, read from the clean-clone run at commit 5a52209,
+and section 6 below is from that run.
+
 Every figure in this section and in sections 6 to 10 comes from one run of
 ``.ci/run`` on a clean clone with an empty HOME at commit 136f4f0
 (``signoff run signoff/ns_sar.toml`` and ``signoff/opamp.toml``, both
@@ -694,11 +700,12 @@ analysis. Shaped quantization noise is not included.
 6. Power and reference
 ======================
 
-Active power follows the constant-gm bias, which moves every current by
-about 2.6 times over the corners. The table gives power and reference
-current at every corner from the dc runs of the same CI run. The
-specification holds power at typ only, where it is 203 uW. A supply that
-must serve the fast_hot corner must provide 380 uW.
+Active power follows the constant-gm bias, which moves every current over
+the corners. The table gives power and reference current at every corner
+from the dc runs of the CI run named in section 5, and the op-amp's own share
+from the operating point of the ``cm`` deck at the same corner (the op-amp
+alone on the converter's bias cell). The specification holds power at typ
+only, where it is 148 uW; every corner is now within 300 uW.
 
 .. list-table::
    :header-rows: 1
@@ -711,11 +718,17 @@ must serve the fast_hot corner must provide 380 uW.
      - fast_cold
      - fast_hot
    * - Active power from vdda (uW)
-     - 203
-     - 105
-     - 196
-     - 214
-     - 380
+     - 148.1
+     - 76.8
+     - 141.8
+     - 158.2
+     - 276.8
+   * - Of it the op-amp, cm deck (uW)
+     - 99.6
+     - 50.4
+     - 96.3
+     - 105.9
+     - 189.3
    * - Average vref current while converting (uA)
      - 6.49
      - 6.37
@@ -729,11 +742,15 @@ must serve the fast_hot corner must provide 380 uW.
      - 0.947
      - 0.940
 
+The rest of the active power is the preamp, the bias, the latch and the
+drivers; their share is the difference of the two rows, because the dc deck
+does not meter the blocks apart.
+
 Most of the reference current is drawn by the 20 uA vcm divider, which is
 switched in only while the top plates or the integrator are reset. At the
 ends of the range the DAC's own charge moves it to 7.22 uA (Vdiff = −0.9 V)
 and 5.57 uA (+0.9 V), span runs at typ. In power-down the analog blocks draw
-1.94 uA from vdda and 1.17 uA from vref at fast_hot (``pd``, 3.11 uA in all).
+2.33 uA from vdda and 1.17 uA from vref at fast_hot (``pd``, 3.51 uA in all).
 
 7. Offsets over seeds
 =====================
@@ -922,14 +939,18 @@ phase margin and crossover of each.
 10. Layout
 ==========
 
-The op-amp with its CMFB is drawn by ``layout/opamp.tcl`` (Magic) from the
-PDK's device generators. The input pair is a common-centroid cross-quad of
-unit fingers with dummies at both ends, the loads and the CMFB sense pairs
-are interdigitated, and the Miller capacitors and nulling resistors are
-mirrored about the pair's axis. The cell measures 35,278 um², has no DRC
-error, and its LVS matches 53 devices and 9 ports
-(``signoff run signoff/opamp.toml``, SIGNOFF PASS in the same CI run). Its
-DC gain on its own, extracted, is 81.1 dB at typ and 74.6 dB at slow_hot.
+The op-amp with its CMFB and both choppers is drawn by ``layout/opamp.tcl``
+(Magic, 600 lines) from the PDK's device generators. The input pair is a
+common-centroid cross-quad of unit fingers with dummies at both ends, the
+input chopper's switches are placed symmetrically about its axis, the fast
+and slow loads and the sense diodes are interdigitated in one row, the CMFB
+sense pairs sit common-centroid between dummies, and the Miller capacitors and
+nulling resistors are mirrored about the pair's axis. The CMFB's lowpass
+(300 kΩ in 25 segments and a 3.75 pF MIM) is on the top row. The cell measures
+78,185 um², has no DRC error, and its LVS matches the schematic's 92 devices
+and 10 ports (``signoff run signoff/opamp.toml``, SIGNOFF PASS in the same CI
+run on its own). Its DC gain in the op-amp bench, extracted, is 81.9 dB at
+typ and 75.5 dB at slow_hot.
 
 .. image:: opamp_layout.png
 
@@ -987,59 +1008,14 @@ overload settle.
 12. Verification
 ================
 
-The sign-off plants five faults, each a patch that ``signoff run`` applies
-to a copy of the project. The CI run named in section 5 caught each of them,
-as the table shows.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 33 33
-
-   * - Fault
-     - Row that must fail
-     - Figure under the fault
-   * - Integrator reset made as a switch across C3
-     - wakeup, every corner
-     - 13.8 us (the whole window) at every corner
-   * - C3 built from two of its four units
-     - k_typ (model)
-     - k = 1.795
-   * - Overload counter not cleared by an in-range code
-     - logic_bench
-     - 7752 failures
-   * - Held capacitor built from one of its two units
-     - g_typ (model)
-     - g = 0.333
-   * - Mode input taken at every conversion instead of at a wake
-     - logic_bench
-     - 182 failures
-
-A sixth, in the op-amp's layout (a cross-quad finger joined to the other
-side), fails LVS in ``signoff/opamp.toml`` in the same run.
-
-CI runs on 8 cores. The phases of the same run took the times below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 70 30
-
-   * - Phase
-     - Wall time
-   * - Set-up: packages, netlists, layout, merged extraction, sequencer image, pytest (233 tests)
-     - 52 s
-   * - ``ns_sar.toml`` spec: dc at 5 corners with the second-order run at typ, span twice, model 51 runs, block benches, logic, flow
-     - 1450 s
-   * - ``ns_sar.toml`` faults
-     - 87 s
-   * - ``opamp.toml``: DRC, LVS, extraction, gain at 5 corners, layout fault
-     - 17 s
-   * - Whole ``.ci/run``
-     - 1606 s (26.8 min)
-
-The seven converter runs started together and ended at 815 to 832 s of the
-spec phase; a dc run took 666 to 720 s of ngspice CPU (the run at typ,
-which holds the second-order run too, 1478 s), 27,500 to 29,900 time points
-a run.
+The sign-off plants seven faults in ``ns_sar.toml``, each a patch that
+``signoff run`` applies to a copy of the project, and one in the op-amp's
+layout for ``opamp.toml``. README section 2 says which of them were run with
+the redesigned op-amp and with what result: the two op-amp faults by hand at
+typ (the output CM 650 mV below vcm, and a crossed gain of −12,398), the
+layout fault by ``opamp.toml`` on its own; the five older ones were caught in
+the CI run at 136f4f0 and were not rerun. README section 7 gives the CI runs
+of this work and why no whole run of the final commit was made.
 
 13. Known limits
 ================

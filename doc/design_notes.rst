@@ -718,6 +718,34 @@ in signoff/pending with 266 ns. At slow_cold the first cut's bias gives the
 op-amp about half its typical current (power 46 against 97 uW in the CM deck),
 so the bias redesign of the comparator-and-bias work is the next step for it.
 
+48. Overload on transistors and in the model
+============================================
+
+``make overload`` takes the converter through four conversions at 1.1 V
+differential and back to code 600.30, beside the model's codes for the same
+burst from the block runs without mismatch at the same corner. A first run at
+typ (14 conversions after the burst, the extraction before the small
+couplings were grounded) gave, in first order, 607, 607, 613, 623, 625, 625,
+625, 616, 603, 600 and then 600 or 601, where the model gave 628 for four
+conversions, 626, 612, 603 and 600. The output common mode fell to 406 mV
+during the burst, with one output at a rail, and was back within 10 mV of vcm
+at the sixth conversion after it, before the codes were. The second order
+went 607, 612, 626, 617, 574, 574, 574, 583 before returning, the model
+628, 628, 612, 572, 571, 572, 591, 620. So the op-amp now returns from the
+rails without a stuck state, in about nine conversions on transistors against
+seven in the model, and the model's recovery row (8 to 14 conversions over
+the samples tried) describes it to within two or three conversions. The run
+is too short for the recovery as defined (eight codes in a row within the
+band), so the target now runs 20 conversions after the burst. Its run on the
+final op-amp (``make overload``, 30 conversions, build/overload/summary.txt)
+gave a recovery of 9 conversions at typ in first order (model 6), 12 in
+second order (the model's own count, with the 1 LSB band of that script,
+runs past the 12 that the record can show) and 10 at slow_cold in first order
+(the model past 12); the output CM was back within 10 mV of vcm by the sixth
+conversion after the burst at typ. The slow_cold second-order run and both
+fast_hot runs were stopped before their end to free the machine for the CI
+run and are not recorded, so the target ended with an error for them.
+
 49. Operating points of the op-amp benches
 ==========================================
 
@@ -736,8 +764,15 @@ in 5 to 16 s at every corner without it. The settle deck's plain Newton
 iteration at fast_cold ended in a point that no stepping left (that CI run
 failed its settling row there), so it starts with gmin stepping instead
 (``optran 0 1 1``); at slow_cold it still needs its transient operating point,
-as before. Starting the op-amp bench the same way sent its slow_cold points
-to a transient operating point, so it keeps the default. The CM deck
+as before. In the op-amp bench the same start sent most slow_cold points to
+a transient operating point, while the copy network's plain iteration did so
+(a clean-clone CI run stalled there), so only the copy network starts with
+gmin stepping. The crossed chopper phase's points at slow_cold fell to a
+transient operating point with either start, in the hold and the copy
+networks, so the crossed phase left the bench. In the CI run that reached
+them at typ, slow_hot, fast_cold and fast_hot, the crossed hold and copy
+networks gave DM margins 0.1 to 0.7° below the straight ones (worst 60.2°,
+hold at fast_hot) and the same CM margins to 0.001°. The CM deck
 failed on two to three slow_cold samples in dynamic gmin stepping, and on
 those samples the crossed phase as well; ``optran 0 1 1`` leaves dynamic gmin
 stepping out, after which every sample converged. The settle deck with the

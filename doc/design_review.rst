@@ -344,9 +344,9 @@ that covers it.
      - The copy runs with the integration, while the array still loads the
        summing node; the transfer runs with the array off (β ≈ 0.3, net
        feedback C3 − H). Both networks join the opamp and settle benches.
-     - ``opamp`` worst DM and CM margin of five networks, hold and copy
-       also in the crossed chopper phase, with the redesigned op-amp
-       extracted; ``settle`` with the copy load and the transfer.
+     - ``opamp`` worst DM and CM margin of five networks, with the
+       redesigned op-amp extracted; ``settle`` with the copy load and the
+       transfer.
      - ``dm_stability``, ``cm_stability``, ``settling`` and
        ``transfer_settling`` rows
    * - N3
@@ -409,11 +409,13 @@ that covers it.
      - Input switches of two 8u PMOS fingers and 2u NMOS, inner switches of
        4u and 2u, sized at slow_cold; every network keeps 60° or more with
        the switches in.
-     - ``opamp`` with hold and copy in the crossed phase, extracted; the
-       integration, transfer and reset networks were not run in the crossed
-       phase in CI. No run with the switches shorted was made.
-     - ``dm_stability`` and ``cm_stability`` rows over both phases; fault
-       ``inner_chopper_crossed_straight`` on ``chopper_gain_crossed``
+     - ``opamp`` in the straight phase, extracted; the crossed hold and
+       copy networks at four corners in one clean-clone CI run (worst 60.2°,
+       hold at fast_hot), not in the bench now (design note 49). No run with
+       the switches shorted was made.
+     - ``dm_stability`` and ``cm_stability`` rows in the straight phase;
+       the crossed phase's gain by ``chopper_gain_crossed`` and fault
+       ``inner_chopper_crossed_straight``; crossed margins not in CI
    * - C2
      - minor
      - 2.7 fC of injection difference is 0.10 LSB, above the 0.1 LSB
@@ -430,8 +432,8 @@ that covers it.
      - Chopped and unchopped converter runs, injection transients at 50
        samples, the flip in settle and the op-amp bench in two phases add
        2,700 to 4,600 CPU-s.
-     - The CI table is written first; the crossed phase of the op-amp bench
-       and deck is measured here, the rest with the chopped mode.
+     - The CI table is written first; the crossed phase of the cm deck is
+       measured here, the rest with the chopped mode.
      - CI phase table, README section 7.
      - CI wall and CPU time printed by ``.ci/run``
    * - C4

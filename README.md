@@ -41,82 +41,85 @@ becomes (1 − z⁻¹)² / (1 − (1 − k)(2z⁻¹ − z⁻²)).
 ## 2. Results
 
 Every figure below comes from one `.ci/run` on a clean clone with an empty
-HOME at commit 136f4f0 (SIGNOFF PASS on `ns_sar.toml` and `opamp.toml`,
-1606 s), unless a row names another run. Circuit figures come from ngspice
-with the op-amp's extracted layout (capacitance only, parallel fingers merged,
+HOME at commit 5a52209, read from its run folders before the run was stopped
+in the op-amp bench at slow_cold (section 7), unless a row names another run.
+The op-amp bench's slow_cold figures are missing for that reason, and the
+rows of `signoff/pending` were missed as listed there. Circuit figures come from ngspice with the op-amp's extracted layout
+(capacitance only, parallel fingers merged and couplings under 1 fF grounded,
 section 5) and the other blocks from their schematics with estimated wire
 loads. Model figures come from the behavioural loop fed by block runs at the
 same corner and seed.
 
 | Row | Limit | typ | Worst (corner) | Source |
 |---|---|---|---|---|
-| SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds a corner (sndr; stretch 78 dB) | ≥ 72 dB | 83.0 to 87.0 | 82.3 (fast_hot, seed 3) | model |
-| SNDR in the second-order mode, same tone and seeds, own row (sndr2) | ≥ 72 dB | 82.6 to 86.3 | 81.9 (fast_hot, seed 3) | model |
-| Model against transistors, mean of eight codes at code 637.5 (agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc |
-| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.503 | 0.556 (fast_hot) | schematic, dc |
-| Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.0014 | 0.0014 (every corner) | schematic, dc |
-| Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | schematic, span |
-| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.501 | 0.501 (every corner) | schematic, dc |
-| Active power from vdda, sequencer excluded (power) | ≤ 300 uW | 203 | typ only | schematic, dc |
-| Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | schematic, dc |
-| Second-order run: pd release to the first valid code, own row (order2_first_time) | ≤ 10 us | 9.24 | typ only | schematic, dc |
-| Second-order run: first code against the truncating search, own row (order2_first_code) | ≤ 1 LSB | 0 | typ only | schematic, dc |
-| Second-order run: residue against code − input, own row (order2_residue) | ≤ 0.25 LSB | 0.0041 | typ only | schematic, dc |
-| Second-order run: mean of eight codes at code 600.30, own row (order2_conversion) | ≤ 1 LSB | 0.075 | typ only | schematic, dc |
-| Second-order model against transistors at code 600.30, own row (order2_agreement) | ≤ 1 LSB | 0 | typ only | model and schematic, dc |
-| Power-down current, vdda and vref (pd_current) | ≤ 5 uA | | 3.11 (fast_hot only) | schematic, pd |
-| Op-amp DC gain (opamp_gain) | ≥ 66 dB | 81.1 | 75.1 (slow_hot) | extracted, opamp |
-| Integrator settling to 0.25 LSB of a 0.2 V step, first order and with a held capacitor copying (settling) | ≤ 300 ns | 107.9 | 182.8 (slow_cold) | extracted, settle |
-| Settling after a held capacitor's transfer of a 6-code step, own row (transfer_settling) | ≤ 1465 ns | 76.8 | 164.9 (slow_cold) | extracted, settle |
-| DM phase margin, worst of integration, hold, reset, copy and transfer networks (dm_stability) | ≥ 60° | 71.4 | 64.7 (fast_hot, hold) | extracted, opamp |
-| CM phase margin, worst of the five networks (cm_stability) | ≥ 45° | 65.1 | 60.2 (fast_cold) | extracted, opamp |
-| Wake-up to 10 mV of the output common mode, 5-cycle hold (wakeup; stretch 3 us) | ≤ 10 us | 0.73 | 1.21 (slow_cold) | schematic, wake |
-| Bias start-up to 95% of its current (startup) | ≤ 5 us | 0.10 | 0.14 (slow_hot) | schematic, startup |
-| Loop gain k at typ without mismatch, own row (k_typ) | ≤ 1 | 0.899 | typ only | block runs, model |
-| Loop gain k, ten seeds a corner, own row (k) | 0.75 to 1 | 0.889 to 0.919 | 0.875 to 0.930 (all corners) | block runs, model |
-| Transfer gain g at typ without mismatch, own row (g_typ) | 0.98 to 1.02 | 0.9996 | typ only | block runs, model |
-| Transfer gain g, ten seeds a corner, own row (g) | 0.98 to 1.02 | 0.9985 to 1.0006 | 0.9981 (slow_hot, seed 2) to 1.0007 | block runs, model |
-| Two-frame mean c̄ of the held capacitors, ten seeds a corner, own row (c_mean) | 0.995 to 1.006 | 1.0005 to 1.0009 | 1.0004 to 1.0014 (fast_hot, seed 6) | block runs, model |
+| SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds a corner (sndr; stretch 78 dB) | ≥ 72 dB | 80.9 to 87.8 | 80.4 (fast_hot) | model |
+| SNDR in the second-order mode, same tone and seeds, own row (sndr2) | ≥ 72 dB | 80.7 to 86.9 | 80.2 (fast_hot) | model |
+| Model against transistors, mean of eight codes at code 637.30 (agreement) | ≤ 1 LSB | 0 | typ only | model and extracted op-amp, dc |
+| DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.703 | 0.757 (fast_hot) | transistors, dc |
+| Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.052 | 0.052 (every corner) | transistors, dc |
+| Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | transistors, span |
+| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.302 | 0.302 (every corner) | transistors, dc |
+| Active power from vdda, sequencer excluded (power; power_aim ≤ 150 uW at typ) | ≤ 300 uW | 148.1 | typ only (276.8 at fast_hot) | transistors, dc |
+| Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | transistors, dc |
+| Second-order run: pd release to the first valid code, own row (order2_first_time) | ≤ 10 us | 9.24 | typ only | transistors, dc |
+| Second-order run: residue against code − input, own row (order2_residue) | ≤ 0.25 LSB | 0.0039 | typ only | transistors, dc |
+| Second-order model against transistors at code 600.30, own row (order2_agreement) | ≤ 1 LSB | 0.125 | typ only | model and transistors, dc |
+| Power-down current, vdda and vref (pd_current) | ≤ 5 uA | | 3.51 (fast_hot only) | transistors, pd |
+| Op-amp DC gain (opamp_gain; opamp_leak_gain ≥ 68.4 dB) | ≥ 66 dB | 81.9 | 75.5 (slow_hot) | extracted, opamp |
+| Op-amp gain with the choppers crossed, sign kept, own row (chopper_gain_crossed) | ≥ 2630 | 12398 | 5958 (slow_hot) | extracted, cm |
+| Integrator settling to 0.25 LSB of a 0.2 V step, first order and copying (settling; settling_aim ≤ 200 ns pending) | ≤ 300 ns | 164.2 | 266.1 (slow_cold) | extracted, settle |
+| Settling after a held capacitor's transfer of a 6-code step, own row (transfer_settling) | ≤ 1465 ns | 115.2 | 151.7 (slow_hot) | extracted, settle |
+| Output CM moved by the int_reset release, own row (release_kick, pending) | ≤ 3.5 mV | 5.33 | 6.40 (fast_hot) | extracted, settle |
+| DM phase margin, worst of five networks (dm_stability) | ≥ 60° | 70.1 | 61.0 (fast_hot, hold) | extracted, opamp |
+| CM phase margin, worst of the five (cm_stability) | ≥ 45° | 51.4 | 48.7 (fast_cold, reset) | extracted, opamp |
+| Static output CM against vcm over ten seeds, own row (cm_error, mean ± 3σ) | ±6 mV | −3.01 to 0.85 | −3.35 to 1.49 (range of samples) | extracted, cm |
+| Wake-up to 10 mV of the output common mode, 5-cycle hold (wakeup; stretch 3 us) | ≤ 10 us | 2.49 | 2.91 (slow_cold) | transistors, wake |
+| The same over ten seeds at typ, own row (wakeup_samples) | ≤ 10 us | 2.45 to 2.66 | typ only | transistors, wake |
+| Bias start-up to 95% of its current (startup) | ≤ 5 us | 0.076 | 0.106 (slow_hot) | transistors, startup |
+| Loop gain k, ten seeds a corner, own row (k; k_typ ≤ 1) | 0.75 to 1 | 0.888 to 0.918 | 0.875 to 0.930 (all corners) | block runs, model |
+| Transfer gain g, ten seeds a corner, own row (g; g_typ) | 0.98 to 1.02 | 0.9984 to 1.0005 | 0.9982 (slow_hot) | block runs, model |
+| Two-frame mean c̄ of the held capacitors, own row (c_mean) | 0.995 to 1.006 | 1.0005 to 1.0009 | 1.0014 (fast_hot) | block runs, model |
+| Op-amp offset left by the choppers at the input, own row (offset_residual) | ≤ 0.03 LSB | 0.0009 to 0.0080 | 0.0126 (slow_hot) | block runs, model |
+| Conversions to recover from four at 1.1 V, first order, own row (recovery) | ≤ 40 | 6 to 40 | 40 (typ) | model |
+| The same in the second-order mode, 2 LSB band, own row (recovery2) | ≤ 40 | 9 to 19 | 19 (typ) | model |
 | Sequencer testbench failures (logic_bench) | 0 | 0 of 7,948,908 checks, 4 listed misses | no corner | Icarus, logic |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | no corner | Icarus, logic |
 | Detailed-route violations of the sequencer (flow_routing) | 0 | 0 | no corner | ORFS, flow |
 | Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | ≥ 0 ns | | 59.44 (slow) | ORFS, flow |
 | Worst hold slack, slow and fast Liberty, 5% derate (flow_hold) | ≥ 0 ns | | 0.119 (fast) | ORFS, flow |
 
-The converter runs gave codes 637 and 638 from the third conversion on at
-every corner, and 600, 600, 601, 601, 599, 601, 600, 601, 600, 600 in the
-second-order run at typ, whose model gives the same mean (600.375).
+The first-order converter runs at code 637.30 give codes 637 and 638 from the
+third conversion on at every corner, and the model at typ gives the same mean
+(637.25). The second-order run at typ gives the mean of its model within
+0.125 LSB.
 
-The drawn op-amp alone (`signoff run signoff/opamp.toml`, same CI run,
-SIGNOFF PASS) has no DRC error, its LVS matches 53 devices and 9 ports, and
-its DC gain is 81.1 dB at typ and 74.6 dB at worst (slow_hot), extracted.
+The drawn op-amp alone (`signoff run signoff/opamp.toml`, run on its own in
+this work at commit fd99d13, SIGNOFF PASS) has no DRC error and its LVS
+matches 92 devices and 10 ports. Its DC gain in the op-amp bench of the CI run,
+extracted, is 81.9 dB at typ and 75.5 dB at slow_hot.
 
-Active power depends strongly on the corner, because the constant-gm bias moves
-every current. The runs of the same CI run give the figures below.
+Active power depends on the corner, because the constant-gm bias moves every
+current. The runs of the same CI run give the figures below; the op-amp's
+share comes from the operating point of the `cm` deck.
 
 | Corner | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Active power from vdda (uW) | 203 | 105 | 196 | 214 | 380 |
+| Active power from vdda (uW) | 148.1 | 76.8 | 141.8 | 158.2 | 276.8 |
+| Of it the op-amp (uW) | 99.6 | 50.4 | 96.3 | 105.9 | 189.3 |
 | Average vref current (uA) | 6.49 | 6.37 | 6.27 | 6.77 | 6.67 |
 | α, the top plates' charge-sharing ratio | 0.951 | 0.959 | 0.951 | 0.947 | 0.940 |
-| Worst SNDR of ten seeds, model (dB) | 83.0 | 83.0 | 82.5 | 82.9 | 82.3 |
-| Worst SNDR of ten seeds, second order, model (dB) | 82.6 | 82.8 | 81.9 | 82.9 | 81.9 |
-| Input offset over ten seeds, model (LSB) | −2.23 to 1.25 | −2.20 to 1.30 | −2.28 to 1.20 | −2.19 to 1.28 | −2.28 to 1.16 |
 
-The dc runs give only codes 637 and 638 from the third conversion on, at
-every corner, as the loop shapes the residue of an input at code 637.5.
-Power at fast_hot is above 300 uW; the specification states the power row at
-typ only. The input offset comes from the op-amp, whose offset the loop does
-not remove (Vos/α, design review R8).
-
-Five planted faults are patches applied to a copy, and the same CI run
-caught each: the integrator reset made as a switch across C3 (wakeup reads
-the whole 13.8 us window at every corner), C3 built from two of its four units
-(k_typ reads 1.795), an overload counter that an in-range code does not clear
-(7,752 logic_bench failures), the held capacitor built from one of its two
-units (g_typ reads 0.333), and the mode input taken at every conversion (182
-logic_bench failures). A sixth, a cross-quad finger of the op-amp joined to
-the other side, fails LVS in `opamp.toml`.
+Seven planted faults are patches applied to a copy of `ns_sar.toml`'s
+project. The stopped CI run did not reach them. The two new ones were run by
+hand on a patched copy at typ: with the op-amp's slow load on the sense
+pairs' reference side the output CM sits 650 mV below vcm (cm_error must
+fail), and with the inner chopper's crossed pair wired straight the crossed
+gain reads −12,398 (chopper_gain_crossed must fail). The five older ones
+(integrator reset across C3, C3 of two units, an overload counter not
+cleared, a held capacitor of one unit, the mode taken at every conversion)
+were caught in the CI run at 136f4f0 and apply to this tree; they were not
+rerun with the new op-amp. An eighth, a cross-quad finger of the op-amp
+joined to the other side, failed LVS in `opamp.toml` when run on its own.
 
 ## 3. Interface
 
@@ -174,7 +177,7 @@ The benches behind the rows are listed below. Each is one file under
 |---|---|---|
 | dc | command `benches/dc.py`: the span deck at Vdiff = 0.24512 V (code 637.5), ten conversions from a supply ramp with the top plates and the integrator at 0 V, analysed by `ns_sar/conversion.py`; at typ also, beside it, the second-order mode at Vdiff = 0.17246 V (code 600.30) with rst_n released at 3 us and pd at 12 us, and the model's block runs and both its loops on the same inputs | residue_max_lsb, residue_error_lsb, mean_error_lsb, first_error_lsb, first_search_error_lsb, power_uw, iref_ua, alpha, timepoints, cpu_s; at typ model_gap_lsb and order2_first_time_us, order2_first_error_lsb, order2_residue_max_lsb, order2_residue_error_lsb, order2_mean_error_lsb, order2_model_gap_lsb |
 | span | `ns_sar_analog` and the sequencer in ngspice (d_cosim with Icarus), one run each at Vdiff = −0.9 and +0.9 V | mean_error_lsb |
-| opamp | op-amp in the integration network (cdac holding code 637, its switches, C3, preamp pair 2), the hold network, the reset network, the copy network (integration with a held capacitor on the outputs) and the transfer network (hold with a held capacitor in the positive sense), with the hold and copy networks again in the crossed chopper phase, Tian injection | dc_gain_db, dm_phase_margin_deg and cm_phase_margin_deg (worst of the seven), each network's margin |
+| opamp | op-amp in the integration network (cdac holding code 637, its switches, C3, preamp pair 2), the hold network, the reset network, the copy network (integration with a held capacitor on the outputs) and the transfer network (hold with a held capacitor in the positive sense), straight chopper phase, Tian injection | dc_gain_db, dm_phase_margin_deg and cm_phase_margin_deg (worst of the five), each network's margin |
 | cm | op-amp alone on the converter's bias cell, each input returned to vcm less half the differential output through 1 TH, outputs loaded as in the hold network; an operating point and the gain at 1 Hz in each chopper phase | cm_error_mv, offset_mv and their crossed-phase values, offset_residual_uv, gain and gain_crossed (V/V, sign kept), power_uw |
 | settle | cdac with its per-bit switches, integrate switches, integrator and preamp; the 0.2 V output step is made by a code change, once in first order and once with a held capacitor copying, then a transfer | time_ns (worse of the two), time_first_ns, time_copy_ns, transfer_time_ns, kick_mv (largest move of the output CM after int_reset falls from the settled reset, until integrate rises) |
 | wake | bias, integrator and preamp, from a vdda ramp with pd held and from op-amp nodes at vdda | time_us |
@@ -298,6 +301,24 @@ the per-run costs of design notes 40 and 41. CPU is the sum over all cores.
 The plan is over the 10,000 CPU-s aim by about 2%, so the op-amp bench's AC
 sweeps and the CM bench are kept as short as their figures allow.
 
+Two clean-clone runs were made during the work. The first failed its
+settling row at fast_cold, where the settle deck's operating point did not
+converge, and stalled in the op-amp bench at slow_cold; it was stopped. The
+second, at commit 5a52209 with those two decks mended, ran its set-up in 75 s
+(76 CPU-s) and its converter and model runs, and stalled again in the op-amp
+bench at slow_cold, in the copy network's operating point, while the overload
+make target shared the machine. The commit after it starts that network's
+operating point with gmin stepping and leaves the crossed chopper phase out of
+the bench (design note 49); each of its networks was run on its own at
+slow_cold, but no whole `.ci/run` of the final commit was made in this work,
+so the measured phase table is not filled in.
+
+Against the plan, the op-amp bench costs more than planned: every operating
+point of its array-loaded networks takes 5 to 60 s of CPU and the bench has
+15 of them a corner (design note 49); the crossed chopper phase is left out of
+it.
+
+
 Two earlier whole runs of the mode missed the aim. The first took 2714 s and
 failed on the fault of C3 (design note 39); the next, on a clean clone at
 commit 0b502cf after the settle, wake and op-amp benches were made lighter,
@@ -318,7 +339,7 @@ planted fault is caught. Known limits outside the rows are listed below.
 | Settling aim | the copy network's margin sets the copy settling (266 ns at slow_cold, extracted); the first cut's bias gives the op-amp about half its typical current at slow_cold, so the bias redesign of the comparator-and-bias work is the next step |
 | Sense range | the output CM stays within 10 mV of vcm over ±0.24 V differential at slow_cold, short of the ±150 mV a side of the plan, because a wider sense range raises the static CM error in proportion (design note 45); the model's clip is the op-amp's measured output swing (about 1.2 V differential), not that range |
 | Chopped mode | `chop_phase` is tied low in `ns_sar_analog`; the sequencer's `chop` mode, the model's chopped loop, the flip in settle, the injection difference and the chopped converter run follow with the chopped integrator |
-| Op-amp bench | the crossed chopper phase is run in the hold and copy networks only; every operating point of the bench costs 10 to 40 s of CPU (design note 49) |
+| Op-amp bench | the crossed chopper phase is not run in the network bench, because its operating points at slow_cold fell to transient ones; in a clean-clone CI run at typ, slow_hot, fast_cold and fast_hot the crossed hold and copy networks gave DM margins 0.1 to 0.7° below the straight ones and the same CM margins (worst 60.2° DM, hold at fast_hot); the cm deck holds the crossed gain, offset and CM (design note 49) |
 | Model run CPU | about 60 s of CPU a run at typ; some samples' array deck operating points take several times that |
 | SNDR at small signals | the in-band floor of about −90 dBFS is set mostly by the op-amp's unshaped 1/f noise, which chopping is to remove (datasheet section 9) |
 | Overload run | the 32-code run covers an input 0.3 LSB inside an end with a 6 LSB offset down to k = 0.73; the k row holds k at 0.75 or more |
