@@ -309,9 +309,11 @@ second, at commit 5a52209 with those two decks mended, ran its set-up in 75 s
 bench at slow_cold, in the copy network's operating point, while the overload
 make target shared the machine. The commit after it starts that network's
 operating point with gmin stepping and leaves the crossed chopper phase out of
-the bench (design note 49); each of its networks was run on its own at
-slow_cold, but no whole `.ci/run` of the final commit was made in this work,
-so the measured phase table is not filled in.
+the bench (design note 49). Its op-amp bench at slow_cold, run on its own
+(`signoff sim ... opamp --corner slow_cold`), took about four minutes and gave
+82.3 dB of gain, a DM margin of 65.3° (hold) and a CM margin of 50.1° (reset),
+but no whole `.ci/run` of the final commit was made in this work, so the
+measured phase table is not filled in.
 
 Against the plan, the op-amp bench costs more than planned: every operating
 point of its array-loaded networks takes 5 to 60 s of CPU and the bench has
