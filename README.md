@@ -117,8 +117,9 @@ fail), and with the inner chopper's crossed pair wired straight the crossed
 gain reads −12,398 (chopper_gain_crossed must fail). The five older ones
 (integrator reset across C3, C3 of two units, an overload counter not
 cleared, a held capacitor of one unit, the mode taken at every conversion)
-were caught in the CI run at 136f4f0 and apply to this tree; they were not
-rerun with the new op-amp. An eighth, a cross-quad finger of the op-amp
+were caught in the CI run at 136f4f0 and apply to this tree; of them only
+the reset across C3 was rerun with the new op-amp (wake at typ on a patched
+copy reads the whole 13.8 us window, so wakeup fails). An eighth, a cross-quad finger of the op-amp
 joined to the other side, failed LVS in `opamp.toml` when run on its own.
 
 ## 3. Interface
