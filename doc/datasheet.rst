@@ -60,7 +60,7 @@ pairs compare each output with vcm and are source-degenerated, so the output
 common mode stays within 10 mV of vcm over a differential output swing of
 ±0.24 V at slow_cold and more at the other corners; that is the op-amp's
 stated linear swing. Beyond it an output may reach a rail in an overload, and
-the op-amp returns from there (section 5).
+the op-amp returns from there (design note 48).
 
 .. code-block:: text
 

@@ -700,7 +700,7 @@ a CM error of 20 mV at the end of the window at slow_cold. The lowpass
 capacitor now goes from cms to pb, the PMOS reference diode, instead of to
 vdd: pb falls to its level within about 0.3 us of the release and takes cms
 with it, so the slow load starts near its operating point. The wake then
-takes 1.2 to 2.8 us over the corners (schematic), and the lowpass is unchanged
+takes 2.4 to 2.9 us over the corners (extracted, clean-clone run at 5a52209), and the lowpass is unchanged
 for small signals, because pb is a diode node.
 
 47. Settling of the copy network
@@ -715,7 +715,7 @@ made against the 200 ns aim. With the Miller caps at 0.73 pF in place of
 the held capacitor's copy switches changed the copy time by 2 ns at typ, so
 the switches are not what sets it. The 1 pF caps are kept, and the aim stands
 in signoff/pending with 266 ns. At slow_cold the first cut's bias gives the
-op-amp about half its typical current (power 46 against 97 uW in the CM deck),
+op-amp about half its typical current (power 50.4 against 99.6 uW in the CM deck of the run at 5a52209),
 so the bias redesign of the comparator-and-bias work is the next step for it.
 
 48. Overload on transistors and in the model

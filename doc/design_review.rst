@@ -276,7 +276,7 @@ that covers it.
      - The op-amp takes 141 of the 203 uW for a settling of 127 ns against
        300 ns.
      - Both stages at about 0.6 times their current from a 2.5 uA reference
-       (op-amp about 95 uW at typ). Settling stays above 200 ns at the slow
+       (op-amp 99.6 uW at typ, cm deck). Settling stays above 200 ns at the slow
        corners, where the first cut's bias gives the op-amp half its
        typical current (design note 47).
      - ``settle`` at every corner; ``dc`` power at typ.
