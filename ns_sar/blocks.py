@@ -406,7 +406,9 @@ alter @vloop[acmag] = 0
 * The transient starts from the DC levels, so they are set to its start. With
 * 1 TH or 1 kH in the DC feedback its time step collapses at an edge, so the
 * inductors drop to 1 H, whose 41 kHz resonance on the op-amp inputs leaves
-* the loop as open over the 1 us run.
+* the loop as open over the 1 us run. The step is held to 1 ns, the edges'
+* time: left free, it collapsed at the release of the top plates at 41 ns in
+* one slow_hot sample ('Timestep too small' at node track).
 alter @vtrack[dc] = 0
 alter @vinteg[dc] = 0
 alter @lfb_p[inductance] = 1
@@ -414,7 +416,7 @@ alter @lfb_n[inductance] = 1
 alter @vtop[dc] = {vdd}
 alter @vrequest[dc] = {vdd}
 save v(topp) v(topn)
-tran 20n {stop}
+tran 20n {stop} 0 1n
 wrdata steps.dat v(topp) v(topn)
 .endc
 """
