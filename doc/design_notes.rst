@@ -805,3 +805,52 @@ lie outside 1 LSB of the mean, so the count read the spread, not the recovery
 (24 to 73 conversions, up to 256, over 30 noise seeds of six parameter sets).
 The second-order count uses a 2 LSB band, which gives 6 to 24 on the same runs;
 the first-order count keeps 1 LSB (5 to 29). Both rows are held at 40.
+
+51. A model run stopped at the top plates' release
+==================================================
+
+The clean-clone CI run of the op-amp's redesign failed on one of the model
+bench's fifty runs: in slow_hot sample 1 the array deck's transient stopped at
+41 ns, where the top plates are released, with 'Timestep too small' at node
+track. The step control had collapsed at the 1 ns edge; neither trtol = 1 nor
+the trapezoidal method got past it, while a largest step of 1 ns, the edges'
+own time, did. The deck's transient now has that largest step, and all fifty
+runs of the bench completed (``signoff sim signoff/ns_sar.toml model``, every
+corner, ten samples, extracted op-amp): SNDR 80.4 to 89.1 dB, k 0.875 to
+0.930.
+
+52. Release kick of the reset switches
+======================================
+
+Read from a settled reset in ``settle``, the int_reset release moved the
+output common mode by 4.4 to 6.4 mV (extracted op-amp, clean-clone CI run at
+c958d86), against the 3.5 mV that keeps the wake row's 10 mV band with the
+static CM error. The waveform at typ shows two parts within 2 ns: about
+-2 mV while int_reset falls and the NMOS of each reset gate turns off, then
+about +4 mV when the gate's own inverter raises enb and the PMOS, twice the
+NMOS's width, turns off at that sharp edge; the CMFB takes it back within
+about 10 ns. Trials, each ``signoff sim signoff/ns_sar.toml settle`` on a
+copy of the tree:
+
+- All three reset gates at a quarter of the unit: 1.2 mV at typ, but with
+  ten samples at typ the outputs stood up to 105 mV apart before the
+  release against 25 mV, since the output short holds the outputs together
+  against the op-amp's drive of its offset. Not kept.
+- Input ties at a quarter, output short unchanged: 3.2 mV at typ. With
+  half-width dummies of both kinds on the output short (NMOS on enb, PMOS on
+  int_reset): 3.7 mV, because each dummy acts at the other device's edge and
+  the first part grew to -3.7 mV.
+- A dummy PMOS on each output turned on by a second inverter after enb, so
+  that it acts at the main PMOS's edge: 4 um took the lasting part from
+  +2.3 to -2.2 mV at typ, 2 um gave 1.8 to 2.3 mV over four corners. With
+  the input ties at a quarter, however, the wake from a supply ramp at
+  slow_cold ended with the output common mode 10.2 mV from vcm against
+  5.4 mV: the weak ties left the summing nodes off vcm at the release.
+
+The input ties are back to the unit's devices with one 2 um dummy PMOS on
+the summing-node side (4 um gave 3.4 mV at fast_hot against 2.4 mV), and the
+output short keeps the unit's devices with a 2 um dummy on each output. The
+kick is 2.2 to 2.8 mV over the five corners (typ 2.20, fast_hot 2.41,
+fast_cold 2.76 mV), the wake at slow_cold 2.92 us and with ten samples at typ
+2.44 to 2.66 us (extracted op-amp, ``signoff sim`` of settle and wake on a
+copy with the devices of ``spice/integrator.spice``).

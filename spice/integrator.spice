@@ -20,26 +20,30 @@ xpo  y    nor  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 xno  y    nor  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 .ends
 
-*---- Input reset switch ----------------------------------------------------------
-* Ties a summing node to vcm while int_reset is high. Nothing drives against
-* it, so a quarter of the unit transmission gate serves: about 13 kOhm at
-* slow_cold against some 4 pF, 50 ns against the 976 ns of the shortest reset,
-* with a quarter of the unit's channel charge at the release.
-.subckt integrator_reset_switch a b en vdd vss
-xn   a    en   b    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
-xp   b    enb  a    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
-xip  enb  en   vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
-xin  enb  en   vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+*---- Input tie ------------------------------------------------------------------
+* Ties a summing node to vcm while int_reset is high: the unit transmission
+* gate's devices, since a quarter of them left the summing nodes off vcm at
+* the release after a supply ramp at slow_cold, and the output common mode
+* then settled 10.2 mV from vcm. Its PMOS turns off at the sharp edge of enb
+* and leaves a positive kick on the summing node; a dummy PMOS there, turned
+* on by the next inverter at that edge, takes charge back. 2 um: 4 um left
+* 3.4 mV at fast_hot against 2.4 mV.
+.subckt integrator_input_tie a b en vdd vss
+xn   a    en   b    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1
+xp   b    enb  a    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=1
+xi1p enb  en   vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+xi1n enb  en   vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+xi2p dg   enb  vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+xi2n dg   enb  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+xdpb b    dg   b    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
 .ends
 
 *---- Output short ---------------------------------------------------------------
 * Shorts outp to outn while int_reset is high, against the op-amp's own drive
-* of its offset: the unit gate's size, which left up to 25 mV between the
-* outputs over ten samples at typ, where a quarter of it left 105 mV. Its
-* PMOS turns off at the sharp edge of enb and leaves a positive kick on both
-* outputs; a dummy PMOS on each output, turned on by the next inverter at
-* that edge, takes the charge back. 2 um: 4 um turned the kick at typ from
-* +2.3 to -2.2 mV.
+* of its offset: the unit gate's devices, which left up to 25 mV between the
+* outputs over ten samples at typ, where a quarter of them left 105 mV. A
+* dummy PMOS on each output takes back the kick of the main PMOS as for the
+* input tie. 2 um: 4 um turned the kick at typ from +2.3 to -2.2 mV.
 .subckt integrator_output_short a b en vdd vss
 xn   a    en   b    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1
 xp   b    enb  a    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=1
@@ -115,8 +119,8 @@ xcn  sumn  outp  integrator_c3
 * Ties both op-amp inputs to vcm and shorts the outputs. A switch across C3
 * would hold the inputs at the outputs, which after a cold start are at 0 V
 * and keep the input pair off.
-xrp  vcm   sump  rst  vdd  vss  integrator_reset_switch
-xrn  vcm   sumn  rst  vdd  vss  integrator_reset_switch
+xrp  vcm   sump  rst  vdd  vss  integrator_input_tie
+xrn  vcm   sumn  rst  vdd  vss  integrator_input_tie
 xro  outp  outn  rst  vdd  vss  integrator_output_short
 
 * Held capacitors of the second-order mode
