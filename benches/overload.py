@@ -146,10 +146,10 @@ def last_before(edges, instant):
 
 
 def next_after(edges, instant):
-    for edge in edges:
-        if edge > instant:
-            return edge
-    raise OverloadError(f"no edge after {instant:.4g} s: the run ends too early")
+    try:
+        return conversion._next_after(edges, instant)
+    except WaveformError as error:
+        raise OverloadError(f"{error}: the run ends too early") from None
 
 
 def recovery(codes, before):
