@@ -854,3 +854,24 @@ kick is 2.2 to 2.8 mV over the five corners (typ 2.20, fast_hot 2.41,
 fast_cold 2.76 mV), the wake at slow_cold 2.92 us and with ten samples at typ
 2.44 to 2.66 us (extracted op-amp, ``signoff sim`` of settle and wake on a
 copy with the devices of ``spice/integrator.spice``).
+
+53. Operating points of the op-amp bench after the reset gates' dummies
+=======================================================================
+
+The clean-clone CI run of the reset gates with dummy PMOS (design note 52)
+stalled in the op-amp bench at slow_cold: the hold network's operating point
+failed plain Newton, gmin and source stepping, and the transient fallback
+ran for over 15 minutes before the run was stopped. The other four corners
+gave the same margins as before. Run alone at slow_cold, the bench with the
+previous reset gates finished in 4.5 minutes; with the new ones, starting
+the hold network with gmin stepping got past it and then stalled in the copy
+network, and so did a copy without the dummies (the second inverter alone)
+and one with the dummies' gates tied low: the operating points of these
+array-loaded networks are sensitive to any change of the circuit, as design
+note 49 found. With 100 GOhm from every node to ground (``.option
+rshunt=1e11``) every network converged at every corner, the bench taking
+about 7 minutes at slow_cold and under 5 at the others, and its figures
+moved by at most 0.05 dB and 0.05 degrees: gain 82.3 dB at slow_cold and
+75.5 dB at slow_hot, DM margin 61.1 degrees (fast_hot), CM margin 48.7
+degrees (fast_cold), extracted op-amp. With 10 GOhm the transfer network at
+slow_cold stalled instead, so the value is not a free choice.
