@@ -870,8 +870,10 @@ and one with the dummies' gates tied low: the operating points of these
 array-loaded networks are sensitive to any change of the circuit, as design
 note 49 found. With 100 GOhm from every node to ground (``.option
 rshunt=1e11``) every network converged at every corner, the bench taking
-about 7 minutes at slow_cold and under 5 at the others, and its figures
-moved by at most 0.05 dB and 0.05 degrees: gain 82.3 dB at slow_cold and
+about 7 minutes at slow_cold and under 5 at the others. Against the run
+without them at the other four corners, the gain moved by under 0.01 dB,
+the worst DM and CM margins by under 0.05 degrees and the transfer network's
+DM margin at slow_hot by 0.4 degrees (80.8 to 81.2): gain 82.3 dB at slow_cold and
 75.5 dB at slow_hot, DM margin 61.1 degrees (fast_hot), CM margin 48.7
 degrees (fast_cold), extracted op-amp. With 10 GOhm the transfer network at
 slow_cold stalled instead, so the value is not a free choice.
