@@ -134,15 +134,6 @@ cw_ol_n   out_ol_n  0  20f
 * plot opN beside acN, so no separate op analysis is run for the check below.
 .option keepopinfo
 
-* 100 GOhm from every node to ground. With the reset gates' dummy PMOS and
-* their second inverters in the network, the hold and copy operating points
-* at slow_cold failed every stepping method, and the transient fallback ran
-* for over 15 minutes; with the shunts every network converged at every
-* corner. Against the 1 kOhm input ties and the op-amp's outputs they moved
-* the gain by under 0.01 dB, the worst margins by under 0.05 degrees and one
-* other margin by 0.4 degrees (design note 53).
-.option rshunt=1e11
-
 .control
 set num_threads=1
 

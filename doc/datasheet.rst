@@ -1034,10 +1034,12 @@ The following limits are known and are not rows of the specification.
 - The integrator settles the copy network's 0.2 V step in 266 ns at
   slow_cold, within the specification's 300 ns but above the 200 ns aimed at
   for the silicon-ready core (design note 47).
-- The output common mode moves by 2.2 to 2.8 mV when int_reset falls from a
-  settled reset, within the 3.5 mV aimed at (extracted op-amp, ``signoff
-  sim`` of settle at each corner, design note 52); the wake row, which
-  includes that kick, is met at every corner and with ten samples at typ.
+- The output common mode moves by 4.4 to 6.4 mV when int_reset falls from a
+  settled reset, against the 3.5 mV aimed at; the wake row, which includes
+  that kick, is met at every corner and with ten samples at typ. Reset gates
+  with dummy PMOS gave 2.2 to 2.8 mV but are not in the design yet, because
+  two benches' operating points did not converge with them (design notes 52
+  to 54).
 - In the second-order mode, an input 0.3 LSB inside an end with a 6 LSB
   comparator offset away from that end, entered from a wake, stays at the end
   and raises ovr every 33 conversions (logic bench, four listed misses).

@@ -847,13 +847,15 @@ copy of the tree:
   slow_cold ended with the output common mode 10.2 mV from vcm against
   5.4 mV: the weak ties left the summing nodes off vcm at the release.
 
-The input ties are back to the unit's devices with one 2 um dummy PMOS on
-the summing-node side (4 um gave 3.4 mV at fast_hot against 2.4 mV), and the
-output short keeps the unit's devices with a 2 um dummy on each output. The
-kick is 2.2 to 2.8 mV over the five corners (typ 2.20, fast_hot 2.41,
+The circuit found is: input ties with the unit's devices and one 2 um dummy
+PMOS on the summing-node side (4 um gave 3.4 mV at fast_hot against
+2.4 mV), and the output short with the unit's devices and a 2 um dummy on
+each output. Its kick is 2.2 to 2.8 mV over the five corners (typ 2.20, fast_hot 2.41,
 fast_cold 2.76 mV), the wake at slow_cold 2.92 us and with ten samples at typ
 2.44 to 2.66 us (extracted op-amp, ``signoff sim`` of settle and wake on a
-copy with the devices of ``spice/integrator.spice``).
+copy of the tree holding it, commit 234d7b4). It was taken out again, and
+the unit gates stand, because two benches' operating points did not
+converge with it (design notes 53 and 54).
 
 53. Operating points of the op-amp bench after the reset gates' dummies
 =======================================================================
@@ -877,3 +879,26 @@ DM margin at slow_hot by 0.4 degrees (80.8 to 81.2): gain 82.3 dB at slow_cold a
 75.5 dB at slow_hot, DM margin 61.1 degrees (fast_hot), CM margin 48.7
 degrees (fast_cold), extracted op-amp. With 10 GOhm the transfer network at
 slow_cold stalled instead, so the value is not a free choice.
+
+With the shunts the bench passed at every corner; ``spice/integrator.spice``
+and the bench went back to their previous state with the unit reset gates
+(design note 54), so the shunts are not in the bench.
+
+54. Operating points of the model's array deck after the reset gates' dummies
+=============================================================================
+
+The next clean-clone CI run, at 9c83be3 (reset gates with dummies, op-amp
+bench with shunts), passed its set-up and then stalled in the model bench:
+the array deck's first operating point of typ sample 5 failed every stepping
+method and its transient fallback ran for over 20 minutes; the run was
+stopped. That deck already holds 100 GOhm shunts (its note). With 10 GOhm,
+that sample converged at once, but in the run of all fifty samples
+(``signoff sim signoff/ns_sar.toml model``) slow_cold sample 3 stalled in the
+same way, and nodesets on the new gates' inverter outputs did not help typ
+sample 5. With the time left for a whole CI run, the reset gates went back to
+the unit transmission gates of commit c958d86, whose fifty model runs had all
+completed with the array deck's 1 ns step (design note 51), and the op-amp
+bench and the array deck back to their previous shunts. The release kick
+stays in ``signoff/pending``; the next step is an operating point for these
+decks that does not depend on luck, for instance started from a saved
+solution of the same network.

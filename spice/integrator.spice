@@ -20,41 +20,6 @@ xpo  y    nor  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 xno  y    nor  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 .ends
 
-*---- Input tie ------------------------------------------------------------------
-* Ties a summing node to vcm while int_reset is high: the unit transmission
-* gate's devices, since a quarter of them left the summing nodes off vcm at
-* the release after a supply ramp at slow_cold, and the output common mode
-* then settled 10.2 mV from vcm. Its PMOS turns off at the sharp edge of enb
-* and leaves a positive kick on the summing node; a dummy PMOS there, turned
-* on by the next inverter at that edge, takes charge back. 2 um: 4 um left
-* 3.4 mV at fast_hot against 2.4 mV.
-.subckt integrator_input_tie a b en vdd vss
-xn   a    en   b    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1
-xp   b    enb  a    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=1
-xi1p enb  en   vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-xi1n enb  en   vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
-xi2p dg   enb  vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-xi2n dg   enb  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
-xdpb b    dg   b    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
-.ends
-
-*---- Output short ---------------------------------------------------------------
-* Shorts outp to outn while int_reset is high, against the op-amp's own drive
-* of its offset: the unit gate's devices, which left up to 25 mV between the
-* outputs over ten samples at typ, where a quarter of them left 105 mV. A
-* dummy PMOS on each output takes back the kick of the main PMOS as for the
-* input tie. 2 um: 4 um turned the kick at typ from +2.3 to -2.2 mV.
-.subckt integrator_output_short a b en vdd vss
-xn   a    en   b    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1
-xp   b    enb  a    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=1
-xi1p enb  en   vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-xi1n enb  en   vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
-xi2p dg   enb  vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-xi2n dg   enb  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
-xdpa a    dg   a    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
-xdpb b    dg   b    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
-.ends
-
 *---- Integrating capacitor ----------------------------------------------------
 * Four units of 0.9 pF, each its own instance so that each draws its own
 * mismatch. 3.59 pF against the 14.33 pF array gives G = 3.99.
@@ -119,9 +84,9 @@ xcn  sumn  outp  integrator_c3
 * Ties both op-amp inputs to vcm and shorts the outputs. A switch across C3
 * would hold the inputs at the outputs, which after a cold start are at 0 V
 * and keep the input pair off.
-xrp  vcm   sump  rst  vdd  vss  integrator_input_tie
-xrn  vcm   sumn  rst  vdd  vss  integrator_input_tie
-xro  outp  outn  rst  vdd  vss  integrator_output_short
+xrp  vcm   sump  rst  vdd  vss  tgate
+xrn  vcm   sumn  rst  vdd  vss  tgate
+xro  outp  outn  rst  vdd  vss  tgate
 
 * Held capacitors of the second-order mode
 * A pair used in turn: the one that copies S[n] must not be the one that still

@@ -69,7 +69,7 @@ same corner and seed.
 | Op-amp gain with the choppers crossed, sign kept, own row (chopper_gain_crossed) | ≥ 2630 | 12398 | 5958 (slow_hot) | extracted, cm |
 | Integrator settling to 0.25 LSB of a 0.2 V step, first order and copying (settling; settling_aim ≤ 200 ns pending) | ≤ 300 ns | 164.2 | 266.1 (slow_cold) | extracted, settle |
 | Settling after a held capacitor's transfer of a 6-code step, own row (transfer_settling) | ≤ 1465 ns | 115.2 | 151.7 (slow_hot) | extracted, settle |
-| Output CM moved by the int_reset release, own row (release_kick) | ≤ 3.5 mV | 2.20 | 2.76 (fast_cold) | extracted, settle, `signoff sim` at each corner (design note 52) |
+| Output CM moved by the int_reset release, own row (release_kick, pending) | ≤ 3.5 mV | 5.33 | 6.40 (fast_hot) | extracted, settle |
 | DM phase margin, worst of five networks (dm_stability) | ≥ 60° | 70.1 | 61.0 (fast_hot, hold) | extracted, opamp |
 | CM phase margin, worst of the five (cm_stability) | ≥ 45° | 51.4 | 48.7 (fast_cold, reset) | extracted, opamp |
 | Static output CM against vcm over ten seeds, own row (cm_error, mean ± 3σ) | ±6 mV | −3.01 to 0.85 | −3.35 to 1.49 (range of samples) | extracted, cm |
@@ -331,12 +331,17 @@ parallel fingers merged (design note 41) took the converter runs from about
 
 ## 8. Open items
 
-`signoff/pending` holds one row: the settling aim of 200 ns, missed at
+`signoff/pending` holds two rows. The settling aim of 200 ns is missed at
 266 ns at slow_cold after three recorded attempts (design note 47; the
-records are in `doc/attempts/`), which stands as unmet with its best figure.
-The release kick of the output common mode, 4.4 to 6.4 mV in the clean-clone
-run at c958d86, is 2.2 to 2.8 mV after the reset gates got dummy PMOS
-(design note 52). Every other row is met and every planted fault is caught.
+records are in `doc/attempts/`) and stands as unmet with its best figure.
+The release kick of the output common mode is 4.4 to 6.4 mV against 3.5 mV
+with the unit reset gates. Reset gates with a dummy PMOS turned on at the
+main PMOS's edge gave 2.2 to 2.8 mV at every corner (`signoff sim` of
+settle, design note 52), but with them the operating points of the op-amp
+bench at slow_cold and of the model's array deck in two samples fell to
+transient ones of over 20 minutes (design notes 53 and 54), so the unit
+gates stand until those decks converge with them. Every other row is met
+and every planted fault is caught.
 Known limits outside the rows are listed below.
 
 | Item | State |
