@@ -299,8 +299,9 @@ comparator offset towards it.
 The op-amp was redesigned after the run that the tables of sections 5, 7 and
 8 and the curves of section 9 come from (commit 136f4f0, the first-cut
 op-amp); they were not redrawn. README section 2 gives every row's figure
-with the redesigned op-amp, read from the clean-clone run at commit 5a52209,
-and section 6 below is from that run.
+with the redesigned op-amp, read from the clean-clone CI run at commit
+ee8afb2; section 6 below is from the clean-clone run at 5a52209, whose
+circuits are the same.
 
 Every figure in this section and in sections 6 to 10 comes from one run of
 ``.ci/run`` on a clean clone with an empty HOME at commit 136f4f0

@@ -41,10 +41,9 @@ becomes (1 − z⁻¹)² / (1 − (1 − k)(2z⁻¹ − z⁻²)).
 ## 2. Results
 
 Every figure below comes from one `.ci/run` on a clean clone with an empty
-HOME at commit 5a52209, read from its run folders before the run was stopped
-in the op-amp bench at slow_cold (section 7), unless a row names another run.
-The op-amp bench's slow_cold figures are missing for that reason, and the
-rows of `signoff/pending` were missed as listed there. Circuit figures come from ngspice with the op-amp's extracted layout
+HOME at commit ee8afb2 (exit 0: `ns_sar.toml` SIGNOFF OPEN, its two open
+rows being those of `signoff/pending`; `opamp.toml` SIGNOFF PASS), read from
+its report and run folders, unless a row names another run. Circuit figures come from ngspice with the op-amp's extracted layout
 (capacitance only, parallel fingers merged and couplings under 1 fF grounded,
 section 5) and the other blocks from their schematics with estimated wire
 loads. Model figures come from the behavioural loop fed by block runs at the
@@ -52,7 +51,7 @@ same corner and seed.
 
 | Row | Limit | typ | Worst (corner) | Source |
 |---|---|---|---|---|
-| SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds a corner (sndr; stretch 78 dB) | ≥ 72 dB | 80.9 to 87.8 | 80.4 (fast_hot) | model |
+| SNDR, −1 dBFS at 601.6 Hz, 2 kHz band, ten seeds a corner (sndr; stretch 78 dB) | ≥ 72 dB | 80.7 to 87.8 | 80.4 (fast_hot) | model |
 | SNDR in the second-order mode, same tone and seeds, own row (sndr2) | ≥ 72 dB | 80.7 to 86.9 | 80.2 (fast_hot) | model |
 | Model against transistors, mean of eight codes at code 637.30 (agreement) | ≤ 1 LSB | 0 | typ only | model and extracted op-amp, dc |
 | DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.703 | 0.757 (fast_hot) | transistors, dc |
@@ -62,7 +61,7 @@ same corner and seed.
 | Active power from vdda, sequencer excluded (power; power_aim ≤ 150 uW at typ) | ≤ 300 uW | 148.1 | typ only (276.8 at fast_hot) | transistors, dc |
 | Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | transistors, dc |
 | Second-order run: pd release to the first valid code, own row (order2_first_time) | ≤ 10 us | 9.24 | typ only | transistors, dc |
-| Second-order run: residue against code − input, own row (order2_residue) | ≤ 0.25 LSB | 0.0039 | typ only | transistors, dc |
+| Second-order run: residue against code − input, own row (order2_residue) | ≤ 0.25 LSB | 0.0043 | typ only | transistors, dc |
 | Second-order model against transistors at code 600.30, own row (order2_agreement) | ≤ 1 LSB | 0.125 | typ only | model and transistors, dc |
 | Power-down current, vdda and vref (pd_current) | ≤ 5 uA | | 3.51 (fast_hot only) | transistors, pd |
 | Op-amp DC gain (opamp_gain; opamp_leak_gain ≥ 68.4 dB) | ≥ 66 dB | 81.9 | 75.5 (slow_hot) | extracted, opamp |
@@ -72,7 +71,7 @@ same corner and seed.
 | Output CM moved by the int_reset release, own row (release_kick, pending) | ≤ 3.5 mV | 5.33 | 6.40 (fast_hot) | extracted, settle |
 | DM phase margin, worst of five networks (dm_stability) | ≥ 60° | 70.1 | 61.0 (fast_hot, hold) | extracted, opamp |
 | CM phase margin, worst of the five (cm_stability) | ≥ 45° | 51.4 | 48.7 (fast_cold, reset) | extracted, opamp |
-| Static output CM against vcm over ten seeds, own row (cm_error, mean ± 3σ) | ±6 mV | −3.01 to 0.85 | −3.35 to 1.49 (range of samples) | extracted, cm |
+| Static output CM against vcm over ten seeds, own row (cm_error, mean ± 3σ) | ±6 mV | −4.70 to 2.44 | −5.10 (fast_cold) to 3.40 (fast_hot) | extracted, cm |
 | Wake-up to 10 mV of the output common mode, 5-cycle hold (wakeup; stretch 3 us) | ≤ 10 us | 2.49 | 2.91 (slow_cold) | transistors, wake |
 | The same over ten seeds at typ, own row (wakeup_samples) | ≤ 10 us | 2.45 to 2.66 | typ only | transistors, wake |
 | Bias start-up to 95% of its current (startup) | ≤ 5 us | 0.076 | 0.106 (slow_hot) | transistors, startup |
@@ -93,9 +92,10 @@ third conversion on at every corner, and the model at typ gives the same mean
 (637.25). The second-order run at typ gives the mean of its model within
 0.125 LSB.
 
-The drawn op-amp alone (`signoff run signoff/opamp.toml`, run on its own in
-this work at commit fd99d13, SIGNOFF PASS) has no DRC error and its LVS
-matches 92 devices and 10 ports. Its DC gain in the op-amp bench of the CI run,
+The drawn op-amp alone (`signoff run signoff/opamp.toml` in the same CI run,
+SIGNOFF PASS) has no DRC error, its LVS matches 92 devices and 10 ports, its
+area is 78,185 um² and its wiring 2341 fF; its own gain row gives 75.6 dB at
+the worst corner. Its DC gain in the op-amp bench of `ns_sar.toml`,
 extracted, is 81.9 dB at typ and 75.5 dB at slow_hot.
 
 Active power depends on the corner, because the constant-gm bias moves every
@@ -107,20 +107,16 @@ share comes from the operating point of the `cm` deck.
 | Active power from vdda (uW) | 148.1 | 76.8 | 141.8 | 158.2 | 276.8 |
 | Of it the op-amp (uW) | 99.6 | 50.4 | 96.3 | 105.9 | 189.3 |
 | Average vref current (uA) | 6.49 | 6.37 | 6.27 | 6.77 | 6.67 |
-| α, the top plates' charge-sharing ratio | 0.951 | 0.959 | 0.951 | 0.947 | 0.940 |
+| α, the top plates' charge-sharing ratio, mean of ten samples (typ without mismatch 0.950) | 0.950 | 0.956 | 0.955 | 0.945 | 0.944 |
 
 Seven planted faults are patches applied to a copy of `ns_sar.toml`'s
-project. The stopped CI run did not reach them. The two new ones were run by
-hand on a patched copy at typ: with the op-amp's slow load on the sense
-pairs' reference side the output CM sits 650 mV below vcm (cm_error must
-fail), and with the inner chopper's crossed pair wired straight the crossed
-gain reads −12,398 (chopper_gain_crossed must fail). The five older ones
-(integrator reset across C3, C3 of two units, an overload counter not
-cleared, a held capacitor of one unit, the mode taken at every conversion)
-were caught in the CI run at 136f4f0 and apply to this tree; of them only
-the reset across C3 was rerun with the new op-amp (wake at typ on a patched
-copy reads the whole 13.8 us window, so wakeup fails). An eighth, a cross-quad finger of the op-amp
-joined to the other side, failed LVS in `opamp.toml` when run on its own.
+project, and the CI run at ee8afb2 caught all seven (faults 7 of 7, 116 s):
+the op-amp's slow load on the sense pairs' reference side (cm_error), the
+inner chopper's crossed pair wired straight (chopper_gain_crossed), the
+integrator reset across C3 (wakeup), C3 of two units (k_typ), an overload
+counter not cleared and the mode taken at every conversion (logic_bench),
+and a held capacitor of one unit (g_typ). An eighth, a cross-quad finger of the op-amp
+joined to the other side, fails LVS in `opamp.toml` (faults 1 of 1 in the same run).
 
 ## 3. Interface
 
@@ -302,25 +298,35 @@ the per-run costs of design notes 40 and 41. CPU is the sum over all cores.
 The plan is over the 10,000 CPU-s aim by about 2%, so the op-amp bench's AC
 sweeps and the CM bench are kept as short as their figures allow.
 
-Two clean-clone runs were made during the work. The first failed its
-settling row at fast_cold, where the settle deck's operating point did not
-converge, and stalled in the op-amp bench at slow_cold; it was stopped. The
-second, at commit 5a52209 with those two decks mended, ran its set-up in 75 s
-(76 CPU-s) and its converter and model runs, and stalled again in the op-amp
-bench at slow_cold, in the copy network's operating point, while the overload
-make target shared the machine. The commit after it starts that network's
-operating point with gmin stepping and leaves the crossed chopper phase out of
-the bench (design note 49). Its op-amp bench at slow_cold, run on its own
-(`signoff sim ... opamp --corner slow_cold`), took about four minutes and gave
-82.3 dB of gain, a DM margin of 65.3° (hold) and a CM margin of 50.1° (reset),
-but no whole `.ci/run` of the final commit was made in this work, so the
-measured phase table is not filled in.
+The clean-clone `.ci/run` of commit ee8afb2 (empty HOME, 8 cores, nothing
+else on the machine) ended with exit 0 and gave the measured columns:
 
-Against the plan, the op-amp bench costs more than planned: every operating
-point of its array-loaded networks takes 5 to 60 s of CPU and the bench has
-15 of them a corner (design note 49); the crossed chopper phase is left out of
-it.
+| Phase | Planned wall | Planned CPU | Measured wall | Measured CPU |
+|---|---|---|---|---|
+| Set-up | 70 s | 200 CPU-s | 68 s | 70 CPU-s |
+| `ns_sar.toml` spec | 1500 s | 9,000 CPU-s | 1798 s | 14,692 CPU-s for spec and faults together |
+| `ns_sar.toml` faults | 200 s | 900 CPU-s | 116 s | (in the line above) |
+| `opamp.toml` | 25 s | 60 CPU-s | 15 s | 48 CPU-s |
+| Whole `.ci/run` | 1795 s (29.9 min) | 10,160 CPU-s | 1999 s (33.3 min) | 14,810 CPU-s |
 
+Both aims are missed: 33.3 minutes against 30, and 14,810 CPU-s against
+10,000, which on a 2-core machine would be about two hours. The item stands
+in `signoff/pending` (`ci:budget`). The spec phase costs about 5,700 CPU-s
+more than planned; its largest parts are the model bench's 51 runs (5,288
+CPU-s, 60 to 254 s each, mostly the array deck's operating points), the
+converter runs (700 to 780 CPU-s each at the five corners) and the op-amp bench, whose array-loaded
+networks take 5 to 60 s of CPU an operating point, 15 a corner (design note
+49). The crossed chopper phase is left out of that bench.
+
+Five clean-clone runs were made on the way. The first failed its settling
+row at fast_cold and stalled in the op-amp bench at slow_cold; the second,
+at 5a52209, stalled in that bench's copy network at slow_cold; both were
+stopped. The CI run of c958d86 failed after 1896 s on one model sample whose
+array transient stopped at the top plates' release (design note 51). The
+runs at 234d7b4 and 9c83be3, with reset gates that held the release kick
+to 2.8 mV, stalled in the op-amp bench at slow_cold and in a model sample's
+array deck and were stopped (design notes 53 and 54); ee8afb2 went back to
+the unit reset gates.
 
 Two earlier whole runs of the mode missed the aim. The first took 2714 s and
 failed on the fault of C3 (design note 39); the next, on a clean clone at
@@ -331,14 +337,15 @@ parallel fingers merged (design note 41) took the converter runs from about
 
 ## 8. Open items
 
-`signoff/pending` holds two rows. The settling aim of 200 ns is missed at
+`signoff/pending` holds three rows. The CI budget (`ci:budget`, section 7) is
+missed. The settling aim of 200 ns is missed at
 266 ns at slow_cold after three recorded attempts (design note 47; the
 records are in `doc/attempts/`) and stands as unmet with its best figure.
 The release kick of the output common mode is 4.4 to 6.4 mV against 3.5 mV
 with the unit reset gates. Reset gates with a dummy PMOS turned on at the
 main PMOS's edge gave 2.2 to 2.8 mV at every corner (`signoff sim` of
 settle, design note 52), but with them the operating points of the op-amp
-bench at slow_cold and of the model's array deck in two samples fell to
+bench at slow_cold and of the model's array deck in a sample fell to
 transient ones of over 20 minutes (design notes 53 and 54), so the unit
 gates stand until those decks converge with them. Every other row is met
 and every planted fault is caught.
@@ -350,7 +357,7 @@ Known limits outside the rows are listed below.
 | Sense range | the output CM stays within 10 mV of vcm over ±0.24 V differential at slow_cold, short of the ±150 mV a side of the plan, because a wider sense range raises the static CM error in proportion (design note 45); the model's clip is the op-amp's measured output swing (about 1.2 V differential), not that range |
 | Chopped mode | `chop_phase` is tied low in `ns_sar_analog`; the sequencer's `chop` mode, the model's chopped loop, the flip in settle, the injection difference and the chopped converter run follow with the chopped integrator |
 | Op-amp bench | the crossed chopper phase is not run in the network bench, because its operating points at slow_cold fell to transient ones; in a clean-clone CI run at typ, slow_hot, fast_cold and fast_hot the crossed hold and copy networks gave DM margins 0.1 to 0.7° below the straight ones and the same CM margins (worst 60.2° DM, hold at fast_hot); the cm deck holds the crossed gain, offset and CM (design note 49) |
-| Model run CPU | 61 to 240 s of CPU a run over the fifty samples of the run at 5a52209, against one minute aimed at; the array deck's operating points take most of it |
+| Model run CPU | 60 to 254 s of CPU a run over the 51 model runs of the CI run at ee8afb2 (5,288 CPU-s in all), against one minute aimed at; the array deck's operating points take most of it |
 | SNDR at small signals | the in-band floor of about −90 dBFS is set mostly by the op-amp's unshaped 1/f noise, which chopping is to remove (datasheet section 9) |
 | Overload run | the 32-code run covers an input 0.3 LSB inside an end with a 6 LSB offset down to k = 0.73; the k row holds k at 0.75 or more |
 | Second-order overload from a wake | the logic bench keeps four listed misses: an input 0.3 LSB inside an end with a 6 LSB comparator offset away from that end, entered from a wake, at k = 0.85 and 1.0, stays at the end and raises ovr every 33 conversions (design note 37) |
