@@ -824,6 +824,64 @@ because each transfer adds the op-amp offset left on the held capacitor.
 Offsets are untrimmed. A host that needs better than about 3 LSB of offset
 must calibrate it at the system level.
 
+The op-amp's short deck (``benches/cm.sp``: static output common mode
+against vcm, input offset in both chopper phases, signed gain, power) was run
+over 100 mismatch samples at every corner by ``make statistics`` (commit
+581a8ca, extracted op-amp, schematics of the other blocks), outside CI. Its
+σ figures are those below. At slow_cold the operating point of sample 78
+failed, so signoff gave no figure there, and the column is computed from the
+other 99 samples' printed values. The static CM error misses its ±6 mV as
+3σ about the mean at every corner over 100 samples, while the ten samples of
+the CI run hold it (−5.10 to 3.40 mV); the item stands in
+``signoff/pending`` (design note 55).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Over 100 samples
+     - typ
+     - slow_cold (99)
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Output CM error, mean ± 3σ (mV)
+     - −7.64 to 5.84
+     - −7.15 to 5.96
+     - −7.20 to 6.46
+     - −8.12 to 5.25
+     - −7.46 to 6.56
+   * - Output CM error σ (mV)
+     - 2.25
+     - 2.18
+     - 2.28
+     - 2.23
+     - 2.34
+   * - Op-amp input offset σ, either phase (mV)
+     - 1.91
+     - 1.90
+     - 1.93
+     - 1.89
+     - 1.93
+   * - Offset left by the choppers σ (uV)
+     - 6.5
+     - 5.9
+     - 10.5
+     - 5.0
+     - 8.8
+   * - DC gain, least to greatest
+     - 12,099 to 12,697
+     - 11,700 to 14,300
+     - 5,505 to 6,199
+     - 18,511 to 19,819
+     - 9,758 to 10,059
+   * - Op-amp power, least to greatest (uW)
+     - 92.4 to 108.2
+     - 44.9 to 57.0
+     - 90.5 to 102.8
+     - 96.6 to 116.7
+     - 179.2 to 199.9
+
 8. Model parameters
 ===================
 

@@ -902,3 +902,22 @@ bench and the array deck back to their previous shunts. The release kick
 stays in ``signoff/pending``; the next step is an operating point for these
 decks that does not depend on luck, for instance started from a saved
 solution of the same network.
+
+55. Static CM error over 100 samples
+====================================
+
+``make statistics`` ran the op-amp's short deck over 100 mismatch samples at
+every corner (commit 581a8ca, about 13 minutes on four cores). The static
+output CM error has a σ of 2.18 to 2.34 mV and a mean within 1 mV of zero,
+so its mean ± 3σ reaches −7.1 to −8.1 mV and +5.3 to +6.6 mV: the ±6 mV of
+the cm_error row is missed at every corner. The CI row, over ten samples,
+gives −5.10 to 3.40 mV, because ten samples estimate σ low by chance (the
+spread of a ten-sample σ is about ±25%). Over the 100 samples at typ the
+error is nearly uncorrelated with the op-amp's input offset (correlation
+coefficient 0.14), so it comes from mismatch in the CM path itself (the
+loads under CM control, the sense pairs and their mirrors) left over by the
+CM loop's finite gain. The remedies are more CM loop gain or larger devices
+in that path; nothing was tried here. At slow_cold one sample's
+operating point failed (sample 78), and the figures there come from the
+other 99. The item stands in ``signoff/pending`` as ``statistics:cm_error``
+with these figures; the row in CI is not changed.

@@ -297,7 +297,9 @@ that covers it.
      - 100-seed runs of the op-amp's short deck (output CM, offset in both
        chopper phases, gain) by ``make statistics`` outside CI; the
        comparator's deck follows with its redesign.
-     - ``make statistics`` and its recorded run (datasheet section 8).
+     - ``make statistics`` run at 581a8ca, 100 samples at every corner
+       (datasheet section 7, design note 55): the CM error misses ±6 mV as
+       3σ at every corner, pending as ``statistics:cm_error``.
      - ten seeds a corner in ``cm_error``; 100 seeds outside CI
    * - M7
      - minor

@@ -337,8 +337,11 @@ parallel fingers merged (design note 41) took the converter runs from about
 
 ## 8. Open items
 
-`signoff/pending` holds three rows. The CI budget (`ci:budget`, section 7) is
-missed. The settling aim of 200 ns is missed at
+`signoff/pending` holds four rows. The CI budget (`ci:budget`, section 7) is
+missed. Over 100 samples (`make statistics` at 581a8ca, datasheet section
+7) the static output CM error misses ±6 mV as 3σ at every corner (−8.12 mV
+at fast_cold), although the CI row's ten samples hold it
+(`statistics:cm_error`, design note 55). The settling aim of 200 ns is missed at
 266 ns at slow_cold after three recorded attempts (design note 47; the
 records are in `doc/attempts/`) and stands as unmet with its best figure.
 The release kick of the output common mode is 4.4 to 6.4 mV against 3.5 mV
