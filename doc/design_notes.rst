@@ -921,3 +921,27 @@ in that path; nothing was tried here. At slow_cold one sample's
 operating point failed (sample 78), and the figures there come from the
 other 99. The item stands in ``signoff/pending`` as ``statistics:cm_error``
 with these figures; the row in CI is not changed.
+
+56. Overload target, all six runs
+=================================
+
+``make overload``'s steps were run on the tree of commit 581a8ca (the model
+runs at the three corners anew, the converter runs of design note 48 at typ
+and slow_cold first order reused, since their circuits are unchanged; the
+other three run anew, about 1,700 to 1,800 CPU-s each). Recovery,
+conversions until eight codes in a row lie within 1 LSB of their steady mean
+(the script's count, 1 LSB in both modes), converter against model:
+
+- typ: first order 9 against 6, second order 12 against more than 12;
+- slow_cold: first order 10, second order more than 12; model more than 12
+  in both;
+- fast_hot: first order 7, second order 9; model more than 12 in both.
+
+The output common mode fell to 360 to 461 mV during the burst, with an
+output at a rail, and was back within 10 mV of its level before the burst
+4 to 8 conversions after it (read from the summary's cm column). The
+converter's codes after the burst lie within 8 to 10 LSB of the model's at
+slow_cold, but up to 22 to 67 LSB away at typ and fast_hot, where the model
+returns later than the transistors: the model stays pessimistic there. The
+record after the burst holds 20 conversions, so counts above 12 are not
+resolved. The runs are in build/overload/summary.txt, not committed.

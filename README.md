@@ -362,6 +362,7 @@ Known limits outside the rows are listed below.
 | Op-amp bench | the crossed chopper phase is not run in the network bench, because its operating points at slow_cold fell to transient ones; in a clean-clone CI run at typ, slow_hot, fast_cold and fast_hot the crossed hold and copy networks gave DM margins 0.1 to 0.7° below the straight ones and the same CM margins (worst 60.2° DM, hold at fast_hot); the cm deck holds the crossed gain, offset and CM (design note 49) |
 | Model run CPU | 60 to 254 s of CPU a run over the 51 model runs of the CI run at ee8afb2 (5,288 CPU-s in all), against one minute aimed at; the array deck's operating points take most of it |
 | SNDR at small signals | the in-band floor of about −90 dBFS is set mostly by the op-amp's unshaped 1/f noise, which chopping is to remove (datasheet section 9) |
+| Overload target | `make overload` ran all six runs (design note 56): recovery on transistors 9, 12, 10, more than 12, 7 and 9 conversions (typ, slow_cold, fast_hot; first and second order), the model more than 12 except 6 at typ in first order; the output CM back within 10 mV 4 to 8 conversions after the burst |
 | Overload run | the 32-code run covers an input 0.3 LSB inside an end with a 6 LSB offset down to k = 0.73; the k row holds k at 0.75 or more |
 | Second-order overload from a wake | the logic bench keeps four listed misses: an input 0.3 LSB inside an end with a 6 LSB comparator offset away from that end, entered from a wake, at k = 0.85 and 1.0, stays at the end and raises ovr every 33 conversions (design note 37) |
 | Op-amp 1/f noise | it enters the loop where the op-amp offset does and is not shaped, so it sets the in-band floor at OSR 32 and the second-order mode gains only at OSR 16 and 8 (model) |
