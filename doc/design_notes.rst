@@ -941,7 +941,8 @@ The output common mode fell to 360 to 461 mV during the burst, with an
 output at a rail, and was back within 10 mV of its level before the burst
 4 to 8 conversions after it (read from the summary's cm column). The
 converter's codes after the burst lie within 8 to 10 LSB of the model's at
-slow_cold, but up to 22 to 67 LSB away at typ and fast_hot, where the model
-returns later than the transistors: the model stays pessimistic there. The
+slow_cold, but up to 22 to 67 LSB away during the return at typ and
+fast_hot. The model's count is the longer one except at typ in first order
+(6 against 9). The
 record after the burst holds 20 conversions, so counts above 12 are not
 resolved. The runs are in build/overload/summary.txt, not committed.
