@@ -326,7 +326,10 @@ array transient stopped at the top plates' release (design note 51). The
 runs at 234d7b4 and 9c83be3, with reset gates that held the release kick
 to 2.8 mV, stalled in the op-amp bench at slow_cold and in a model sample's
 array deck and were stopped (design notes 53 and 54); ee8afb2 went back to
-the unit reset gates.
+the unit reset gates. A further clean-clone run at 2c815a0, whose changes
+from ee8afb2 are in the documents and `signoff/pending` only, ended with exit
+0 and the same figure of every row, in 2234 s and 14,693 CPU-s; the overload
+runs shared the machine for its first 22 minutes.
 
 Two earlier whole runs of the mode missed the aim. The first took 2714 s and
 failed on the fault of C3 (design note 39); the next, on a clean clone at
