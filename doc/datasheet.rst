@@ -829,8 +829,10 @@ against vcm, input offset in both chopper phases, signed gain, power) was run
 over 100 mismatch samples at every corner by ``make statistics`` (commit
 581a8ca, extracted op-amp, schematics of the other blocks), outside CI. Its
 σ figures are those below. At slow_cold the operating point of sample 78
-failed, so signoff gave no figure there, and the column is computed from the
-other 99 samples' printed values. The static CM error misses its ±6 mV as
+failed, so signoff gave no figure there, and the column is the mean, sample
+σ and range of the other 99 samples' printed values, computed outside signoff
+with Python's statistics module (a one-off calculation, not a script of the
+project). The static CM error misses its ±6 mV as
 3σ about the mean at every corner over 100 samples, while the ten samples of
 the CI run hold it (−5.10 to 3.40 mV); the item stands in
 ``signoff/pending`` (design note 55).

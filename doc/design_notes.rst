@@ -866,9 +866,11 @@ failed plain Newton, gmin and source stepping, and the transient fallback
 ran for over 15 minutes before the run was stopped. The other four corners
 gave the same margins as before. Run alone at slow_cold, the bench with the
 previous reset gates finished in 4.5 minutes; with the new ones, starting
-the hold network with gmin stepping got past it and then stalled in the copy
-network, and so did a copy without the dummies (the second inverter alone)
-and one with the dummies' gates tied low: the operating points of these
+the hold network with gmin stepping got past it and then spent over ten
+minutes in the copy network's operating point before it was stopped; a copy
+without the dummies (the second inverter alone) and one with the dummies'
+gates tied low passed the hold network and were still in the copy network's
+operating point after six minutes when stopped: the operating points of these
 array-loaded networks are sensitive to any change of the circuit, as design
 note 49 found. With 100 GOhm from every node to ground (``.option
 rshunt=1e11``) every network converged at every corner, the bench taking
@@ -893,9 +895,9 @@ the array deck's first operating point of typ sample 5 failed every stepping
 method and its transient fallback ran for over 20 minutes; the run was
 stopped. That deck already holds 100 GOhm shunts (its note). With 10 GOhm,
 that sample converged at once, but in the run of all fifty samples
-(``signoff sim signoff/ns_sar.toml model``) slow_cold sample 3 stalled in the
-same way, and nodesets on the new gates' inverter outputs did not help typ
-sample 5. With the time left for a whole CI run, the reset gates went back to
+(``signoff sim signoff/ns_sar.toml model``) slow_cold sample 3 fell to the
+transient fallback too (over five minutes of CPU in it when stopped), and nodesets on the new gates' inverter outputs did not help typ
+sample 5 (no operating point within 400 s). With the time left for a whole CI run, the reset gates went back to
 the unit transmission gates of commit c958d86, whose fifty model runs had all
 completed with the array deck's 1 ns step (design note 51), and the op-amp
 bench and the array deck back to their previous shunts. The release kick

@@ -362,7 +362,7 @@ Known limits outside the rows are listed below.
 | Settling aim | the copy network's margin sets the copy settling (266 ns at slow_cold, extracted); the first cut's bias gives the op-amp about half its typical current at slow_cold, so the bias redesign of the comparator-and-bias work is the next step |
 | Sense range | the output CM stays within 10 mV of vcm over ±0.24 V differential at slow_cold, short of the ±150 mV a side of the plan, because a wider sense range raises the static CM error in proportion (design note 45); the model's clip is the op-amp's measured output swing (about 1.2 V differential), not that range |
 | Chopped mode | `chop_phase` is tied low in `ns_sar_analog`; the sequencer's `chop` mode, the model's chopped loop, the flip in settle, the injection difference and the chopped converter run follow with the chopped integrator |
-| Op-amp bench | the crossed chopper phase is not run in the network bench, because its operating points at slow_cold fell to transient ones; in a clean-clone CI run at typ, slow_hot, fast_cold and fast_hot the crossed hold and copy networks gave DM margins 0.1 to 0.7° below the straight ones and the same CM margins (worst 60.2° DM, hold at fast_hot); the cm deck holds the crossed gain, offset and CM (design note 49) |
+| Op-amp bench | the crossed chopper phase is not run in the network bench, because its operating points at slow_cold fell to transient ones; in the clean-clone CI run at 5a52209, at typ, slow_hot, fast_cold and fast_hot, the crossed hold and copy networks gave DM margins 0.1 to 0.7° below the straight ones and the same CM margins (worst 60.2° DM, hold at fast_hot); the cm deck holds the crossed gain, offset and CM (design note 49) |
 | Model run CPU | 60 to 254 s of CPU a run over the 51 model runs of the CI run at ee8afb2 (5,288 CPU-s in all), against one minute aimed at; the array deck's operating points take most of it |
 | SNDR at small signals | the in-band floor of about −90 dBFS is set mostly by the op-amp's unshaped 1/f noise, which chopping is to remove (datasheet section 9) |
 | Overload target | `make overload` ran all six runs (design note 56): recovery on transistors 9, 12, 10, more than 12, 7 and 9 conversions (typ, slow_cold, fast_hot; first and second order), the model more than 12 except 6 at typ in first order; the output CM back within 10 mV 4 to 8 conversions after the burst |
