@@ -280,7 +280,12 @@ the conversion's turn, which alternates from one conversion to the next.
      - copy off with integrate
 
 int_reset shorts both plates of every held capacitor, so a wake, a reset and
-an overload clear empty them with C3. After a release of pd the sequencer
+an overload clear empty them. C3 is not emptied. While int_reset is high the
+op-amp's inputs are tied to vcm and its outputs are joined by one
+transmission gate, so C3 keeps the op-amp's offset as amplified across that
+switch. The first code after a wake or an overload clear can therefore be
+off by several LSB beyond the input offset of section 7. The loop clears this
+state within the first conversion. After a release of pd the sequencer
 holds the integrator and the held capacitors reset and the top plates at vcm
 for 5 cycles (2.44 us) before the first conversion. The first conversion
 after a reset starts no sooner than 22 cycles (10.7 us) after the release of
@@ -402,10 +407,10 @@ every corner. SNDR gives the worst of ten mismatch seeds at each corner.
      - 82.9
      - 82.3
      - model, ``model``
-   * - Stretch: wake-up (us)
+   * - Stretch: wake-up, wake bench without the DAC array (us)
      - ≤ 3
      - 0.73
-     - 1.21
+     - 1.21, missed in the whole converter
      - 0.90
      - 0.61
      - 0.47
@@ -424,6 +429,9 @@ order and 81.9 dB in second order. Both mean codes of the agreement row are
 637.500. Over conversions 3 to 10 the schematic run gives codes 637 and 638
 in turn, and the loop fed by the block runs at typ gives four of each in
 another order, because its noise is drawn from a seeded generator.
+
+Both wake-up rows come from the wake bench, which leaves out the DAC array.
+In the whole converter the 3 us stretch is missed at slow_cold (section 9).
 
 The rows below hold the main function, stability and start-up in circuit
 simulation, as the sign-off requires, the second-order mode, and the
@@ -481,7 +489,7 @@ project's own rows.
      - 0.08
      - 0.10
      - schematic, ``startup``
-   * - First valid code after power-up, own row (LSB)
+   * - First valid code after power-up, one input without mismatch, own row (LSB)
      - ≤ 1
      - 0.501
      - 0.501
@@ -592,6 +600,10 @@ keeps 67.4° or more and transfer 68.0° or more (both least at fast_cold),
 and the integration network keeps 75.2° or more at every corner. The wiring
 of the drawn op-amp cost 5.6° of the hold network's margin at fast_hot
 against its schematic (70.0°), measured at commit 995a263 (design note 22).
+
+The first-code row is measured at one input without mismatch. With mismatch
+the first code misses 1 LSB by several LSB, because C3 keeps the op-amp's
+amplified offset through the reset (section 4).
 
 Resolution against oversampling ratio
 -------------------------------------
@@ -985,9 +997,12 @@ under −10 dBFS (71.1 dB in first order and 70.8 dB in second order at
 
 The integrator's output common mode after the release of power-down is
 shown below for every corner, from a supply ramp with pd held and from
-op-amp nodes started at vdda. It enters the ±10 mV band within 1.21 us at
-every corner (wake bench with the 5-cycle hold of int_reset), inside the
-5-cycle wait (2.44 us) before the first conversion.
+op-amp nodes started at vdda (wake bench with the 5-cycle hold of int_reset
+and without the DAC array). In the whole converter the two top plates join
+vcm at the release of pd and pull it down, and int_reset falls within the
+first conversion. There the output common mode settles within ±10 mV only
+after the first conversion has begun at typ, slow_cold and slow_hot, and the
+3 us stretch is missed at slow_cold.
 
 .. image:: wake.png
 

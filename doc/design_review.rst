@@ -194,6 +194,13 @@ that covers it.
        power at every corner.
      - ``dc`` power at every corner, in the README.
      - ``dc`` power at 5 corners, datasheet section 6
+   * - L5
+     - minor
+     - The 3 us wake stretch and the first code were given as met, but the
+       wake bench has no DAC array and dc no mismatch.
+     - The documents state both misses.
+     - Whole-converter run at slow_cold.
+     - not in CI
    * - T1
      - major
      - CI time: with the model's 50 runs, the fault check after all other

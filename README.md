@@ -57,7 +57,7 @@ same corner and seed.
 | DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.703 | 0.757 (fast_hot) | transistors, dc |
 | Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.052 | 0.052 (every corner) | transistors, dc |
 | Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | transistors, span |
-| First valid code after power-up, own row (first_code) | ≤ 1 LSB | 0.302 | 0.302 (every corner) | transistors, dc |
+| First valid code after power-up, one input without mismatch, own row (first_code; with mismatch the first code misses 1 LSB by several LSB) | ≤ 1 LSB | 0.302 | 0.302 (every corner) | transistors, dc |
 | Active power from vdda, sequencer excluded (power; power_aim ≤ 150 uW at typ) | ≤ 300 uW | 148.1 | typ only (276.8 at fast_hot) | transistors, dc |
 | Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | transistors, dc |
 | Second-order run: pd release to the first valid code, own row (order2_first_time) | ≤ 10 us | 9.24 | typ only | transistors, dc |
@@ -72,7 +72,7 @@ same corner and seed.
 | DM phase margin, worst of five networks (dm_stability) | ≥ 60° | 70.1 | 61.0 (fast_hot, hold) | extracted, opamp |
 | CM phase margin, worst of the five (cm_stability) | ≥ 45° | 51.4 | 48.7 (fast_cold, reset) | extracted, opamp |
 | Static output CM against vcm over ten seeds, own row (cm_error, mean ± 3σ) | ±6 mV | −4.70 to 2.44 | −5.10 (fast_cold) to 3.40 (fast_hot) | extracted, cm |
-| Wake-up to 10 mV of the output common mode, 5-cycle hold (wakeup; stretch 3 us) | ≤ 10 us | 2.49 | 2.91 (slow_cold) | transistors, wake |
+| Wake-up to 10 mV of the output common mode, 5-cycle hold, wake bench without the DAC array (wakeup; stretch 3 us, missed at slow_cold in the whole converter) | ≤ 10 us | 2.49 | 2.91 (slow_cold) | transistors, wake |
 | The same over ten seeds at typ, own row (wakeup_samples) | ≤ 10 us | 2.45 to 2.66 | typ only | transistors, wake |
 | Bias start-up to 95% of its current (startup) | ≤ 5 us | 0.076 | 0.106 (slow_hot) | transistors, startup |
 | Loop gain k, ten seeds a corner, own row (k; k_typ ≤ 1) | 0.75 to 1 | 0.888 to 0.918 | 0.875 to 0.930 (all corners) | block runs, model |
@@ -353,8 +353,10 @@ main PMOS's edge gave 2.2 to 2.8 mV at every corner (`signoff sim` of
 settle, design note 52), but with them the operating points of the op-amp
 bench at slow_cold and of the model's array deck in a sample fell to
 transient ones of over 20 minutes (design notes 53 and 54), so the unit
-gates stand until those decks converge with them. Every other row is met
-and every planted fault is caught.
+gates stand until those decks converge with them. The wake-up stretch of
+3 us is missed at slow_cold in the whole converter, because there the two
+top plates of the DAC array, which the wake bench leaves out, join vcm at the
+release of pd. Every other row is met and every planted fault is caught.
 Known limits outside the rows are listed below.
 
 | Item | State |
