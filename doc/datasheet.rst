@@ -280,12 +280,12 @@ the conversion's turn, which alternates from one conversion to the next.
      - copy off with integrate
 
 int_reset shorts both plates of every held capacitor, so a wake, a reset and
-an overload clear empty them. C3 is not emptied. While int_reset is high the
-op-amp's inputs are tied to vcm and its outputs are joined by one
-transmission gate, so C3 keeps the op-amp's offset as amplified across that
-switch. The first code after a wake or an overload clear can therefore be
-off by several LSB beyond the input offset of section 7. The loop clears this
-state within the first conversion. After a release of pd the sequencer
+an overload clear empty them. C3 keeps the op-amp's offset as amplified
+across the output switch, because while int_reset is high the op-amp's
+inputs are tied to vcm and its outputs are joined by one transmission gate.
+The first code after a wake or an overload clear can therefore be off by
+several LSB beyond the input offset of section 7. The loop clears this state
+within the first conversion. After a release of pd the sequencer
 holds the integrator and the held capacitors reset and the top plates at vcm
 for 5 cycles (2.44 us) before the first conversion. The first conversion
 after a reset starts no sooner than 22 cycles (10.7 us) after the release of
