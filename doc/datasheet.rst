@@ -283,9 +283,11 @@ int_reset shorts both plates of every held capacitor, so a wake, a reset and
 an overload clear empty them. C3 keeps the op-amp's offset as amplified
 across the output switch, because while int_reset is high the op-amp's
 inputs are tied to vcm and its outputs are joined by one transmission gate.
-The first code after a wake or an overload clear can therefore be off by
-several LSB beyond the input offset of section 7. The loop clears this state
-within the first conversion. After a release of pd the sequencer
+The first code after a wake can therefore be off by several LSB beyond the
+input offset of section 7, and the loop clears this state within the first
+conversion (the whole-converter run of section 9, at slow_cold with three
+mismatch samples). An overload clear uses the same network, but that case
+was not run with mismatch. After a release of pd the sequencer
 holds the integrator and the held capacitors reset and the top plates at vcm
 for 5 cycles (2.44 us) before the first conversion. The first conversion
 after a reset starts no sooner than 22 cycles (10.7 us) after the release of
@@ -602,7 +604,7 @@ of the drawn op-amp cost 5.6° of the hold network's margin at fast_hot
 against its schematic (70.0°), measured at commit 995a263 (design note 22).
 
 The first-code row is measured at one input without mismatch. With mismatch
-the first code misses 1 LSB by several LSB, because C3 keeps the op-amp's
+the first code can miss 1 LSB by several LSB, because C3 keeps the op-amp's
 amplified offset through the reset (section 4).
 
 Resolution against oversampling ratio
@@ -998,11 +1000,14 @@ under −10 dBFS (71.1 dB in first order and 70.8 dB in second order at
 The integrator's output common mode after the release of power-down is
 shown below for every corner, from a supply ramp with pd held and from
 op-amp nodes started at vdda (wake bench with the 5-cycle hold of int_reset
-and without the DAC array). In the whole converter the two top plates join
-vcm at the release of pd and pull it down, and int_reset falls within the
-first conversion. There the output common mode settles within ±10 mV only
-after the first conversion has begun at typ, slow_cold and slow_hot, and the
-3 us stretch is missed at slow_cold.
+and without the DAC array). A one-off transistor run of the whole converter
+(``ns_sar_analog`` with the op-amp extracted, the other blocks from their
+schematics and the sequencer co-simulated, every corner) is not one of the
+project's benches and is not repeated by any make target. In that run the
+two top plates join vcm at the release of pd and pull it down, and int_reset
+falls within the first conversion. The output common mode settles within
+±10 mV only after the first conversion has begun at typ, slow_cold and
+slow_hot, and the 3 us stretch is missed at slow_cold.
 
 .. image:: wake.png
 

@@ -199,7 +199,7 @@ that covers it.
      - The 3 us wake stretch and the first code were given as met, but the
        wake bench has no DAC array and dc no mismatch.
      - The documents state both misses.
-     - Whole-converter run at slow_cold.
+     - One-off whole-converter run, slow_cold.
      - not in CI
    * - T1
      - major

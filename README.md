@@ -57,7 +57,7 @@ same corner and seed.
 | DAC residue after the final step, conversions 3 to 10 (residue) | ≤ 1.25 LSB | 0.703 | 0.757 (fast_hot) | transistors, dc |
 | Mean of eight codes against the ideal transfer (conversion) | ≤ 1 LSB | 0.052 | 0.052 (every corner) | transistors, dc |
 | Mean code error at Vdiff = −0.9 and +0.9 V (span) | ≤ 1 LSB | 0.05, 0.05 | typ only | transistors, span |
-| First valid code after power-up, one input without mismatch, own row (first_code; with mismatch the first code misses 1 LSB by several LSB) | ≤ 1 LSB | 0.302 | 0.302 (every corner) | transistors, dc |
+| First valid code after power-up, one input without mismatch, own row (first_code; with mismatch the first code can miss 1 LSB by several LSB) | ≤ 1 LSB | 0.302 | 0.302 (every corner) | transistors, dc |
 | Active power from vdda, sequencer excluded (power; power_aim ≤ 150 uW at typ) | ≤ 300 uW | 148.1 | typ only (276.8 at fast_hot) | transistors, dc |
 | Average vref current while converting, own row (reference_current) | ≤ 20 uA | 6.49 | 6.77 (fast_cold) | transistors, dc |
 | Second-order run: pd release to the first valid code, own row (order2_first_time) | ≤ 10 us | 9.24 | typ only | transistors, dc |
@@ -86,6 +86,12 @@ same corner and seed.
 | Detailed-route violations of the sequencer (flow_routing) | 0 | 0 | no corner | ORFS, flow |
 | Worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | ≥ 0 ns | | 59.44 (slow) | ORFS, flow |
 | Worst hold slack, slow and fast Liberty, 5% derate (flow_hold) | ≥ 0 ns | | 0.119 (fast) | ORFS, flow |
+
+The whole-converter statements in the first_code and wakeup rows and in
+section 8 come from a one-off transistor run of `ns_sar_analog` (op-amp
+extracted, other blocks from their schematics, sequencer co-simulated) at
+every corner, and at slow_cold also with three mismatch samples. It is not
+one of the project's benches, and no bench or make target repeats it.
 
 The first-order converter runs at code 637.30 give codes 637 and 638 from the
 third conversion on at every corner, and the model at typ gives the same mean
